@@ -15,7 +15,7 @@ TCLSH  := tclsh
 
 # Cells that have a layout generator, and the locked corners
 CELLS   := pterf_1
-CORNERS := typ_1p20V_25C slow_1p08V_125C
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 MAGS      := $(CELLS:%=build/mag/%.mag)
 GDSS      := $(CELLS:%=build/gds/%.gds)

@@ -24,6 +24,11 @@ namespace eval bench {
     variable settle     4
     variable tank       1e-12
     variable clock_edge 0.1e-9
+
+    # D of the "late" pattern changes this long after the rising PC
+    # midpoint (s), and probes names more vectors to save
+    variable late_delay 0.35e-9
+    variable probes     {}
 }
 
 # ------------------------------------------------------------------------------
@@ -31,12 +36,16 @@ namespace eval bench {
 # ------------------------------------------------------------------------------
 
 # Cell on its own supply, D through one sg13g2_inv_1 and a sense source, each
-# output into one sg13g2_inv_1 on a load supply. pattern is "0", "1" or
-# "toggle"; D changes at each PC trough, a quarter period before the edge.
+# output into one sg13g2_inv_1 on a load supply. pattern is "0", "1",
+# "toggle" or "late". A toggling D changes at each PC trough, a quarter
+# period before the edge; a late one changes late_delay after each rising
+# PC midpoint, while PC is high.
 proc bench::deck {name cell pattern pc_source {setting 0}} {
     variable frequency
     variable cycles
     variable clock_edge
+    variable late_delay
+    variable probes
     global env
     set vdd $env(SIGNOFF_VDD)
     set period [expr {1.0 / $frequency}]
@@ -58,11 +67,12 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
     switch -- $pattern {
         0 {append text "vin din 0 $high\n"}
         1 {append text "vin din 0 0\n"}
-        toggle {
+        toggle - late {
+            set shift [expr {$pattern eq "late" ? $period / 4 + $late_delay : 0}]
             set points [list 0 $high]
             set level 0
             for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
-                set at [expr {$cycle * $period}]
+                set at [expr {$cycle * $period + $shift}]
                 lappend points [expr {$at - 25e-12}] [expr {$level ? 0 : $high}] \
                                [expr {$at + 25e-12}] [expr {$level ? $high : 0}]
                 set level [expr {!$level}]
@@ -121,7 +131,7 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
     # largest ones, and the kit cell's figures are twenty times larger
     append text ".option $tolerance vntol=1e-9\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "$analysis\nwrdata wave.txt $saved\necho \"vires done 1\"\nquit\n.endc\n.end\n"
+    append text "$analysis\nwrdata wave.txt $saved [join $probes]\necho \"vires done 1\"\nquit\n.endc\n.end\n"
     return $text
 }
 

@@ -10,6 +10,7 @@ namespace eval char {
     variable corners {
         typ_1p20V_25C   {process tt vdd 1.20 temp 25}
         slow_1p08V_125C {process ss vdd 1.08 temp 125}
+        fast_1p32V_m40C {process ff vdd 1.32 temp -40}
     }
 
     # 10 to 90% time of the rising half of a sine, as a share of its period

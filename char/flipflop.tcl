@@ -133,36 +133,61 @@ proc char::capture {name transition load_q load_qn new_value} {
 # Setup and hold trials
 # ------------------------------------------------------------------------------
 
-# Two cycles: the first stores the old value, the second is measured. A flat
-# low gap between them leaves room for the slowest data ramp. offset is the
-# 50% time of the data change after the measured edge's midpoint, negative
-# for a setup trial. D goes to the new value at the offset (setup), or to the
-# new value early and back at the offset (hold).
-proc char::trial {name mode data_slew transition new_value offset} {
+# Each trial ends in the measured cycle, after one or two cycles that set the
+# sense nodes up. A flat low gap after each leaves room for the slowest data
+# ramp. offset is the 50% time of the data change after the measured edge's
+# midpoint, negative for a setup trial. history says what D did before:
+#
+#   setup changed   D new, stored; D old in the gap, stored; D new at offset
+#   setup constant  D old from the start, stored; D new at offset
+#   hold  changed   D old from the start, stored; D new in the gap; D old at offset
+#   hold  constant  D new from the start, stored; D old at offset
+#
+# The sense node that swung last rests near the PMOS threshold while PC is
+# low, so the two histories start the measured edge from different levels.
+proc char::trial {name mode data_slew transition new_value offset {history changed}} {
     set vdd [vdd]
     set old [expr {!$new_value}]
     set period [period $transition]
     set start 0.2
     set gap [expr {1.0 / 0.8 + 0.6}]
-    set edge [expr {$start + $period + $gap}]
+    set lead [expr {$mode eq "setup" && $history eq "changed" ? 2 : 1}]
+    set edge [expr {$start + $lead * ($period + $gap)}]
     set middle [expr {$edge + [sine_time $transition 0.5]}]
     set stop [expr {$edge + $period + 2.0}]
 
     set pc [list 0 0]
-    lappend pc {*}[cycle_points $start $transition]
+    for {set cycle 0} {$cycle < $lead} {incr cycle} {
+        lappend pc {*}[cycle_points [expr {$start + $cycle * ($period + $gap)}] $transition]
+    }
     lappend pc {*}[cycle_points $edge $transition]
 
+    # D before the measured edge, then the change under test
+    set gaps [lmap cycle [lrange {0 1} 0 $lead-1] {expr {$start + $cycle * ($period + $gap) + $period + $gap / 2}}]
     set at [expr {$middle + $offset}]
-    set d [list 0 [level $old]]
-    if {$mode eq "setup"} {
-        lappend d {*}[ramp_points $at $data_slew [level $old] [level $new_value]]
-    } else {
-        set early [expr {$start + $period + $gap / 2}]
-        lappend d {*}[ramp_points $early 0.02 [level $old] [level $new_value]]
-        lappend d {*}[ramp_points $at $data_slew [level $new_value] [level $old]]
+    set first [expr {($mode eq "setup") == ($history eq "changed") ? $new_value : $old}]
+    set d [list 0 [level $first]]
+    switch -- "$mode $history" {
+        "setup changed" {
+            lappend d {*}[ramp_points [lindex $gaps 0] 0.02 [level $new_value] [level $old]]
+            lappend d {*}[ramp_points $at $data_slew [level $old] [level $new_value]]
+        }
+        "setup constant" {
+            lappend d {*}[ramp_points $at $data_slew [level $old] [level $new_value]]
+        }
+        "hold changed" {
+            lappend d {*}[ramp_points [lindex $gaps 0] 0.02 [level $old] [level $new_value]]
+            lappend d {*}[ramp_points $at $data_slew [level $new_value] [level $old]]
+        }
+        "hold constant" {
+            lappend d {*}[ramp_points $at $data_slew [level $new_value] [level $old]]
+        }
+        default {
+            return -code error "unknown trial $mode $history"
+        }
     }
 
-    set text [header "$name $mode"]
+    set text [header "$name $mode $history"]
     append text [circuit {Q 0.001 Q_N 0.001}]
     append text "vpc pc 0 [pwl $pc]\nvd d 0 [pwl $d]\n"
 
@@ -173,24 +198,30 @@ proc char::trial {name mode data_slew transition new_value offset} {
     set target [expr {$new_value ? 0.95 * $vdd : 0.05 * $vdd}]
     set from [format %.6gn [expr {$edge - 0.25 * $period}]]
     set to [format %.6gn [expr {$stop - 0.05}]]
+    set extreme [expr {$new_value ? "min" : "max"}]
     set measures [list \
         "tq when v(q)=[expr {$vdd / 2}] $sense=1 from=$from" \
         "tback when v(q)=[expr {$vdd / 2}] $back=1 from=$from" \
         "tsettle when v(q)=$target $sense=1 from=$from" \
+        "qspan $extreme v(q) from=$from to=$to" \
         "qend find v(q) at=$to"]
     append text [control [expr {$transition / 40.0}] $stop $measures]
 
     # excursion of Q once it has settled, measured from the settling time
-    set extreme [expr {$new_value ? "min" : "max"}]
     set excursion "meas tran qworst $extreme v(q) from=\$&tsettle to=$to\n"
     set text [string map [list "echo \"vires tq" "${excursion}echo \"vires qworst \$&qworst\"\necho \"vires tq"] $text]
 
-    set figures [run $name $text {qend}]
+    set figures [run $name $text {qend qspan}]
     set result [dict create qend [dict get $figures qend] tq "" worst "" back 0]
     if {[dict exists $figures tq]} {
         dict set result tq [expr {[dict get $figures tq] * 1e9 - $middle}]
     }
-    if {[dict exists $figures tsettle] && [dict exists $figures qworst]} {
+
+    # Q that already held the new value must hold it through the whole
+    # measured cycle; Q that changes is judged once it has settled
+    if {$mode eq "hold" && $history eq "constant"} {
+        dict set result worst [dict get $figures qspan]
+    } elseif {[dict exists $figures tsettle] && [dict exists $figures qworst]} {
         dict set result worst [dict get $figures qworst]
     }
     if {[dict exists $figures tback]} {
@@ -219,6 +250,9 @@ proc char::stored {result new_value} {
 
 namespace eval char {
     variable trial_count 0
+
+    # the history searched first, and the one then tried at its result
+    variable histories {changed constant}
 }
 
 proc char::trial_name {mode} {
@@ -228,32 +262,51 @@ proc char::trial_name {mode} {
 }
 
 # Setup passes when the right value is stored with Tq at most 10% above the
-# settled Tq of an early change. Returns the setup time in ns (D before the
-# edge's midpoint is positive).
-proc char::setup_time {data_slew transition new_value seed} {
+# settled Tq of an early change in the same history.
+proc char::setup_check {data_slew transition new_value history} {
     set period [period $transition]
-    set early [trial [trial_name setup] setup $data_slew $transition $new_value [expr {-0.25 * $period}]]
+    set early [trial [trial_name setup] setup $data_slew $transition $new_value [expr {-0.25 * $period}] $history]
     if {![stored $early $new_value] || [dict get $early tq] eq ""} {
-        return -code error "setup reference run at slew $data_slew, PC $transition stored nothing"
+        return -code error "setup reference run ($history) at slew $data_slew, PC $transition stored nothing"
     }
     set limit [expr {1.1 * [dict get $early tq]}]
-    set check [list apply {{data_slew transition new_value limit offset} {
-        set result [char::trial [char::trial_name setup] setup $data_slew $transition $new_value $offset]
+    return [list apply {{data_slew transition new_value limit history offset} {
+        set result [char::trial [char::trial_name setup] setup $data_slew $transition $new_value $offset $history]
         set tq [dict get $result tq]
         expr {[char::stored $result $new_value] && $tq ne "" && $tq <= $limit}
-    }} $data_slew $transition $new_value $limit]
-    set offset [bisect $check [expr {-$seed - 0.04}] [expr {-$seed + 0.04}] 0.002]
-    return [expr {-$offset}]
+    }} $data_slew $transition $new_value $limit $history]
 }
 
-# Hold passes when a change back to the old value leaves the stored value
-# undisturbed. Returns the hold time in ns after the edge's midpoint.
-proc char::hold_time {data_slew transition new_value seed} {
-    set check [list apply {{data_slew transition new_value offset} {
-        set result [char::trial [char::trial_name hold] hold $data_slew $transition $new_value $offset]
+proc char::hold_check {data_slew transition new_value history} {
+    return [list apply {{data_slew transition new_value history offset} {
+        set result [char::trial [char::trial_name hold] hold $data_slew $transition $new_value $offset $history]
         char::stored $result $new_value
-    }} $data_slew $transition $new_value]
-    return [bisect $check [expr {$seed + 0.04}] [expr {$seed - 0.04}] 0.002]
+    }} $data_slew $transition $new_value $history]
+}
+
+# The worse of the two histories. The first is bisected from the seed; the
+# second is tried once at that result and bisected further only where it
+# fails there. step is the direction in which a trial gets easier.
+proc char::worse_history {mode data_slew transition new_value seed step} {
+    variable histories
+    lassign $histories first second
+    set check [${mode}_check $data_slew $transition $new_value $first]
+    set result [bisect $check [expr {$seed + 0.04 * $step}] [expr {$seed - 0.04 * $step}] 0.002]
+    set check [${mode}_check $data_slew $transition $new_value $second]
+    if {[{*}$check $result]} {
+        return $result
+    }
+    return [bisect $check [expr {$result + 0.04 * $step}] $result 0.002]
+}
+
+# Setup time in ns (D before the edge's midpoint is positive)
+proc char::setup_time {data_slew transition new_value seed} {
+    return [expr {-[worse_history setup $data_slew $transition $new_value [expr {-$seed}] -1]}]
+}
+
+# Hold time in ns after the edge's midpoint
+proc char::hold_time {data_slew transition new_value seed} {
+    return [worse_history hold $data_slew $transition $new_value $seed 1]
 }
 
 # ------------------------------------------------------------------------------
