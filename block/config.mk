@@ -24,15 +24,18 @@ export SC_LEF   = $(KIT_HOME)/lef/sg13g2_stdcell.lef
 export ADDITIONAL_LEFS      = $(REPO_HOME)/lef/pterf_1.lef
 export ADDITIONAL_TYP_LIBS  = $(REPO_HOME)/lib/vires_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(REPO_HOME)/lib/vires_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(REPO_HOME)/lib/vires_fast_1p32V_m40C.lib
 export ADDITIONAL_GDS       = $(REPO_HOME)/build/gds/pterf_1.gds
 
 export TYP_LIB_FILES  = $(KIT_HOME)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)
 export SLOW_LIB_FILES = $(KIT_HOME)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES = $(KIT_HOME)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib $(ADDITIONAL_FAST_LIBS)
 export LIB_FILES      = $(TYP_LIB_FILES)
 export GDS_FILES      = $(KIT_HOME)/gds/sg13g2_stdcell.gds $(ADDITIONAL_GDS)
 
-# VIRES has no fast Liberty, so timing runs at these two corners only
-export CORNERS = slow typ
+# Each corner reads its own SLOW_, TYP_ or FAST_LIB_FILES. Repair works on
+# all of them, so hold buffers are sized against the fast corner.
+export CORNERS = slow typ fast
 
 # ------------------------------------------------------------------------------
 # Floorplan

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# load.tcl                 Routed block into OpenSTA at both corners
+# load.tcl                 Routed block into OpenSTA at every corner
 # ------------------------------------------------------------------------------
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
@@ -27,6 +27,7 @@ set top     [block_setting BLOCK_TOP lfsr_selftest]
 set netlist [block_setting BLOCK_NETLIST [file join $repo build block 6_final.v]]
 set spef    [block_setting BLOCK_SPEF [file join $repo build block 6_final.spef]]
 set sdc     [block_setting BLOCK_SDC [file join $repo block constraint.sdc]]
+set liberty [block_setting BLOCK_LIBERTY [file join $repo lib]]
 
 if {![info exists ::env(PDK_ROOT)]} {
     block_fail "PDK_ROOT is not set"
@@ -37,6 +38,7 @@ set kit_libs [file join $::env(PDK_ROOT) $kit libs.ref sg13g2_stdcell lib]
 set corners {
     slow        sg13g2_stdcell_slow_1p08V_125C    vires_slow_1p08V_125C
     typ         sg13g2_stdcell_typ_1p20V_25C      vires_typ_1p20V_25C
+    fast        sg13g2_stdcell_fast_1p32V_m40C    vires_fast_1p32V_m40C
 }
 set corner_names [lmap {corner kit_library vires_library} $corners {set corner}]
 
@@ -53,7 +55,7 @@ foreach path [list $netlist $spef $sdc] {
 define_corners {*}$corner_names
 foreach {corner kit_library vires_library} $corners {
     foreach path [list [file join $kit_libs $kit_library.lib] \
-                       [file join $repo lib $vires_library.lib]] {
+                       [file join $liberty $vires_library.lib]] {
         if {![file readable $path]} {
             block_fail "cannot read the $corner Liberty $path"
         }

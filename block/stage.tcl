@@ -22,6 +22,7 @@ set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
 set conditions {
     slow  ss  1.08  125
     typ   tt  1.20  25
+    fast  ff  1.32  -40
 }
 
 foreach path [list $kit_spice $load_cell $models $spiceinit] {

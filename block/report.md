@@ -37,7 +37,17 @@ The stripe pitch is 50 um and the first stripe is placed half a pitch into the c
 
 ## 3. Flow
 
-OpenROAD flow scripts run the ihp-sg13g2 platform from block/config.mk with work folders under build/block/flow. The kit's LEF, Liberty and GDS are taken from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell (release 0.1.4) instead of the platform's older copies. VIRES adds lef/pterf_1.lef, lib/vires_typ_1p20V_25C.lib, lib/vires_slow_1p08V_125C.lib and build/gds/pterf_1.gds. Timing runs at the corners slow and typ only, since VIRES has no fast Liberty. The final odb, DEF, GDS, Verilog, SPEF and SDC are copied to build/block/6_final.*.
+OpenROAD flow scripts run the ihp-sg13g2 platform from block/config.mk with work folders under build/block/flow. The kit's LEF, Liberty and GDS are taken from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell (release 0.1.4) instead of the platform's older copies. VIRES adds lef/pterf_1.lef, build/gds/pterf_1.gds and one Liberty per corner. The flow times the block at three corners, named by CORNERS and read from SLOW_LIB_FILES, TYP_LIB_FILES and FAST_LIB_FILES, so repair sees setup at slow and hold at fast. The final odb, DEF, GDS, Verilog, SPEF and SDC are copied to build/block/6_final.*.
+
+The corners and their Liberty files are listed below.
+
+| Corner | Kit Liberty | VIRES Liberty |
+|---|---|---|
+| slow | sg13g2_stdcell_slow_1p08V_125C.lib | lib/vires_slow_1p08V_125C.lib |
+| typ | sg13g2_stdcell_typ_1p20V_25C.lib | lib/vires_typ_1p20V_25C.lib |
+| fast | sg13g2_stdcell_fast_1p32V_m40C.lib | lib/vires_fast_1p32V_m40C.lib (provisional) |
+
+The fast VIRES Liberty will be characterised again. Every figure in sections 4 and 5 is printed by `make block` followed by `make block-check` and changes with it.
 
 The settings that differ from the platform are listed below.
 
@@ -50,70 +60,93 @@ The settings that differ from the platform are listed below.
 | FILL_CELLS | sg13g2_fill_8, _4, _2, _1 | no decap cells |
 | PC input transition | 0.886 x 0.6 / 0.8 = 0.6645 ns | see the note below |
 
-The flow sets a propagated clock after CTS. OpenSTA reads a port's input transition in the kit's 20 to 80% thresholds and scales it by 0.8 / 0.6 at the pterf_1 PC pins, whose Liberty uses 10 to 90%. In the first runs a port transition of 0.886 ns reached the PC pins as 1.181 ns, which raised the typical hold time of pterf_1 from 1.05 to 1.51 ns. Hold repair after global routing could not meet that (RSZ-0064), and the finished block failed hold by 0.198 ns in the ideal-clock STA. The SDC now gives the port 0.6645 ns, and the pins see 0.886 ns with the ideal and with the propagated clock.
+The flow sets a propagated clock after CTS. OpenSTA reads a port's input transition in the kit's 20 to 80% thresholds and scales it by 0.8 / 0.6 at the pterf_1 PC pins, whose Liberty uses 10 to 90%. In the first runs a port transition of 0.886 ns reached the PC pins as 1.181 ns, which raised the typical hold time of pterf_1 from 1.05 to 1.51 ns. The SDC now gives the port 0.6645 ns, and the pins see 0.886 ns with the ideal and with the propagated clock. The kit's fast Liberty uses the same 20 to 80% thresholds, so the conversion holds at every corner.
 
-Two clean runs from the same sources gave an identical DEF, SPEF and Verilog. Their GDS files differ only in the time stamps of the GDS records. Their odb files differ from the global-route step on, while the DEF written from them is identical.
+The runs behind this report are listed below. Other simulations shared the machine, which explains the spread of wall times.
 
-The flow's time on this machine with NUM_CORES = 6 is given below. Other simulations shared the machine, and the wall time varied from run to run.
+| Run | Command | Started (date -u) | Wall time | Flow's own steps |
+|---|---|---|---|---|
+| A | make block BLOCK_CORES=4 | Sun Dec 20 22:44:05 UTC 2026 | 102 s | 47 s |
+| B | make -W block/config.mk block BLOCK_CORES=4 | Sun Dec 20 22:48:47 UTC 2026 | 133 s | 68 s |
+| C | make block-check, on run B | Sun Dec 20 22:51:02 UTC 2026 | 15 s | |
+| earlier | make block, slow and typ only, NUM_CORES = 6 | before the commit that added the block, not recorded | 81 s | 29 s |
 
-| Run | Wall time | Source |
-|---|---|---|
-| make block, latest run (flow from an empty work folder and copy of results) | 81 s | "step block" line of the run |
-| three earlier clean runs of the same sources | 107, 108 and 118 s | their "step block" lines and make's timing |
-| sum of the flow's own step times, latest run | 29 s | elapsed table at the end of build/log/block.txt |
-| CTS with hold repair, global route, detailed route, latest run | 7, 6 and 8 s | same table |
-| make block-check (block/sta.tcl, block/stage.tcl, block/figures.tcl) | 10 s | "step block-check" line |
+Runs A and B gave an identical DEF and Verilog, and SPEF files that differ only in the date line. The wall time is the "step block" line and the steps are the elapsed table at the end of build/log/block.txt. In run B, CTS with hold repair, global routing and detailed routing took 11, 18 and 23 s.
 
 ## 4. Results
 
-The size and cell figures of the routed block are listed below. They come from block/figures.tcl on build/block/6_final.odb of the latest make block run in section 3.
+The size and cell figures of the routed block are listed below. They come from block/figures.tcl on build/block/6_final.odb in run C, beside the earlier two-corner figures that they replace.
 
-| Figure | Value |
-|---|---|
-| Die | 94.08 x 94.50 um |
-| Core | 57.60 x 56.70 um, 15 rows of 120 CoreSite sites |
-| Cells without fill | 94 |
-| Flip-flops (pterf_1) | 16 |
-| Hold buffers | 33 (31 sg13g2_dlygate4sd3_1, 2 sg13g2_buf_1) |
-| Port buffers | 10 |
-| Repair buffers (repair_design and setup repair) | 10 |
-| Synthesised logic cells | 25 |
-| Fill cells | 175 |
-| Cell area with hold buffers | 1333.6 um2 |
-| Cell area without hold buffers | 812.9 um2 |
-| Core utilisation | 40.8% |
+| Figure | Three corners (run C) | Two corners (earlier) |
+|---|---|---|
+| Die | 94.08 x 94.50 um | 94.08 x 94.50 um |
+| Core | 57.60 x 56.70 um, 15 rows | 57.60 x 56.70 um, 15 rows |
+| Cells without fill | 103 | 94 |
+| Flip-flops (pterf_1) | 16 | 16 |
+| Hold buffers | 26 sg13g2_dlygate4sd3_1 | 33 (31 sg13g2_dlygate4sd3_1, 2 sg13g2_buf_1) |
+| Port buffers | 10 | 10 |
+| Repair buffers (repair_design and setup repair) | 26 | 10 |
+| Synthesised logic cells | 25 | 25 |
+| Fill cells | 179 | 175 |
+| Cell area with hold buffers | 1353.5 um2 | 1333.6 um2 |
+| Cell area without hold buffers | 929.0 um2 | 812.9 um2 |
+| Core utilisation | 41.4% | 40.8% |
 
-The hold buffers add 64% to the cell area, about two per flip-flop. Hold repair after CTS inserted 34 buffers (RSZ-0032 in 4_1_cts.log). Setup repair after global routing removed 2 buffers and resized 2 instances, and the following hold repair inserted 1 (5_1_grt.log), which leaves 33.
+The hold buffers add 46% to the cell area. Hold repair after CTS inserted 35 sg13g2_dlygate4sd3_1, which moved the worst hold slack that it reports from -0.897 to -0.739 ns and ended with RSZ-0064 (4_1_cts.log). Setup repair after global routing then found 7 endpoints with setup violations, removed 9 buffers and inserted 17, and the hold repair that follows added none and ended with RSZ-0064 at -0.684 ns (5_1_grt.log). The counts after each step come from block/figures.tcl with BLOCK_ODB set to 4_1_cts.odb and 5_1_grt.odb of run B.
 
-The worst slacks of the routed block are listed below. They come from block/sta.tcl on build/block/6_final.v and 6_final.spef with block/constraint.sdc, ideal PC with a 0.886 ns transition, kit and VIRES Liberty at each corner, in the same run.
+The worst slacks of the routed block are listed below. They come from block/sta.tcl in run C on build/block/6_final.v and 6_final.spef with block/constraint.sdc, with ideal PC of 0.886 ns transition and the kit and VIRES Liberty of each corner.
 
-| Corner | Worst setup slack | Path | Worst hold slack | Path |
+| Corner | Setup, run C | Hold, run C | Setup, earlier | Hold, earlier |
 |---|---|---|---|---|
-| slow_1p08V_125C | 0.269 ns | lfsr_6 to misr_6 | 0.850 ns | misr_5 to misr_0 |
-| typ_1p20V_25C | 0.831 ns | seed_load to misr_7 | 0.025 ns | misr_5 to misr_0 |
+| slow_1p08V_125C | 0.123 ns | 0.218 ns | 0.269 ns | 0.850 ns |
+| typ_1p20V_25C | 0.823 ns | -0.375 ns | 0.831 ns | 0.025 ns |
+| fast_1p32V_m40C | 1.004 ns | -0.767 ns | not timed | not timed |
 
-Hold is tight at the typical corner, where pterf_1 holds for 1.05 ns after the PC midpoint. Setup is tight at the slow corner, where each sg13g2_dlygate4sd3_1 delays about 1.6 times as long as at the typical corner. block/sta.tcl exits non-zero on any negative slack, on any input that cannot be read or linked, on a driver without parasitics other than PC and unconnected outputs, and on any check_setup warning. Its tests are tests/block_sta.test, run with the project's other tests (13 passed, 0 failed when they were written).
+The worst setup path is misr_2 to the port signature[2] at slow, and the worst hold path is lfsr_7 to lfsr_0 at fast, where pterf_1 holds for 1.227 ns after the PC midpoint. Hold fails at fast and at typ, hold repair reported all 16 flip-flop D pins as violating (RSZ-0046 in both logs), and block/sta.tcl and make block-check exit non-zero. This is the measured price of the single-phase block. pterf_1 is transparent while PC is high, so each flip-flop to flip-flop path must be slower than that hold at ff and still meet setup at ss.
+
+A hand calculation shows that delay cells cannot open that window. The figures are from `report_checks -to misr_3/D` (min path at fast, max path at slow) in an OpenSTA session that sourced block/load.tcl on the outputs of run B, and from the stage comparison of section 5.
+
+| Quantity | Value |
+|---|---|
+| Hold of misr_3 at fast | 1.231 ns |
+| Clock to Q of lfsr_3, start of the min path, at fast | 0.241 ns |
+| Delay needed after Q at fast | 0.990 ns |
+| sg13g2_dlygate4sd3_1 delay, slow over fast | 0.5805 / 0.2427 = 2.39 |
+| The same delay at slow | 2.37 ns |
+| Setup required time of misr_3 at slow | 3.079 ns |
+| Clock to Q of misr_2, start of the max path, at slow | 0.777 ns |
+| Delay allowed after Q at slow | 2.302 ns |
+
+Even a path made of delay cells alone, with equal min and max paths, would miss setup at slow by 0.07 ns before the 0.05 ns hold margin is added. OpenSTA reports misr_3 at -0.347 ns hold at fast and 0.128 ns setup at slow. The remedy is the alternation of pTERF and nTERF stages (VIRES Energy-Recovering Cell Library and Test Die: Architecture, section 3.1), which needs nterf_1 in the block.
+
+block/sta.tcl prints the worst slack of each check at each corner, then the worst over all corners with its corner and path. On a tie the corner listed first (slow, typ, fast) is named. It exits non-zero on any negative slack, on any input that cannot be read or linked, including a missing or unreadable fast Liberty, on a driver without parasitics other than PC and unconnected outputs, and on any check_setup warning. BLOCK_LIBERTY names another folder of VIRES Liberty files. Its tests are tests/block_sta.test, which passed 25 of 25 in `tclsh tests/all.tcl -file block_sta.test` started Sun Dec 20 22:59:06 UTC 2026. They shift the setup or hold tables of one corner in a copy of the Liberty to test the fast corner alone, just at and 1 ps past zero, and the worst corner in both orders (fast against typ for hold, fast against slow for setup).
 
 ## 5. Kit Stage against ngspice
 
-block/stage.tcl takes the pterf_1 D pin with the least hold slack among those that are the only load of a one-input kit cell, and simulates that cell in ngspice. The stage is hold74 (sg13g2_dlygate4sd3_1), A to X, into lfsr_4/D, with falling edges on its min path. The ngspice deck uses the kit's netlist from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice, a straight input ramp whose 20 to 80% time is OpenSTA's slew at A, the extracted pterf_1 as the D load, and the net's total capacitance from the SPEF (1.12 fF) as a lumped wire. OpenSTA's load on X is 2.68 fF. Each figure must agree within 20%, which a factor of 2 exceeds.
+block/stage.tcl takes the pterf_1 D pin with the least hold slack over all corners among those that are the only load of a one-input kit cell, and simulates that cell in ngspice at each corner. In run C the stage is hold54 (sg13g2_dlygate4sd3_1), A to X, into misr_7/D, with a hold slack of -0.371 ns. The ngspice deck uses the kit's netlist from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice, a straight input ramp whose 20 to 80% time is OpenSTA's slew at A, the extracted pterf_1 as the D load, and the net's total capacitance from the SPEF (0.53 fF) as a lumped wire. OpenSTA's load on X is 2.09 fF. Each figure must agree within 20%, which a factor of 2 exceeds.
 
-The comparison from block/stage.tcl on the latest make block run is listed below. Times are in ns.
+The comparison from block/stage.tcl in run C is listed below. Times are in ns.
 
 | Corner | Figure | OpenSTA | ngspice | Ratio | Verdict |
 |---|---|---|---|---|---|
-| slow | input slew at A, 20 to 80% | 0.1173 | as OpenSTA | | |
-| slow | delay A to X | 0.6340 | 0.6043 | 0.953 | agrees |
-| slow | slew at X, 20 to 80% | 0.0579 | 0.0566 | 0.978 | agrees |
-| slow | slew at D, 10 to 90% | 0.0771 | 0.0814 | 1.055 | agrees |
-| typ | input slew at A, 20 to 80% | 0.0730 | as OpenSTA | | |
-| typ | delay A to X | 0.3949 | 0.3762 | 0.953 | agrees |
-| typ | slew at X, 20 to 80% | 0.0361 | 0.0357 | 0.990 | agrees |
-| typ | slew at D, 10 to 90% | 0.0481 | 0.0515 | 1.070 | agrees |
+| slow | input slew at A, 20 to 80% | 0.0275 | as OpenSTA | | |
+| slow | delay A to X | 0.5805 | 0.5590 | 0.963 | agrees |
+| slow | slew at X, 20 to 80% | 0.0551 | 0.0531 | 0.964 | agrees |
+| slow | slew at D, 10 to 90% | 0.0734 | 0.0764 | 1.041 | agrees |
+| typ | input slew at A, 20 to 80% | 0.0161 | as OpenSTA | | |
+| typ | delay A to X | 0.3613 | 0.3489 | 0.965 | agrees |
+| typ | slew at X, 20 to 80% | 0.0344 | 0.0335 | 0.974 | agrees |
+| typ | slew at D, 10 to 90% | 0.0459 | 0.0483 | 1.053 | agrees |
+| fast | input slew at A, 20 to 80% | 0.0109 | as OpenSTA | | |
+| fast | delay A to X | 0.2427 | 0.2341 | 0.965 | agrees |
+| fast | slew at X, 20 to 80% | 0.0239 | 0.0236 | 0.988 | agrees |
+| fast | slew at D, 10 to 90% | 0.0319 | 0.0343 | 1.078 | agrees |
 
-OpenSTA converts the kit's 20 to 80% slew at X into the 10 to 90% slew that the pterf_1 hold table reads at D by the factor 0.8 / 0.6, as for a straight ramp. The simulated 10 to 90% time is 5 to 7% longer than that conversion gives, as the real edge is not a straight ramp. No figure misses.
+OpenSTA converts the kit's 20 to 80% slew at X into the 10 to 90% slew that the pterf_1 hold table reads at D by the factor 0.8 / 0.6, as for a straight ramp. The simulated 10 to 90% time is 4 to 8% longer than that conversion gives, as the real edge is not a straight ramp. No figure misses. The hold time of 1.227 ns on the worst path at fast was also read by hand from the fall_constraint table of lib/vires_fast_1p32V_m40C.lib at a D slew of 0.0319 ns and a PC slew of 0.886 ns (1.2273 ns), and it agrees with OpenSTA.
 
 ## 6. Sign-off
+
+This section was not run again for the three-corner block. Its figures belong to the earlier two-corner block.
 
 signoff's routed check was run as `signoff run signoff/vires.toml --only routed -v` on temporary copies of the configuration and of signoff/pending. The copy of the configuration has a [routed] entry naming build/block/6_final.odb and build/block/6_final.gds. The results are listed below.
 
@@ -128,7 +161,7 @@ signoff's routed check was run as `signoff run signoff/vires.toml --only routed 
 
 The kit's own deck was also run on build/block/6_final.gds, as run_drc.py from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc with its extra rules and without density. It finds no violation (41 s with --mp=6). Its density check alone fails, as listed in section 7.
 
-With a pending row for each cell that is not drawn yet, the check is OPEN and the run ends SIGNOFF PARTIAL (because of --only). signoff notes that the block's timing, antennas and density are not checked there. The passing DRC and LVS, together with the slacks of section 4, cover the block's part of findings R1 and R2 in VIRES Architecture: Design Review, section 2.
+With a pending row for each cell that is not drawn yet, the check is OPEN and the run ends SIGNOFF PARTIAL (because of --only). signoff notes that the block's timing, antennas and density are not checked there. The passing DRC and LVS cover the block's part of finding R1 in VIRES Architecture: Design Review, section 2. The block's part of R2, a hold slack that is not negative, is not met at typ and fast (section 4).
 
 ## 7. Open Items
 
@@ -137,9 +170,9 @@ The following points are not resolved by this block.
 | Item | State |
 |---|---|
 | Other row cells | The block holds pterf_1 only. The routed check asks every drawn row cell to be in the block. nterf_1, pterfr_1, pterf_2 and pterf_and2_1 must join it as they are drawn. |
-| Hold cost | 33 hold buffers, 64% of the cell area without them. The hold remedies of the energy study apply. |
-| Typical hold slack | 0.025 ns after extraction, below the 0.05 ns repair margin, because global-route estimates and extracted parasitics differ. |
-| Fast corner | Hold is not checked at ff, 1.32 V, -40 C, for want of a fast VIRES Liberty. |
+| Hold at fast and typ | Not met. Worst hold slack -0.767 ns at fast and -0.375 ns at typ (run C), with 26 hold buffers. Delay cells cannot meet hold at ff and setup at ss together (section 4). pTERF and nTERF alternation is the remedy. |
+| Fast Liberty | lib/vires_fast_1p32V_m40C.lib is provisional. Sections 4 and 5 must be run again when it is characterised again. |
+| Sign-off | The routed check of section 6 was not repeated on the three-corner block. |
 | Decap cells | A trial run with sg13g2_decap_8 and sg13g2_decap_4 among the fill cells, including in the PC rows next to pterf_1, passed the routed check's DRC and the kit's run_drc.py without density. The M1.b failure of decap cells was not reproduced in this block. FILL_CELLS keeps fill cells only. |
 | PC skew | Only the hand estimate of section 2. The straps are not extracted. |
-| Density | The flow runs without metal fill. The kit's density check fails on GFil.g, AFil.g, M1.j to M5.j, TM1.c and TM2.c (Metal1 10.5%, Metal2 to Metal5 1.0 to 2.3% against a 35% minimum, TopMetal1 24.1% and TopMetal2 23.3% against 25%). |
+| Density | The flow runs without metal fill. The kit's density check fails on GFil.g, AFil.g, M1.j to M5.j, TM1.c and TM2.c (Metal1 10.5%, Metal2 to Metal5 1.0 to 2.3% against a 35% minimum, TopMetal1 24.1% and TopMetal2 23.3% against 25%), on the earlier two-corner block. |
