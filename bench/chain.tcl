@@ -6,6 +6,12 @@ namespace eval chain {
     # repeated data pattern; its first five bits hold 0>1, 1>1, 1>0 and 0>0
     variable base {0 1 1 0 0 1 0}
 
+    # PC frequencies of the runs: period and 10 to 90% PC transition in ns,
+    # and the suffix of their figures
+    variable frequencies [dict create \
+        333mhz [dict create period 3.0               pc_transition 0.886 suffix ""] \
+        300mhz [dict create period [expr {10.0 / 3}] pc_transition 0.984 suffix _300mhz]]
+
     # logic levels as shares of VDD
     variable low_share   0.2
     variable high_share  0.8
@@ -125,14 +131,18 @@ proc chain::crossings {times values level} {
     return $found
 }
 
-# Edges of a logic waveform as {t50 slew sense ...}. The slew is the 10 to
-# 90% time around each 50% crossing: the last crossing of the start level
-# before it and the first crossing of the end level after it.
-proc chain::edges {times values vdd} {
+# Edges of a logic waveform as {t50 slew sense ...}, those that cross 50% up
+# to time until if it is given. The slew is the 10 to 90% time around each
+# 50% crossing: the last crossing of the start level before it and the first
+# crossing of the end level after it.
+proc chain::edges {times values vdd {until ""}} {
     set low_crossings [crossings $times $values [expr {0.1 * $vdd}]]
     set high_crossings [crossings $times $values [expr {0.9 * $vdd}]]
     set found {}
     foreach {middle sense} [crossings $times $values [expr {0.5 * $vdd}]] {
+        if {$until ne "" && $middle > $until} {
+            break
+        }
         if {$sense eq "rise"} {
             set before [last_before $low_crossings $middle rise]
             set after [first_after $high_crossings $middle rise]
@@ -185,6 +195,21 @@ proc chain::launch {launches time} {
 # ------------------------------------------------------------------------------
 # Hold margin
 # ------------------------------------------------------------------------------
+
+# Hold limit of a cell's D at a PC transition for each data slew of the
+# table, in ns. The transition may fall between index points.
+proc chain::hold_limits {library cell pc_transition} {
+    set timing [libread::timing $library $cell D PC hold_rising]
+    set index [libread::attribute [libread::one $timing rise_constraint] index_1]
+    set slews [lsearch -all -inline -not [split [join $index] ", "] {}]
+    set limits [dict create]
+    foreach slew $slews {
+        set rise [libread::interpolate $timing rise_constraint $slew $pc_transition]
+        set fall [libread::interpolate $timing fall_constraint $slew $pc_transition]
+        dict set limits $slew [hold_limit $rise $fall]
+    }
+    return $limits
+}
 
 proc chain::hold_limit {rise fall} {
     return [expr {max($rise, $fall)}]

@@ -21,10 +21,12 @@ namespace eval chain {
     variable delays    {sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd1_1}
 
     # times in ns
-    variable period         3.0
-    variable pc_transition  0.886
     variable data_slew      0.1
     variable max_step       0.01
+
+    # The run goes on past the last judged sample, so that an edge which
+    # crosses 50% just before it also reaches 10 and 90%.
+    variable tail           0.5
 }
 
 # ------------------------------------------------------------------------------
@@ -50,24 +52,6 @@ proc chain::environment {} {
     return $settings
 }
 
-# Hold limit at the PC transition for each data slew of the table, in ns
-proc chain::hold_limits {path corner} {
-    variable cell
-    variable pc_transition
-    set library [libread::read_corner $path $corner]
-
-    set timing [libread::timing $library $cell D PC hold_rising]
-    set index [libread::attribute [libread::one $timing rise_constraint] index_1]
-    set slews [lsearch -all -inline -not [split [join $index] ", "] {}]
-    set limits [dict create]
-    foreach slew $slews {
-        set rise [libread::lookup $timing rise_constraint $slew $pc_transition]
-        set fall [libread::lookup $timing fall_constraint $slew $pc_transition]
-        dict set limits $slew [hold_limit $rise $fall]
-    }
-    return $limits
-}
-
 proc chain::read_text {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -79,13 +63,13 @@ proc chain::read_text {path} {
 # Deck
 # ------------------------------------------------------------------------------
 
-proc chain::deck {length settings bits} {
+proc chain::deck {length settings bits period} {
     variable cell
     variable delays
     variable cycles
-    variable period
     variable data_slew
     variable max_step
+    variable tail
     variable stdcells
     set vdd [dict get $settings SIGNOFF_VDD]
     set library [file join [dict get $settings PDK_ROOT] $stdcells]
@@ -93,7 +77,7 @@ proc chain::deck {length settings bits} {
     set cell_ports [ports [read_text $netlist] $cell]
     set library_text [read_text $library]
 
-    set text "* chain of $length $cell slices at [dict get $settings SIGNOFF_CORNER]\n"
+    set text "* chain of $length $cell slices at [dict get $settings SIGNOFF_CORNER], PC period [format %.4g $period] ns\n"
     append text ".include [file normalize [dict get $settings SIGNOFF_HEADER]]\n"
     append text ".include $library\n"
     append text ".include $netlist\n"
@@ -135,7 +119,7 @@ proc chain::deck {length settings bits} {
     for {set s 1} {$s <= $length} {incr s} {
         lappend vectors v(d$s) v(q$s)
     }
-    set stop [expr {$cycles * $period + 0.1}]
+    set stop [expr {$cycles * $period + $tail}]
     append text "\n.control\nset num_threads=1\n"
     append text [format "tran %gn %gn 0 %gn\n" [expr {$max_step / 2}] $stop $max_step]
     append text "set wr_singlescale\nset wr_vecnames\n"
@@ -151,9 +135,8 @@ proc chain::deck {length settings bits} {
 # ------------------------------------------------------------------------------
 
 # Shift errors, hold margins (ns) and clock-to-Q delays (ns) of one chain run
-proc chain::analyse {path length bits vdd limits} {
+proc chain::analyse {path length bits vdd limits period} {
     variable cycles
-    variable period
     set waves [energy::read_wave $path]
     set times {}
     foreach time [energy::column $waves time] {
@@ -190,13 +173,13 @@ proc chain::analyse {path length bits vdd limits} {
         lappend samples $levels
     }
 
-    # hold margins at every D, clock-to-Q at every Q
+    # hold margins at every D, clock-to-Q at every Q, up to the last sample
     set margins {}
     set tq {}
     for {set s 1} {$s <= $length} {incr s} {
-        set edges [edges $times [energy::column $waves v(d$s)] $vdd]
+        set edges [edges $times [energy::column $waves v(d$s)] $vdd $stop]
         lappend margins {*}[margins $edges $launches $limits]
-        foreach {middle slew sense} [edges $times [energy::column $waves v(q$s)] $vdd] {
+        foreach {middle slew sense} [edges $times [energy::column $waves v(q$s)] $vdd $stop] {
             set launched [launch $launches $middle]
             if {$launched ne ""} {
                 lappend tq [expr {$middle - $launched}]
@@ -207,16 +190,19 @@ proc chain::analyse {path length bits vdd limits} {
         margin [least $margins] tq_min [least $tq] tq_max [tcl::mathfunc::max {*}$tq]]
 }
 
-proc chain::simulate {length settings bits limits} {
+proc chain::simulate {frequency length settings bits limits} {
+    variable frequencies
     variable results
-    set name chain_$length
+    set period [dict get $frequencies $frequency period]
+    set name chain_$length[dict get $frequencies $frequency suffix]
     set path [file join $char::rundir $name chain.txt]
 
     # A waveform left by an earlier run in the same folder would pass for
     # this one's, so it goes first.
     file delete $path
-    char::run $name [deck $length $settings $bits] {points}
-    dict set results $length [analyse $path $length $bits [dict get $settings SIGNOFF_VDD] $limits]
+    char::run $name [deck $length $settings $bits $period] {points}
+    dict set results $frequency $length \
+        [analyse $path $length $bits [dict get $settings SIGNOFF_VDD] $limits $period]
 }
 
 # ------------------------------------------------------------------------------
@@ -224,43 +210,50 @@ proc chain::simulate {length settings bits limits} {
 # ------------------------------------------------------------------------------
 
 proc chain::main {} {
+    variable cell
     variable lengths
     variable cycles
+    variable frequencies
     variable results
     set settings [environment]
     set corner [dict get $settings SIGNOFF_CORNER]
-    set liberty [file join $::root lib vires_$corner.lib]
-    set limits [hold_limits $liberty $corner]
+    set library [libread::read_corner [file join $::root lib vires_$corner.lib] $corner]
     set bits [pattern $cycles]
 
-    # both chains, two runs at a time
+    # both chains at both frequencies, four runs at a time
     set char::rundir [file normalize [dict get $settings SIGNOFF_DIR]]
-    set char::workers 2
+    set char::workers 4
     set results [dict create]
     set tasks {}
-    foreach length $lengths {
-        lappend tasks [list chain::simulate $length $settings $bits $limits]
+    dict for {frequency spec} $frequencies {
+        set limits [hold_limits $library $cell [dict get $spec pc_transition]]
+        foreach length $lengths {
+            lappend tasks [list chain::simulate $frequency $length $settings $bits $limits]
+        }
     }
     char::run_all $tasks
 
-    # figures of each chain and of both
-    set errors 0
-    set margins {}
-    set tq_min {}
-    set tq_max {}
-    foreach length $lengths {
-        set result [dict get $results $length]
-        puts "shift_errors_$length = [dict get $result errors]"
-        puts "hold_margin_ps_$length = [figure_text [expr {[dict get $result margin] * 1000}]]"
-        incr errors [dict get $result errors]
-        lappend margins [dict get $result margin]
-        lappend tq_min [dict get $result tq_min]
-        lappend tq_max [dict get $result tq_max]
+    # figures of each chain and frequency; the hold margin over every run
+    set all_margins {}
+    dict for {frequency spec} $frequencies {
+        set suffix [dict get $spec suffix]
+        set errors 0
+        set tq_min {}
+        set tq_max {}
+        foreach length $lengths {
+            set result [dict get $results $frequency $length]
+            puts "shift_errors_$length$suffix = [dict get $result errors]"
+            puts "hold_margin_ps_$length$suffix = [figure_text [expr {[dict get $result margin] * 1000}]]"
+            incr errors [dict get $result errors]
+            lappend all_margins [dict get $result margin]
+            lappend tq_min [dict get $result tq_min]
+            lappend tq_max [dict get $result tq_max]
+        }
+        puts "tq_min_ps$suffix = [figure_text [expr {[least $tq_min] * 1000}]]"
+        puts "tq_max_ps$suffix = [figure_text [expr {[tcl::mathfunc::max {*}$tq_max] * 1000}]]"
+        puts "shift_errors$suffix = $errors"
     }
-    puts "tq_min_ps = [figure_text [expr {[least $tq_min] * 1000}]]"
-    puts "tq_max_ps = [figure_text [expr {[tcl::mathfunc::max {*}$tq_max] * 1000}]]"
-    puts "shift_errors = $errors"
-    puts "hold_margin_ps = [figure_text [expr {[least $margins] * 1000}]]"
+    puts "hold_margin_ps = [figure_text [expr {[least $all_margins] * 1000}]]"
 }
 
 if {[catch {chain::main} message]} {

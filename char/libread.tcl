@@ -207,3 +207,89 @@ proc libread::position {points value} {
     }
     return -code error "no index point $value in {$points}"
 }
+
+# ------------------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------------------
+
+# Bilinear value of a table at a point inside its index range. A point past
+# either end of an index is an error, because a Liberty table says nothing
+# there and a straight-line guess would pass for characterised data.
+proc libread::interpolate {timing table first second} {
+    set group [one $timing $table]
+    set index_1 [index_points $table index_1 [attribute $group index_1]]
+    set index_2 [index_points $table index_2 [attribute $group index_2]]
+    set rows [attribute $group values]
+    if {[llength $rows] != [llength $index_1]} {
+        return -code error "$table has [llength $rows] rows for [llength $index_1] index points"
+    }
+    set grid {}
+    foreach row $rows {
+        set line [lsearch -all -inline -not [split $row ", "] {}]
+        if {[llength $line] != [llength $index_2]} {
+            return -code error "$table has a row of [llength $line] values for [llength $index_2] index points"
+        }
+        foreach value $line {
+            if {![number $value]} {
+                return -code error "$table holds '$value'"
+            }
+        }
+        lappend grid $line
+    }
+
+    lassign [bracket $table index_1 $index_1 $first] row_low row_high row_share
+    lassign [bracket $table index_2 $index_2 $second] column_low column_high column_share
+    set low_low   [lindex $grid $row_low $column_low]
+    set low_high  [lindex $grid $row_low $column_high]
+    set high_low  [lindex $grid $row_high $column_low]
+    set high_high [lindex $grid $row_high $column_high]
+    return [expr {(1.0 - $row_share) * ((1.0 - $column_share) * $low_low + $column_share * $low_high)
+                  + $row_share * ((1.0 - $column_share) * $high_low + $column_share * $high_high)}]
+}
+
+# Index points of a table as numbers in strictly ascending order
+proc libread::index_points {table name text} {
+    set points [lsearch -all -inline -not [split [join $text] ", "] {}]
+    if {[llength $points] == 0} {
+        return -code error "$table $name holds no points"
+    }
+    set previous ""
+    foreach point $points {
+        if {![number $point]} {
+            return -code error "$table $name holds '$point'"
+        }
+        if {$previous ne "" && $point <= $previous} {
+            return -code error "$table $name is not ascending at $point"
+        }
+        set previous $point
+    }
+    return $points
+}
+
+# Neighbouring positions of value in ascending points and its share of the
+# way from the lower to the upper, as {low high share}. A value within 1e-9 of
+# a point takes that point alone, so grid points give the table's own value.
+proc libread::bracket {table name points value} {
+    if {![number $value]} {
+        return -code error "$table $name point '$value' is not a number"
+    }
+    set last [expr {[llength $points] - 1}]
+    for {set i 0} {$i <= $last} {incr i} {
+        if {abs([lindex $points $i] - $value) < 1e-9} {
+            return [list $i $i 0.0]
+        }
+    }
+    if {$value < [lindex $points 0] || $value > [lindex $points $last]} {
+        return -code error "$table $name point $value outside [lindex $points 0] to [lindex $points $last]"
+    }
+    set low [lsearch -sorted -real -bisect $points $value]
+    set high [expr {$low + 1}]
+    set from [lindex $points $low]
+    set to [lindex $points $high]
+    return [list $low $high [expr {($value - $from) / ($to - $from)}]]
+}
+
+# A finite decimal number; Tcl's own test also takes nan and inf.
+proc libread::number {value} {
+    regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value
+}

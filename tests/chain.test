@@ -7,10 +7,11 @@ namespace import ::tcltest::*
 
 set repo     [file dirname [file dirname [file normalize [info script]]]]
 set bench    [file join $repo bench chain_pterf_1.tcl]
-set scratch  [file join $repo build scratch chain_test]
+set scratch  [file join /tmp chain_test_[pid]]
 set fake_bin [file join $scratch bin]
 
 source [file join $repo bench chain.tcl]
+source [file join $repo char libread.tcl]
 
 file delete -force $scratch
 file mkdir $scratch $fake_bin
@@ -109,6 +110,58 @@ test chain-margins "margins against the launching edge" -body {
 } -result {0.080 0.190}
 
 # ------------------------------------------------------------------------------
+# Frequencies and hold limits
+# ------------------------------------------------------------------------------
+
+test chain-frequencies "PC frequency of each run in MHz" -body {
+    set found {}
+    dict for {frequency spec} $chain::frequencies {
+        lappend found $frequency [format %.3f [expr {1000.0 / [dict get $spec period]}]]
+    }
+    set found
+} -result {333mhz 333.333 300mhz 300.000}
+
+# 10 to 90% time of the rising half sine: asin(0.8) / pi = 0.2952 of the period
+test chain-pc-transitions "PC transition of each run against the sine" -body {
+    set share [expr {asin(0.8) / acos(-1)}]
+    set found {}
+    dict for {frequency spec} $chain::frequencies {
+        lappend found [expr {abs([dict get $spec pc_transition] - $share * [dict get $spec period]) < 0.001}]
+    }
+    set found
+} -result {1 1}
+
+set typical_library [libread::read_corner [file join $repo lib vires_typ_1p20V_25C.lib] typ_1p20V_25C]
+
+proc rounded_limits {limits} {
+    set found {}
+    dict for {slew limit} $limits {
+        lappend found $slew [format %.5f $limit]
+    }
+    return $found
+}
+
+test chain-hold-limits-grid "hold limits at 333 MHz are the table's own" -body {
+    rounded_limits [chain::hold_limits $typical_library pterf_1 0.886]
+} -result {0.02000 1.07318 0.20000 1.01443 1.00000 0.87911}
+
+# Share of the way from 0.886 to 1.476 ns: 0.098 / 0.590 = 0.16610. At slew
+# 0.02 the fall limit is larger, 1.07318 + 0.16610 (1.98397 - 1.07318) =
+# 1.22446; at slew 1.0 the rise limit, 0.87911 + 0.16610 (1.77710 - 0.87911)
+# = 1.02827.
+test chain-hold-limits-300mhz "hold limits at the 300 MHz transition" -body {
+    rounded_limits [chain::hold_limits $typical_library pterf_1 0.984]
+} -result {0.02000 1.22446 0.20000 1.16571 1.00000 1.02827}
+
+test chain-hold-limits-outside "a PC transition below the table" -body {
+    chain::hold_limits $typical_library pterf_1 0.5
+} -returnCodes error -result {rise_constraint index_2 point 0.5 outside 0.59000 to 1.47600}
+
+test chain-hold-limits-no-cell "a cell the Liberty lacks" -body {
+    chain::hold_limits $typical_library nterf_1 0.984
+} -returnCodes error -result {expected one cell (nterf_1), found 0}
+
+# ------------------------------------------------------------------------------
 # Printed figures
 # ------------------------------------------------------------------------------
 
@@ -146,6 +199,18 @@ test chain-edges "50% time and 10 to 90% slew of a ramp" -body {
     list [format %.3f $middle] [format %.3f $slew] $sense
 } -result {1.500 0.800 rise}
 
+test chain-edges-cut "an edge that the end of the waveform cuts off" -body {
+    chain::edges {0 1 2 3 3.5} {0 0 1.2 1.2 0.6} 1.2
+} -returnCodes error -result {edge at 3.5 does not pass 10% and 90%}
+
+test chain-edges-until "edges up to a time" -body {
+    set found {}
+    foreach {middle slew sense} [chain::edges {0 1 2 3 3.5} {0 0 1.2 1.2 0.6} 1.2 3.0] {
+        lappend found [format %.3f $middle] $sense
+    }
+    set found
+} -result {1.500 rise}
+
 test chain-value-outside "value after the end of a waveform" -body {
     chain::value_at {0 1 2} {0 1 2} 2.5
 } -returnCodes error -result {time 2.5 outside the waveform (0 to 2)}
@@ -163,17 +228,25 @@ test chain-instance "instance nets in port order" -body {
 # Bench with a stand-in simulator
 # ------------------------------------------------------------------------------
 
-# The stand-in ngspice writes the waveforms of an ideal chain: each stage
-# takes its input at the rising PC midpoint, Q moves 0.4 ns later and the
-# next D 0.8 ns after Q, in 25 ps ramps (20 ps from 10 to 90%). CHAIN_FAKE
-# picks a fault: race lets stage 2 take stage 1's bit in the same cycle
-# through a 0.1 ns delay; short ends the waveform early; garbled, none,
-# nofigure and fail spoil the output.
+# The stand-in ngspice writes the waveforms of an ideal chain at the deck's
+# PC period: each stage takes its input at the rising PC midpoint, Q moves
+# 0.4 ns later and the next D 0.9 ns after Q, in 25 ps ramps (20 ps from 10
+# to 90%). CHAIN_FAKE picks a fault: race lets stage 2 take stage 1's bit in
+# the same cycle through a 0.1 ns delay; cut starts an edge on the last D
+# that the end of the run cuts off; short ends the waveform early; garbled,
+# none, nofigure and fail spoil the output. CHAIN_FAKE_AT, if set, names the
+# one frequency (333mhz or 300mhz) whose runs get the fault.
 write_file [file join $fake_bin ngspice] {#!/usr/bin/env tclsh
 set mode $env(CHAIN_FAKE)
 set channel [open [lindex $argv end] r]
 set deck [read $channel]
 close $channel
+regexp -line {^vpc pc 0 sin\(\S+ \S+ (\S+) } $deck -> frequency
+set period [expr {1e9 / $frequency}]
+set here [expr {$period > 3.1 ? "300mhz" : "333mhz"}]
+if {[info exists env(CHAIN_FAKE_AT)] && $env(CHAIN_FAKE_AT) ne $here} {
+    set mode good
+}
 if {$mode eq "fail"} {
     exit 1
 }
@@ -223,7 +296,7 @@ foreach {time volts} [string map {n ""} $source] {
     lappend d1 $time $volts
 }
 set launches {}
-for {set time 0.75} {$time < $stop} {set time [expr {$time + 3.0}]} {
+for {set time [expr {$period / 4}]} {$time < $stop} {set time [expr {$time + $period}]} {
     lappend launches $time
 }
 
@@ -244,9 +317,16 @@ set waves [dict create v(d1) $d1]
 set s 0
 foreach bits $stage_bits {
     incr s
-    set path [expr {$mode eq "race" && $s == 1 ? 0.5 : 1.2}]
+    set path [expr {$mode eq "race" && $s == 1 ? 0.5 : 1.3}]
     dict set waves v(q$s) [ramps $bits $launches 0.4 $vdd]
     dict set waves v(d[expr {$s + 1}]) [ramps $bits $launches $path $vdd]
+}
+
+if {$mode eq "cut"} {
+    set points [dict get $waves v(d$length)]
+    set last [lindex $points end]
+    lappend points [expr {$stop - 0.0175}] $last [expr {$stop + 0.0075}] [expr {$vdd - $last}]
+    dict set waves v(d$length) $points
 }
 
 set pi [expr {acos(-1)}]
@@ -257,7 +337,7 @@ for {set i 0} {$i <= $steps} {incr i} {
     set row [format " %.8e" [expr {$time * 1e-9}]]
     foreach vector $vectors {
         if {$vector eq "v(pc)"} {
-            set value [expr {$vdd / 2 * (1 - cos(2 * $pi * $time / 3.0))}]
+            set value [expr {$vdd / 2 * (1 - cos(2 * $pi * $time / $period))}]
         } else {
             set value [at [dict get $waves $vector] $time]
         }
@@ -326,11 +406,31 @@ proc figure {output name} {
     return missing
 }
 
+# Hand margins of the stand-in's 1.3 ns path against the typical hold limits
+# at slew 0.02: 1.3 - 1.07318 = 0.2268 ns at 333 MHz and 1.3 - 1.22446 =
+# 0.0755 ns at 300 MHz.
 test chain-bench-ideal "ideal chains shift without error" -body {
     lassign [run_bench good] status output
-    list $status [figure $output shift_errors] [figure $output shift_errors_2] \
-        [figure $output shift_errors_8] [figure $output hold_margin_ps]
-} -result {0 0 0 0 126.8}
+    set found $status
+    foreach name {shift_errors shift_errors_2 shift_errors_8 shift_errors_300mhz
+                  shift_errors_2_300mhz shift_errors_8_300mhz hold_margin_ps_2
+                  hold_margin_ps_8 hold_margin_ps_2_300mhz hold_margin_ps_8_300mhz
+                  hold_margin_ps} {
+        lappend found [figure $output $name]
+    }
+    set found
+} -result {0 0 0 0 0 0 0 226.8 226.8 75.5 75.5 75.5}
+
+# The PC midpoint is read between points 10 ps apart, and the figures round
+# down, so 400 ps may print as 399.9.
+test chain-bench-tq "clock-to-Q of the stand-in at both frequencies" -body {
+    lassign [run_bench good] status output
+    set found $status
+    foreach name {tq_min_ps tq_max_ps tq_min_ps_300mhz tq_max_ps_300mhz} {
+        lappend found [expr {abs([figure $output $name] - 400.0) < 0.15}]
+    }
+    set found
+} -result {0 1 1 1 1}
 
 test chain-bench-deck "deck of the two-slice chain" -body {
     set channel [open [file join $scratch run_good chain_2 deck.sp] r]
@@ -345,6 +445,28 @@ test chain-bench-deck "deck of the two-slice chain" -body {
         [regexp -line {^x2 d2 pc q2 qn2 vdd vss pterf_1$} $deck]
 } -result {1 1 1 1 1 1}
 
+test chain-bench-cut "an edge after the last sample is not judged" -body {
+    lassign [run_bench cut] status output
+    list $status [figure $output shift_errors] [figure $output shift_errors_300mhz] \
+        [figure $output hold_margin_ps]
+} -result {0 0 0 75.5}
+
+# Data moves at the PC troughs, every 10/3 ns; the pattern changes in cycles
+# 1, 3, 5, 6, 8, 10, 12 and 13.
+test chain-bench-deck-300mhz "deck of the two-slice chain at 300 MHz" -body {
+    set channel [open [file join $scratch run_good chain_2_300mhz deck.sp] r]
+    set deck [read $channel]
+    close $channel
+    regexp -line {^vd d1 0 pwl\((.*)\)$} $deck -> source
+    set middles {}
+    set points [lrange [string map {n ""} $source] 2 end]
+    foreach {start - end -} $points {
+        lappend middles [format %.3f [expr {($start + $end) / 2}]]
+    }
+    list [regexp -line {^vpc pc 0 sin\(0.6 0.6 300000000 0 0 -90\)$} $deck] \
+        [regexp -line {^tran 0.005n 47.1667n 0 0.01n$} $deck] $middles
+} -result {1 1 {3.333 10.000 16.667 20.000 26.667 33.333 40.000 43.333}}
+
 test chain-bench-stale "waveform of an earlier run is not read" -body {
     lassign [run_bench none SIGNOFF_DIR [file join $scratch run_good]] status output
     list $status [regexp {no waveform} $output]
@@ -357,8 +479,25 @@ test chain-bench-race "a bit through two stages is counted" -body {
     list $status [expr {$errors > 0}] [expr {$margin < 0}]
 } -result {0 1 1}
 
+# A race at one frequency only: its errors stay in its own figures, and the
+# least margin comes from its runs whichever frequency it is.
+foreach {at clean raced} {
+    333mhz  _300mhz  ""
+    300mhz  ""       _300mhz
+} {
+    test chain-bench-race-$at "a race at $at only" -body {
+        lassign [run_bench race CHAIN_FAKE_AT $at] status output
+        set least [tcl::mathfunc::min [figure $output hold_margin_ps_2$raced] \
+                                      [figure $output hold_margin_ps_8$raced]]
+        list $status [figure $output shift_errors$clean] \
+            [expr {[figure $output shift_errors$raced] > 0}] \
+            [figure $output hold_margin_ps_2$clean] \
+            [expr {[figure $output hold_margin_ps] == $least && $least < 0}]
+    } -result [list 0 0 1 [expr {$at eq "333mhz" ? 75.5 : 226.8}] 1]
+}
+
 foreach {mode pattern} {
-    short     {ends at .* before 42}
+    short     {ends at .* before (42|46\.66)}
     garbled   {'nan' is not a number}
     none      {no waveform}
     nofigure  {points printed no figure}
@@ -368,6 +507,21 @@ foreach {mode pattern} {
         lassign [run_bench $mode] status output
         list $status [regexp -- $pattern $output] [figure $output shift_errors]
     } -result {1 1 missing}
+}
+
+# A fault in the 300 MHz runs alone must stop the bench as well.
+foreach {mode pattern} {
+    short     {chain_\d_300mhz.*ends at .* before 46\.66}
+    garbled   {'nan' is not a number}
+    none      {no waveform}
+    nofigure  {chain_\d_300mhz: points printed no figure}
+    fail      {chain_\d_300mhz: ngspice failed}
+} {
+    test chain-bench-$mode-300mhz "simulator output $mode at 300 MHz stops the bench" -body {
+        lassign [run_bench $mode CHAIN_FAKE_AT 300mhz] status output
+        list $status [regexp -- $pattern $output] [figure $output shift_errors] \
+            [figure $output shift_errors_300mhz] [figure $output hold_margin_ps]
+    } -result {1 1 missing missing missing}
 }
 
 test chain-bench-no-netlist "missing netlist stops the bench" -body {
@@ -380,30 +534,44 @@ test chain-bench-unknown-corner "corner without a Liberty stops the bench" -body
     list $status [regexp {no Liberty file .*vires_nokit.lib} $output]
 } -result {1 1}
 
+# The stand-in's 1.3 ns path against the fall limits at slew 0.02: slow
+# 0.84349 and 0.84349 + 0.16610 (1.70241 - 0.84349) = 0.98616 ns, fast 1.23068
+# and 1.23068 + 0.16610 (2.19178 - 1.23068) = 1.39032 ns.
 test chain-bench-slow-liberty "slow corner reads the slow Liberty" -body {
     lassign [run_bench good SIGNOFF_CORNER slow_1p08V_125C SIGNOFF_VDD 1.08] status output
-    list $status [figure $output hold_margin_ps]
-} -result {0 356.5}
+    list $status [figure $output hold_margin_ps_2] [figure $output hold_margin_ps_2_300mhz] \
+        [figure $output hold_margin_ps]
+} -result {0 456.5 313.8 313.8}
+
+test chain-bench-fast-liberty "fast corner reads the fast Liberty" -body {
+    lassign [run_bench good SIGNOFF_CORNER fast_1p32V_m40C SIGNOFF_VDD 1.32] status output
+    list $status [figure $output hold_margin_ps_2] [figure $output hold_margin_ps_2_300mhz] \
+        [figure $output hold_margin_ps]
+} -result {0 69.3 -90.4 -90.4}
 
 # ------------------------------------------------------------------------------
 # Hand check of the hold margin
 # ------------------------------------------------------------------------------
 
 # The real chains at the typical corner. The shortest launch-to-D path that
-# the margin implies (margin plus Th) must lie between hand sums of the
-# Liberty tables: pterf_1's Tq at 1 fF and the slice's delay cells at 1 fF,
-# with the kit's input slews of 18.6 ps (lower) and 96.6 ps (upper), the
-# lesser of a rising and a falling pass, widened by 5%. A factor of two or a
-# margin of the wrong sign falls outside.
-source [file join $repo char libread.tcl]
-
-proc hand_path {slew} {
+# the two-slice chain's margin implies at each frequency (margin plus Th)
+# must lie between hand sums of the Liberty tables: pterf_1's Tq at 1 fF and
+# the frequency's PC transition, and the slice's delay cells at 1 fF, with
+# the kit's input slews of 18.6 ps (lower) and 96.6 ps (upper), the lesser of
+# a rising and a falling pass, widened by 5%. A factor of two or a margin of
+# the wrong sign falls outside.
+#
+# The check is made on the two-slice chain, whose first stage sees D move at
+# the PC trough. In the eight-slice chain at 300 MHz a stage whose D arrives
+# just past Th clocks out about 100 ps sooner in the next cycle, which the
+# hand sum does not model, so its least margin may lie below the lower sum.
+proc hand_path {slew pc_transition} {
     set vires [libread::read_file [file join $::repo lib vires_typ_1p20V_25C.lib]]
     set kit [libread::read_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]]
     set clock [libread::timing $vires pterf_1 Q PC rising_edge]
     set sums {}
     foreach {first table} {cell_rise cell_rise cell_fall cell_fall} {
-        set sum [libread::lookup $clock $first 0.886 0.001]
+        set sum [libread::interpolate $clock $first $pc_transition 0.001]
         foreach cell {sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd1_1} {
             set sum [expr {$sum + [libread::lookup [libread::timing $kit $cell X A combinational] $table $slew 0.001]}]
         }
@@ -412,21 +580,30 @@ proc hand_path {slew} {
     return [tcl::mathfunc::min {*}$sums]
 }
 
-test chain-hand-margin "hold margin at the typical corner against hand sums" -body {
+test chain-hand-margin "hold margins at the typical corner against hand sums" -body {
     set header [file join $scratch header_typ.sp]
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
     write_file $header ".lib $models mos_tt\n.temp 25\n.param vdd=1.2\n"
     lassign [run_bench real SIGNOFF_HEADER $header PATH $env(PATH) \
         SIGNOFF_NETLIST [file join $repo build extracted pterf_1.spice]] status output
-    set margin [figure $output hold_margin_ps]
-    set timing [libread::timing [libread::read_file [file join $repo lib vires_typ_1p20V_25C.lib]] pterf_1 D PC hold_rising]
-    set hold [tcl::mathfunc::max [libread::lookup $timing rise_constraint 0.02 0.886] \
-                                 [libread::lookup $timing fall_constraint 0.02 0.886]]
-    set path [expr {$margin / 1000.0 + $hold}]
-    set lower [expr {0.95 * [hand_path 0.0186]}]
-    set upper [expr {1.05 * [hand_path 0.0966]}]
-    puts [format "    shortest path %.3f ns from the margin, hand sums %.3f to %.3f ns" $path $lower $upper]
-    list $status [expr {$path >= $lower && $path <= $upper}]
-} -result {0 1}
+    set timing [libread::timing $typical_library pterf_1 D PC hold_rising]
+    set found $status
+    dict for {frequency spec} $chain::frequencies {
+        set suffix [dict get $spec suffix]
+        set pc_transition [dict get $spec pc_transition]
+        set margin [figure $output hold_margin_ps_2$suffix]
+        set hold [tcl::mathfunc::max \
+            [libread::interpolate $timing rise_constraint 0.02 $pc_transition] \
+            [libread::interpolate $timing fall_constraint 0.02 $pc_transition]]
+        set path [expr {$margin / 1000.0 + $hold}]
+        set lower [expr {0.95 * [hand_path 0.0186 $pc_transition]}]
+        set upper [expr {1.05 * [hand_path 0.0966 $pc_transition]}]
+        puts [format "    %s: shortest path %.3f ns from the margin, hand sums %.3f to %.3f ns" \
+            $frequency $path $lower $upper]
+        lappend found [expr {$path >= $lower && $path <= $upper}]
+    }
+    set found
+} -result {0 1 1}
 
+file delete -force $scratch
 cleanupTests
