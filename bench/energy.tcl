@@ -150,6 +150,34 @@ proc energy::falling_crossings {times values level} {
     return $found
 }
 
+# Crossings of a level in either direction, interpolated, as a flat list of
+# time and direction (rise or fall). A value on the level counts as above
+# it. Every value must be a number.
+proc energy::crossings {times values level} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        return -code error "a trace needs matching times and values"
+    }
+    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    foreach time $times value $values {
+        if {![regexp $number $time] || ![regexp $number $value]} {
+            return -code error "trace point '$time' '$value' is not a number"
+        }
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set above [expr {$value >= $level}]
+        if {$above != ($previous_value >= $level)} {
+            set at [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            lappend found $at [expr {$above ? "rise" : "fall"}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
 # Value of a trace at a time, interpolated.
 proc energy::value_at {times values at} {
     if {$at < [lindex $times 0] || $at > [lindex $times end]} {

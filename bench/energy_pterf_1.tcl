@@ -5,6 +5,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. char engine.tcl]
+source [file join $here .. char libread.tcl]
 source [file join $here energy.tcl]
 
 namespace eval bench {
@@ -22,8 +23,18 @@ namespace eval bench {
     variable frequency  333.333333e6
     variable cycles     20
     variable settle     4
-    variable tank       1e-12
     variable clock_edge 0.1e-9
+
+    # The tank is large so that the cell's draw, largest with a late D,
+    # lowers its swing by only a few percent over the run; with 1 pF the
+    # late run lost a tenth of its swing and its account read low. Its peaks
+    # must stay within lock_limit of a period of the D pattern's.
+    variable tank       10e-12
+    variable lock_limit 0.02
+
+    # PC pin capacitance of the cell's Liberty at the corner (F), which
+    # loads the tank
+    variable pc_capacitance ""
 
     # D of the "late" pattern changes this long after the rising PC
     # midpoint (s), and probes names more vectors to save
@@ -39,7 +50,8 @@ namespace eval bench {
 # output into one sg13g2_inv_1 on a load supply. pattern is "0", "1",
 # "toggle" or "late". A toggling D changes at each PC trough, a quarter
 # period before the edge; a late one changes late_delay after each rising
-# PC midpoint, while PC is high.
+# PC midpoint, while PC is high. The tank starts at a PC peak, so its D
+# pattern runs half a period later.
 proc bench::deck {name cell pattern pc_source {setting 0}} {
     variable frequency
     variable cycles
@@ -68,7 +80,10 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
         0 {append text "vin din 0 $high\n"}
         1 {append text "vin din 0 0\n"}
         toggle - late {
-            set shift [expr {$pattern eq "late" ? $period / 4 + $late_delay : 0}]
+            set shift [expr {$pc_source eq "tank" ? $period / 2 : 0}]
+            if {$pattern eq "late"} {
+                set shift [expr {$shift + $period / 4 + $late_delay}]
+            }
             set points [list 0 $high]
             set level 0
             for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
@@ -98,13 +113,12 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
         sine {
             append text "vpc pc 0 sin([expr {$vdd / 2}] [expr {$vdd / 2}] $frequency 0 0 -90)\n"
             set saved "v(pc) i(vpc) i(vcell) v(d) i(vsense)"
-            set analysis "tran 2p [expr {$cycles * $period}] 0 2p"
+            set analysis "tran 2p [stop_time $cycles $period] 0 2p"
             set tolerance "reltol=1e-5 abstol=1e-15"
         }
         tank {
             variable tank
-            set omega [expr {2 * acos(-1) * $frequency}]
-            set inductance [expr {1.0 / ($omega * $omega * $tank)}]
+            set inductance [coil]
             append text "vmid mid 0 [expr {$vdd / 2}]\nvcoil mid coil 0\n"
             append text "lpc coil pc $inductance ic=0\nctank pc 0 $tank\n.ic v(pc)=$vdd\n"
             set saved "v(pc) i(vmid) i(vcoil) i(vcell) v(d) i(vsense)"
@@ -123,7 +137,7 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
             variable square_settings
             lassign [lrange $square_settings [expr {2 * $setting}] [expr {2 * $setting + 1}]] tolerance step
             set saved "v(pc) i(vpc) i(vcell) v(d) i(vsense)"
-            set analysis "tran $step [expr {$cycles * $period}] 0 $step"
+            set analysis "tran $step [stop_time $cycles $period] 0 $step"
         }
     }
     # the accounts subtract energies of similar size, so the solution is
@@ -133,6 +147,13 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "$analysis\nwrdata wave.txt $saved [join $probes]\necho \"vires done 1\"\nquit\n.endc\n.end\n"
     return $text
+}
+
+# End of a transient, 20 ps past the last measured cycle on a round value.
+# Runs of the late pattern that stopped exactly at the end of a cycle were
+# aborted by ngspice on their last step (time step too small).
+proc bench::stop_time {cycles period} {
+    return [format %.6gn [expr {($cycles * $period + 20e-12) * 1e9}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -174,13 +195,15 @@ proc bench::d_power {wave} {
 # Resonant account between the PC peak that ends the settling cycles and the
 # one 16 cycles later: VDD/2 times the net charge of the tank's source, less
 # the rise of the tank's stored energy, plus the cell's VDD energy, less the
-# D pin's. At a peak the coil carries no current, so the tank's energy is all
-# in its capacitor.
+# D pin's. At a peak the coil carries only the cell's PC current, which is
+# not zero while D moves, so the coil's energy is counted with the
+# capacitor's.
 proc bench::resonant_account {wave} {
     variable cycles
     variable settle
     variable tank
     global env
+    set inductance [coil]
     set vdd $env(SIGNOFF_VDD)
     set times [energy::column $wave time]
     set pc [energy::column $wave v(pc)]
@@ -194,10 +217,142 @@ proc bench::resonant_account {wave} {
     set charge [expr {-[energy::integral $times [energy::column $wave i(vmid)] $start $stop]}]
     set first [energy::value_at $times $pc $start]
     set last [energy::value_at $times $pc $stop]
-    set stored_rise [expr {0.5 * $tank * ($last * $last - $first * $first)}]
+    set current [energy::column $wave i(vcoil)]
+    set first_current [energy::value_at $times $current $start]
+    set last_current [energy::value_at $times $current $stop]
+    set stored_rise [expr {0.5 * $tank * ($last * $last - $first * $first)
+                           + 0.5 * $inductance * ($last_current * $last_current - $first_current * $first_current)}]
     set cell [energy::integral $times [vdd_power $wave] $start $stop]
     set d_pin [energy::integral $times [d_power $wave] $start $stop]
     return [expr {($vdd / 2.0 * $charge - $stored_rise + $cell - $d_pin) / $measured}]
+}
+
+# ------------------------------------------------------------------------------
+# Tank
+# ------------------------------------------------------------------------------
+
+# Coil that resonates with a capacitance at a frequency (H)
+proc bench::coil_inductance {frequency capacitance} {
+    if {![char::number $frequency] || $frequency <= 0 || ![char::number $capacitance] || $capacitance <= 0} {
+        return -code error "no coil for $frequency Hz and $capacitance F"
+    }
+    set omega [expr {2 * acos(-1) * $frequency}]
+    return [expr {1.0 / ($omega * $omega * $capacitance)}]
+}
+
+# Coil of the bench's tank, loaded by the cell's PC pin, so that PC keeps
+# the period of the D pattern.
+proc bench::coil {} {
+    variable frequency
+    variable tank
+    variable pc_capacitance
+    if {$pc_capacitance eq ""} {
+        return -code error "the PC pin capacitance that sizes the coil was not read"
+    }
+    return [coil_inductance $frequency [expr {$tank + $pc_capacitance}]]
+}
+
+# Capacitance of a cell's pin in a Liberty library (F)
+proc bench::pin_capacitance {library cell pin} {
+    set scales {ff 1e-15 pf 1e-12}
+    set unit [libread::attribute $library capacitive_load_unit]
+    lassign $unit count name
+    set name [string tolower $name]
+    if {[llength $unit] != 2 || ![char::number $count] || ![dict exists $scales $name]} {
+        return -code error "capacitive_load_unit '$unit' is not a count of ff or pf"
+    }
+    set group [libread::one [libread::one $library cell $cell] pin $pin]
+    set value [libread::attribute $group capacitance]
+    if {![char::number $value] || $value <= 0} {
+        return -code error "$cell/$pin has capacitance '$value'"
+    }
+    return [expr {$value * $count * [dict get $scales $name]}]
+}
+
+# Largest shift of a tank's peaks in the measured window from the D
+# pattern's period (s), and largest fall of a peak below VDD as a share of
+# it. A shift past lock_limit of a period is an error, because D then no
+# longer keeps its place in the cycle.
+proc bench::tank_lock {wave} {
+    variable frequency
+    variable cycles
+    variable settle
+    variable lock_limit
+    global env
+    set vdd $env(SIGNOFF_VDD)
+    set period [expr {1.0 / $frequency}]
+    set times [energy::column $wave time]
+    set pc [energy::column $wave v(pc)]
+    set peaks [energy::peaks $times $pc [expr {0.75 * $vdd}]]
+    if {[llength $peaks] <= $cycles} {
+        return -code error "the tank made [llength $peaks] peaks, too few for $cycles cycles"
+    }
+    set shift 0.0
+    set droop 0.0
+    for {set cycle $settle} {$cycle <= $cycles} {incr cycle} {
+        set at [lindex $peaks $cycle]
+        set shift [energy::larger $shift [expr {abs($at - $cycle * $period)}]]
+        set droop [energy::larger $droop [expr {($vdd - [energy::value_at $times $pc $at]) / $vdd}]]
+    }
+    if {$shift > $lock_limit * $period} {
+        return -code error [format "the tank's peaks moved %.1f ps from the D pattern's, more than %.0f%% of a period" \
+                                [expr {$shift * 1e12}] [expr {$lock_limit * 100}]]
+    }
+    return [list $shift $droop]
+}
+
+# ------------------------------------------------------------------------------
+# Output delay
+# ------------------------------------------------------------------------------
+
+# Tq of a run whose PC is the sine from its trough: the mean, over the
+# measured cycles, of the time from each rising PC midpoint to the first
+# 50% crossing of Q after it, rising or falling. Both edges of Q must occur.
+proc bench::output_delay {wave vdd} {
+    variable frequency
+    variable cycles
+    variable settle
+    set period [expr {1.0 / $frequency}]
+    set found [energy::crossings [energy::column $wave time] [energy::column $wave v(q)] [expr {$vdd / 2.0}]]
+    set total 0.0
+    set directions {}
+    for {set cycle $settle} {$cycle < $cycles} {incr cycle} {
+        set edge [expr {$cycle * $period + $period / 4}]
+        set crossing ""
+        foreach {at direction} $found {
+            if {$at >= $edge && $at < $edge + $period} {
+                set crossing $at
+                lappend directions $direction
+                break
+            }
+        }
+        if {$crossing eq ""} {
+            return -code error "Q made no 50% crossing in the cycle after the PC edge of cycle $cycle"
+        }
+        set total [expr {$total + $crossing - $edge}]
+    }
+    foreach direction {rise fall} {
+        if {$direction ni $directions} {
+            return -code error "Q made no $direction after a PC edge"
+        }
+    }
+    return [expr {$total / ($cycles - $settle)}]
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# ngspice runs at once: VIRES_WORKERS, or one a core
+proc bench::workers {} {
+    global env
+    if {![info exists env(VIRES_WORKERS)]} {
+        return [exec nproc]
+    }
+    if {![regexp {^[1-9][0-9]*$} $env(VIRES_WORKERS)]} {
+        return -code error "VIRES_WORKERS '$env(VIRES_WORKERS)' is not a count of runs"
+    }
+    return $env(VIRES_WORKERS)
 }
 
 # Runs one case and returns the folder of its waveform; a kit cell's run
@@ -232,15 +387,49 @@ proc bench::quoted_idle {idle_0 idle_1} {
 # Run
 # ------------------------------------------------------------------------------
 
+proc bench::run_case {name cell pattern source} {
+    variable folders
+    dict set folders $name [simulate $name $cell $pattern $source]
+}
+
+# Starts a task inside char::run_all, which then waits for it too.
+proc bench::fork {script} {
+    incr ::char::active
+    after 0 [list char::spawn $script]
+}
+
+# The active run, then both late runs, whose D changes the Tq that the
+# active run measured after each edge.
+proc bench::run_active_and_late {} {
+    variable folders
+    variable late_delay
+    global env
+    run_case pterf_active pterf_1 toggle sine
+    set wave [energy::read_wave [file join $char::rundir [dict get $folders pterf_active] wave.txt]]
+    set late_delay [output_delay $wave $env(SIGNOFF_VDD)]
+    fork [list bench::run_case tank_late pterf_1 late tank]
+    run_case pterf_late pterf_1 late sine
+}
+
 proc bench::main {} {
     global env
+    variable pc_capacitance
+    variable probes
+    variable late_delay
     set char::rundir $env(SIGNOFF_DIR)
-    set char::workers [exec nproc]
+    set char::workers [workers]
+    set corner $env(SIGNOFF_CORNER)
+    set liberty [libread::read_corner [file join $::here .. lib vires_$corner.lib] $corner]
+    set pc_capacitance [pin_capacitance $liberty pterf_1 PC]
+    set probes {v(q)}
 
     set cases {
+        pterf_active    pterf_1         toggle sine
+        pterf_late      pterf_1         late   sine
+        tank_active     pterf_1         toggle tank
+        tank_late       pterf_1         late   tank
         pterf_idle_0    pterf_1         0      sine
         pterf_idle_1    pterf_1         1      sine
-        pterf_active    pterf_1         toggle sine
         tank_idle_0     pterf_1         0      tank
         tank_idle_1     pterf_1         1      tank
         dfrbp_idle_0    sg13g2_dfrbp_1  0      square
@@ -248,18 +437,23 @@ proc bench::main {} {
         dfrbp_active    sg13g2_dfrbp_1  toggle square
     }
     variable folders [dict create]
-    set tasks {}
+    set tasks [list bench::run_active_and_late]
     foreach {name cell pattern source} $cases {
-        lappend tasks [list apply {{name cell pattern source} {
-            dict set ::bench::folders $name [bench::simulate $name $cell $pattern $source]
-        }} $name $cell $pattern $source]
+        if {$name ni {pterf_active pterf_late tank_late}} {
+            lappend tasks [list bench::run_case $name $cell $pattern $source]
+        }
     }
     char::run_all $tasks
 
     set figures [dict create]
+    set shift 0.0
+    set droop 0.0
     foreach {name cell pattern source} $cases {
         set wave [energy::read_wave [file join $char::rundir [dict get $folders $name] wave.txt]]
         if {$source eq "tank"} {
+            lassign [tank_lock $wave] tank_shift tank_droop
+            set shift [energy::larger $shift $tank_shift]
+            set droop [energy::larger $droop $tank_droop]
             dict set figures $name [bench::resonant_account $wave]
         } else {
             dict set figures $name [bench::supply_account $wave]
@@ -273,22 +467,36 @@ proc bench::main {} {
     lassign [dict get $figures pterf_idle_$quoted] - delivered returned
     set resonant [dict get $figures tank_idle_$quoted]
     set active [lindex [dict get $figures pterf_active] 0]
+    set late [lindex [dict get $figures pterf_late] 0]
+    set active_resonant [dict get $figures tank_active]
+    set late_resonant [dict get $figures tank_late]
     set reference_idle [energy::larger [lindex [dict get $figures dfrbp_idle_0] 0] [lindex [dict get $figures dfrbp_idle_1] 0]]
     set reference_active [lindex [dict get $figures dfrbp_active] 0]
+    set measured [expr {$::bench::cycles - $::bench::settle}]
 
     puts [format "idle_d0_fj = %.5f" [expr {$idle_0 * 1e15}]]
     puts [format "idle_d1_fj = %.5f" [expr {$idle_1 * 1e15}]]
     puts [format "idle_fj = %.5f" [expr {$idle * 1e15}]]
     puts [format "active_fj = %.5f" [expr {$active * 1e15}]]
+    puts [format "active_late_fj = %.5f" [expr {$late * 1e15}]]
+    puts [format "tq_ps = %.1f" [expr {$late_delay * 1e12}]]
     puts [format "resonant_idle_fj = %.5f" [expr {$resonant * 1e15}]]
-    puts [format "pc_delivered_fj = %.5f" [expr {$delivered * 1e15 / ($::bench::cycles - $::bench::settle)}]]
-    puts [format "pc_returned_fj = %.5f" [expr {$returned * 1e15 / ($::bench::cycles - $::bench::settle)}]]
+    puts [format "active_resonant_fj = %.5f" [expr {$active_resonant * 1e15}]]
+    puts [format "active_late_resonant_fj = %.5f" [expr {$late_resonant * 1e15}]]
+    puts [format "pc_delivered_fj = %.5f" [expr {$delivered * 1e15 / $measured}]]
+    puts [format "pc_returned_fj = %.5f" [expr {$returned * 1e15 / $measured}]]
+    puts [format "tank_coil_nh = %.4f" [expr {[coil] * 1e9}]]
+    puts [format "tank_shift_ps = %.1f" [expr {$shift * 1e12}]]
+    puts [format "tank_droop_pct = %.2f" [expr {$droop * 100}]]
     puts [format "dfrbp_idle_fj = %.5f" [expr {$reference_idle * 1e15}]]
     puts [format "dfrbp_active_fj = %.5f" [expr {$reference_active * 1e15}]]
     puts [format "idle_ratio = %.5f" [expr {$idle / $reference_idle}]]
     puts [format "active_ratio = %.5f" [expr {$active / $reference_active}]]
+    puts [format "active_late_ratio = %.5f" [expr {$late / $reference_active}]]
     puts [format "recovery = %.5f" [expr {$returned / $delivered}]]
     puts [format "agreement_pct = %.3f" [energy::error_pct $resonant $idle]]
+    puts [format "active_agreement_pct = %.3f" [energy::error_pct $active_resonant $active]]
+    puts [format "active_late_agreement_pct = %.3f" [energy::error_pct $late_resonant $late]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -34,7 +34,7 @@ proc sweep {frequencies corner} {
     array set env [list SIGNOFF_CORNER $corner SIGNOFF_VDD [dict get $spec vdd] SIGNOFF_HEADER $header \
         SIGNOFF_NETLIST [file normalize build/extracted/pterf_1.spice] SIGNOFF_DIR $folder]
     set char::rundir $folder
-    set char::workers [exec nproc]
+    set char::workers [bench::workers]
 
     set cases {
         idle_0   pterf_1         0      sine

@@ -15,6 +15,7 @@ set vdd         1.20
 set saved_bgerror [interp bgerror {}]
 set saved_pdk     [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
 set saved_vdd     [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : ""}]
+set saved_workers [expr {[info exists env(VIRES_WORKERS)] ? $env(VIRES_WORKERS) : ""}]
 
 source [file join $repo bench energy_pterf_1.tcl]
 
@@ -25,6 +26,8 @@ if {$saved_pdk eq ""} {
     set env(PDK) $saved_pdk
 }
 set env(SIGNOFF_VDD) $vdd
+set saved_bench [list $bench::pc_capacitance $bench::late_delay $bench::probes]
+set bench::pc_capacitance 2.479e-15
 
 # "ok" when value lies within a relative tolerance of expected
 proc near {value expected tolerance} {
@@ -71,9 +74,12 @@ proc sine_wave {pc_current cell_current d_volts d_current} {
 }
 
 # Tank wave from a PC peak at time zero to one cycle past the bench's, the
-# swing decaying with time constant decay, and a constant current drawn
-# from the VDD/2 source.
-proc tank_wave {decay source_current} {
+# swing decaying with time constant decay, a constant current drawn from the
+# VDD/2 source, and a coil current that is a lambda of time.
+proc tank_wave {decay source_current {coil_current ""}} {
+    if {$coil_current eq ""} {
+        set coil_current [list t "expr {-$source_current}"]
+    }
     set period [expr {1.0 / $bench::frequency}]
     set step   [expr {$period / 200}]
     set omega  [expr {2 * $::pi / $period}]
@@ -86,7 +92,7 @@ proc tank_wave {decay source_current} {
         dict lappend wave time      $t
         dict lappend wave v(pc)     [expr {$::vdd / 2 * (1 + exp(-$t / $decay) * cos($omega * $t))}]
         dict lappend wave i(vmid)   [expr {-$source_current}]
-        dict lappend wave i(vcoil)  [expr {-$source_current}]
+        dict lappend wave i(vcoil)  [apply $coil_current $t]
         dict lappend wave i(vcell)  0.0
         dict lappend wave v(d)      0.0
         dict lappend wave i(vsense) 0.0
@@ -320,6 +326,266 @@ test energy-resonant-decaying "decaying tank with source charge" -body {
     near $energy $expected 1e-6
 } -result ok
 
+test energy-resonant-coil "coil energy at the peaks counted with the capacitor's" -body {
+    set start [expr {$bench::settle * $bench_period}]
+    set stop  [expr {$bench::cycles * $bench_period}]
+    set slope [expr {2e-6 / $stop}]
+    set energy [bench::resonant_account [tank_wave 1e300 0.0 [list t "expr {$slope * \$t}"]]]
+    set rise [expr {0.5 * [bench::coil] * $slope * $slope * ($stop * $stop - $start * $start)}]
+    near $energy [expr {-$rise / $measured}] 1e-6
+} -result ok
+
+# ------------------------------------------------------------------------------
+# Tank coil
+# ------------------------------------------------------------------------------
+
+# By hand: omega = 2 pi 333.333 MHz = 2.0944e9 /s, omega^2 = 4.3865e18 /s^2,
+# times 10 pF + 2.479 fF gives 4.3876e7 /H, so the coil is 22.792 nH.
+test energy-coil-hand "loaded tank coil against the hand value" -body {
+    near [bench::coil_inductance 333.333333e6 [expr {10e-12 + 2.479e-15}]] 22.792e-9 1e-4
+} -result ok
+
+test energy-coil-bench "bench coil from the tank and the PC pin" -body {
+    near [bench::coil] 22.792e-9 1e-4
+} -result ok
+
+test energy-coil-unread "no coil before the PC pin is read" -body {
+    set saved $bench::pc_capacitance
+    set bench::pc_capacitance ""
+    set status [catch bench::coil message]
+    set bench::pc_capacitance $saved
+    list $status $message
+} -result {1 {the PC pin capacitance that sizes the coil was not read}}
+
+foreach {name            frequency      capacitance  status} {
+    tiny-capacitance     333.333333e6   1e-21        0
+    zero-capacitance     333.333333e6   0            1
+    negative-capacitance 333.333333e6   -1e-15       1
+    zero-frequency       0              1e-12        1
+    text-capacitance     333.333333e6   abc          1
+} {
+    test energy-coil-$name "coil for $frequency Hz and $capacitance F" -body {
+        catch {bench::coil_inductance $frequency $capacitance}
+    } -result $status
+}
+
+# ------------------------------------------------------------------------------
+# Tank lock
+# ------------------------------------------------------------------------------
+
+# PC of a tank over the bench's cycles and one more, peaking at each k T plus
+# a shift, at VDD less a droop; shifts and droops are dicts by k.
+proc shifted_tank {shifts droops} {
+    set period [expr {1.0 / $bench::frequency}]
+    set times  {}
+    set values {}
+    for {set k 0} {$k <= $bench::cycles + 1} {incr k} {
+        set at [expr {$k * $period + ([dict exists $shifts $k] ? [dict get $shifts $k] : 0.0)}]
+        set peak [expr {$::vdd * (1 - ([dict exists $droops $k] ? [dict get $droops $k] : 0.0))}]
+        if {$k > 0} {
+            lappend times [expr {($k - 0.5) * $period}]
+            lappend values 0.0
+            lappend times [expr {$at - 1e-12}]
+            lappend values [expr {$peak - 0.01}]
+        }
+        lappend times $at [expr {$at + 1e-12}]
+        lappend values $peak [expr {$peak - 0.01}]
+    }
+    return [dict create time $times v(pc) $values]
+}
+
+test energy-lock-ideal "tank on the pattern's period" -body {
+    lassign [bench::tank_lock [tank_wave 1e300 0.0]] shift droop
+    list [expr {$shift < 1e-15}] [expr {$droop < 1e-12}]
+} -result {1 1}
+
+test energy-lock-decaying "droop of a decaying tank at its last peak" -body {
+    lassign [bench::tank_lock [tank_wave [expr {100 * $bench_period}] 0.0]] shift droop
+    near $droop [expr {(1 - exp(-$bench::cycles / 100.0)) / 2}] 1e-9
+} -result ok
+
+foreach {name                shifts                  droops              result} {
+    just-inside              {12 59e-12}             {}                  {59e-12 0}
+    later-larger             {6 30e-12 14 -50e-12}   {6 0.01 14 0.03}    {50e-12 0.03}
+    earlier-larger           {6 -50e-12 14 30e-12}   {6 0.03 14 0.01}    {50e-12 0.03}
+    settling-ignored         {2 200e-12}             {2 0.2}             {0 0}
+} {
+    test energy-lock-$name "tank lock: $name" -body {
+        lassign [bench::tank_lock [shifted_tank $shifts $droops]] shift droop
+        lassign $result expected_shift expected_droop
+        list [expr {abs($shift - $expected_shift) < 1e-16}] [expr {abs($droop - $expected_droop) < 1e-12}]
+    } -result {1 1}
+}
+
+foreach {name                shifts} {
+    just-past                {12 61e-12}
+    just-past-early          {4 -61e-12}
+    just-past-last           {20 61e-12}
+} {
+    test energy-lock-$name "tank lock refused: $name" -body {
+        bench::tank_lock [shifted_tank $shifts {}]
+    } -returnCodes error -match glob -result "the tank's peaks moved 61.0 ps from the D pattern's, more than 2% of a period"
+}
+
+test energy-lock-few-peaks "tank that stops ringing" -body {
+    set wave [shifted_tank {} {}]
+    dict set wave time [lrange [dict get $wave time] 0 41]
+    dict set wave v(pc) [lrange [dict get $wave v(pc)] 0 41]
+    bench::tank_lock $wave
+} -returnCodes error -result "the tank made 10 peaks, too few for 20 cycles"
+
+# ------------------------------------------------------------------------------
+# PC pin capacitance
+# ------------------------------------------------------------------------------
+
+foreach {name        file                        result} {
+    picofarad        pc_pin_pf.lib               ok
+    femtofarad       pc_pin_ff.lib               ok
+} {
+    test energy-pin-$name "PC pin capacitance in $name" -body {
+        set library [libread::read_corner [file join $case_folder $file] typ_1p20V_25C]
+        near [bench::pin_capacitance $library pterf_1 PC] 2.479e-15 1e-9
+    } -result $result
+}
+
+foreach {name        file                        message} {
+    no-capacitance   pc_pin_no_capacitance.lib   "pin (PC) has no capacitance"
+    garbled          pc_pin_garbled.lib          "pterf_1/PC has capacitance '0.00247.9'"
+    zero             pc_pin_zero.lib             "pterf_1/PC has capacitance '0'"
+    unit             pc_pin_unit.lib             "capacitive_load_unit '1 kohm' is not a count of ff or pf"
+} {
+    test energy-pin-$name "PC pin capacitance refused: $name" -body {
+        set library [libread::read_corner [file join $case_folder $file] typ_1p20V_25C]
+        bench::pin_capacitance $library pterf_1 PC
+    } -returnCodes error -result $message
+}
+
+test energy-pin-no-pin "cell without the pin" -body {
+    set library [libread::read_corner [file join $case_folder pc_pin_pf.lib] typ_1p20V_25C]
+    bench::pin_capacitance $library pterf_1 CLK
+} -returnCodes error -result "expected one pin (CLK), found 0"
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+foreach {name         values           result} {
+    rise-then-fall    {0 1.2 0}        {0.5 rise 1.5 fall}
+    fall-then-rise    {1.2 0 1.2}      {0.5 fall 1.5 rise}
+    touch-from-below  {0 0.6 0}        {1.0 rise 1.0 fall}
+    touch-from-above  {1.2 0.6 1.2}    {}
+} {
+    test energy-crossings-$name "50% crossings: $name" -body {
+        energy::crossings {0 1 2} $values 0.6
+    } -result $result
+}
+
+foreach {name         times     values        message} {
+    text-value        {0 1 2}   {0 abc 1.2}   "trace point '1' 'abc' is not a number"
+    nan-time          {0 nan 2} {0 0.6 1.2}   "trace point 'nan' '0.6' is not a number"
+    unequal           {0 1 2}   {0 1.2}       "a trace needs matching times and values"
+    single-point      {0}       {0}           "a trace needs matching times and values"
+} {
+    test energy-crossings-$name "crossings refused: $name" -body {
+        energy::crossings $times $values 0.6
+    } -returnCodes error -result $message
+}
+
+# ------------------------------------------------------------------------------
+# Output delay
+# ------------------------------------------------------------------------------
+
+# Q from 0 V over the bench's cycles. Each cycle lists the times after its
+# rising PC midpoint at which Q flips, each flip a 10 ps ramp.
+proc q_wave {flips} {
+    set period [expr {1.0 / $bench::frequency}]
+    set times  {0.0}
+    set values {0.0}
+    set level  0
+    set cycle  0
+    foreach offsets $flips {
+        foreach offset $offsets {
+            set at [expr {$cycle * $period + $period / 4 + $offset}]
+            lappend times [expr {$at - 5e-12}] [expr {$at + 5e-12}]
+            lappend values [expr {$level * $::vdd}] [expr {(1 - $level) * $::vdd}]
+            set level [expr {1 - $level}]
+        }
+        incr cycle
+    }
+    lappend times [expr {($bench::cycles + 1) * $period}]
+    lappend values [expr {$level * $::vdd}]
+    return [dict create time $times v(q) $values]
+}
+
+# Q rising 500 ps and falling 400 ps after every edge, with one cycle changed
+proc q_flips {{cycle -1} {offsets {}}} {
+    set flips {}
+    for {set k 0} {$k < $bench::cycles} {incr k} {
+        lappend flips [expr {$k % 2 ? 400e-12 : 500e-12}]
+    }
+    if {$cycle >= 0} {
+        lset flips $cycle $offsets
+    }
+    return $flips
+}
+
+proc tq_ps {wave} {
+    expr {[bench::output_delay $wave $::vdd] * 1e12}
+}
+
+# Cycle 10 rises and cycle 11 falls; a flip 6 ps from either end of a
+# cycle's window is just inside or just outside it.
+set period_ps    [expr {1e12 / $bench::frequency}]
+set inside_end   [expr {($period_ps - 6) * 1e-12}]
+set outside_end  [expr {($period_ps + 6) * 1e-12}]
+
+foreach {name               cycle  offsets                        expected} {
+    both-edges              -1     {}                             450.0
+    rise-glitch-first       10     {300e-12 310e-12 500e-12}      437.5
+    fall-glitch-first       11     {300e-12 310e-12 400e-12}      443.75
+    just-after-edge         10     6e-12                          {450.0 - 494.0 / 16}
+    just-inside-cycle       10     $inside_end                    {450.0 + ($period_ps - 506) / 16}
+} {
+    test energy-tq-$name "Tq: $name" -body {
+        near [tq_ps [q_wave [q_flips $cycle [subst $offsets]]]] [expr $expected] 1e-9
+    } -result ok
+}
+
+set no_crossing "Q made no 50% crossing in the cycle after the PC edge of cycle 10"
+foreach {name               cycle  offsets} {
+    missing-crossing        10     {}
+    just-before-edge        10     -6e-12
+    just-past-cycle         10     $outside_end
+} {
+    test energy-tq-$name "Tq refused: $name" -body {
+        tq_ps [q_wave [q_flips $cycle [subst $offsets]]]
+    } -returnCodes error -result $no_crossing
+}
+
+test energy-tq-rises-only "Q that rises after every edge and falls late" -body {
+    tq_ps [q_wave [lrepeat $bench::cycles [list 400e-12 [expr {($period_ps - 100) * 1e-12}]]]]
+} -returnCodes error -result "Q made no fall after a PC edge"
+
+test energy-tq-flat "Q that never moves" -body {
+    tq_ps [q_wave [lrepeat $bench::cycles {}]]
+} -returnCodes error -result "Q made no 50% crossing in the cycle after the PC edge of cycle 4"
+
+test energy-tq-garbled "Q trace with a word in it" -body {
+    set wave [q_wave [q_flips]]
+    dict set wave v(q) [lreplace [dict get $wave v(q)] 7 7 abc]
+    tq_ps $wave
+} -returnCodes error -match glob -result "trace point * 'abc' is not a number"
+
+test energy-tq-short "Q trace shorter than its time" -body {
+    set wave [q_wave [q_flips]]
+    dict set wave v(q) [lrange [dict get $wave v(q)] 1 end]
+    tq_ps $wave
+} -returnCodes error -result "a trace needs matching times and values"
+
+test energy-tq-no-vector "waveform without Q" -body {
+    tq_ps [dict remove [q_wave [q_flips]] v(q)]
+} -returnCodes error -result "the waveform has no vector v(q)"
+
 # ------------------------------------------------------------------------------
 # Error against a reference
 # ------------------------------------------------------------------------------
@@ -397,6 +663,99 @@ test energy-ladder-none "every setting aborted" -body {
 } -result 1
 
 # ------------------------------------------------------------------------------
+# D pattern of the decks
+# ------------------------------------------------------------------------------
+
+# Time of the first D change a deck asks of its driver, the middle of the
+# first ramp of its PWL source.
+proc first_change {text} {
+    if {![regexp -line {^vin din 0 pwl\((.*)\)$} $text -> points]} {
+        return "no PWL source"
+    }
+    return [expr {[lindex $points 2] + 25e-12}]
+}
+
+proc deck_text {pattern source} {
+    foreach {name value} {SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_HEADER header.spice SIGNOFF_NETLIST pterf_1.spice} {
+        set saved($name) [expr {[info exists ::env($name)] ? $::env($name) : ""}]
+        set ::env($name) $value
+    }
+    set status [catch {bench::deck case pterf_1 $pattern $source} text]
+    foreach name [array names saved] {
+        if {$saved($name) eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $saved($name)
+        }
+    }
+    return -code $status $text
+}
+
+# The sine starts at its trough and the tank at its peak, half a period on.
+set bench::late_delay 0.45e-9
+foreach {name          pattern  source  expected} {
+    sine-trough        toggle   sine    {$bench_period}
+    tank-trough        toggle   tank    {1.5 * $bench_period}
+    sine-late          late     sine    {1.25 * $bench_period + 0.45e-9}
+    tank-late          late     tank    {1.75 * $bench_period + 0.45e-9}
+} {
+    test energy-deck-$name "first D change, $pattern on the $source" -body {
+        near [first_change [deck_text $pattern $source]] [expr $expected] 1e-9
+    } -result ok
+}
+set bench::late_delay [lindex $saved_bench 1]
+
+test energy-deck-tank-coil "tank deck holds the loaded coil" -body {
+    regexp -line {^lpc coil pc (\S+) ic=0$} [deck_text toggle tank] -> coil
+    near $coil 22.792e-9 1e-4
+} -result ok
+
+test energy-deck-tank-unread "no tank deck before the PC pin is read" -body {
+    set bench::pc_capacitance ""
+    set status [catch {deck_text toggle tank} message]
+    set bench::pc_capacitance 2.479e-15
+    list $status $message
+} -result {1 {the PC pin capacitance that sizes the coil was not read}}
+
+# ------------------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------------------
+
+proc workers_with {value} {
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(VIRES_WORKERS)
+    } else {
+        set ::env(VIRES_WORKERS) $value
+    }
+    return [bench::workers]
+}
+
+test energy-workers-unset "one worker a core by default" -body {
+    expr {[workers_with unset] == [exec nproc]}
+} -result 1
+
+foreach {name      value} {
+    one            1
+    three          3
+} {
+    test energy-workers-$name "VIRES_WORKERS $value" -body {
+        workers_with $value
+    } -result $value
+}
+
+foreach {name      value} {
+    zero           0
+    negative       -1
+    fraction       2.5
+    empty          {}
+    word           all
+} {
+    test energy-workers-$name "VIRES_WORKERS refused: '$value'" -body {
+        workers_with $value
+    } -returnCodes error -result "VIRES_WORKERS '$value' is not a count of runs"
+}
+
+# ------------------------------------------------------------------------------
 # Cleanup
 # ------------------------------------------------------------------------------
 
@@ -405,5 +764,11 @@ if {$saved_vdd eq ""} {
 } else {
     set env(SIGNOFF_VDD) $saved_vdd
 }
+if {$saved_workers eq ""} {
+    unset -nocomplain env(VIRES_WORKERS)
+} else {
+    set env(VIRES_WORKERS) $saved_workers
+}
+lassign $saved_bench bench::pc_capacitance bench::late_delay bench::probes
 
 cleanupTests
