@@ -26,7 +26,7 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 LIBS      := $(CORNERS:%=build/lib/vires_%.lib)
 CHAR      := $(wildcard char/*.tcl)
 
-.PHONY: all views extracted libs doc update block block-check test constraint signoff check clean
+.PHONY: all views extracted libs doc sizing update block block-check test constraint signoff check clean
 .SECONDEXPANSION:
 
 all: views extracted libs build/verilog/vires.v
@@ -74,6 +74,11 @@ build/verilog/vires.v: lib/vires_typ_1p20V_25C.lib char/verilog.tcl char/libread
 doc: extracted
 	tclsh doc/datasheet.tcl doc/datasheet.rst
 	tclsh bench/energy_sweep.tcl build/doc/energy_frequency.svg
+
+# Sense-device sweep of pterf_1 on its extracted netlist, about 20 minutes
+# on 8 cores; the report is committed and read by the datasheet
+sizing: build/extracted/pterf_1.spice
+	tclsh bench/sizing.tcl doc/sizing/pterf_1.txt
 
 # Copy rebuilt views over the committed ones after a change
 update: all

@@ -217,7 +217,8 @@ proc chain::main {} {
     variable results
     set settings [environment]
     set corner [dict get $settings SIGNOFF_CORNER]
-    set library [libread::read_corner [file join $::root lib vires_$corner.lib] $corner]
+    set folder [expr {[info exists ::env(CHAIN_LIBERTY)] ? $::env(CHAIN_LIBERTY) : [file join $::root lib]}]
+    set library [libread::read_corner [file join $folder vires_$corner.lib] $corner]
     set bits [pattern $cycles]
 
     # both chains at both frequencies, four runs at a time

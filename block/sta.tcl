@@ -50,13 +50,54 @@ dict for {check found} $worst {
     puts [format "sta: worst %-5s %12s at %s, %s to %s" $check $slack $corner $from $to]
 }
 
-if {[llength $failures] > 0} {
-    foreach failure $failures {
+# ------------------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------------------
+
+# A negative slack listed in signoff/pending as block:sta:CHECK_CORNER is
+# printed and does not fail the check; a listed row whose slack is met does,
+# so that the row is removed once it holds.
+set pending_path [block_setting BLOCK_PENDING [file join $repo signoff pending]]
+if {![file readable $pending_path]} {
+    block_fail "cannot read $pending_path"
+}
+set channel [open $pending_path r]
+set listed [dict create]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^block:sta:(setup|hold)_(\S+)\s+(.+)$} $line -> check corner reason]} {
+        if {$corner ni $corner_names} {
+            block_fail "$pending_path lists block:sta:${check}_$corner, a corner that is not timed"
+        }
+        dict set listed "$check at $corner" [string trim $reason]
+    }
+}
+close $channel
+
+set unlisted {}
+foreach failure $failures {
+    if {[dict exists $listed $failure]} {
+        puts "sta: listed miss: $failure ([dict get $listed $failure])"
+    } else {
+        lappend unlisted $failure
+    }
+}
+set stale {}
+dict for {failure reason} $listed {
+    if {$failure ni $failures} {
+        lappend stale $failure
+    }
+}
+
+if {[llength $unlisted] > 0} {
+    foreach failure $unlisted {
         lassign $failure check _ corner
         report_checks -corner $corner -path_delay [dict get {setup max hold min} $check] \
             -fields {slew cap} -digits 3
     }
-    block_fail "negative slack: [join $failures {, }]"
+    block_fail "negative slack: [join $unlisted {, }]"
 }
-puts "sta: PASS"
+if {[llength $stale] > 0} {
+    block_fail "listed in $pending_path but met: [join $stale {, }]"
+}
+puts [expr {[llength $failures] ? "sta: OPEN, every miss listed" : "sta: PASS"}]
 exit 0

@@ -62,16 +62,27 @@ proc characterise {cell} {
     }
 
     # setup and hold, each column searched along the data slew, every point
-    # seeded from the one before
+    # seeded from the one before. The first seeds are straight lines in the
+    # PC period fitted to the typical tables, and later ones move by a share
+    # of the slew step (setup up, hold down, by 0.1 to 0.3 of it there), so
+    # that most searches stay inside their first bracket and the count bound
+    # holds with both histories.
     foreach mode {setup hold} {
         foreach new {1 0} {
             foreach transition $char::constraint_pc {
                 lappend tasks [list apply {{mode new transition} {
-                    set seed [expr {$mode eq "setup" ? 0.0 : 0.4 * [char::period $transition]}]
+                    set period [char::period $transition]
+                    set seed [expr {$mode eq "setup" ? -0.03 * $period : 0.45 * $period - 0.31}]
+                    set drift [expr {$mode eq "setup" ? 0.2 : -0.2}]
+                    set previous ""
                     foreach slew $char::data_slews {
+                        if {$previous ne ""} {
+                            set seed [expr {$seed + $drift * ($slew - $previous)}]
+                        }
                         set value [char::${mode}_time $slew $transition $new $seed]
                         dict set ::results $mode $new $slew $transition $value
                         set seed $value
+                        set previous $slew
                     }
                 }} $mode $new $transition]
             }

@@ -251,8 +251,13 @@ proc char::stored {result new_value} {
 namespace eval char {
     variable trial_count 0
 
-    # the history searched first, and the one then tried at its result
-    variable histories {changed constant}
+    # the history searched first, and the one then tried at its result. The
+    # one that was mostly worse in the first tables goes first, so that the
+    # second is mostly met at once.
+    variable histories {
+        setup {constant changed}
+        hold  {changed constant}
+    }
 }
 
 proc char::trial_name {mode} {
@@ -285,18 +290,19 @@ proc char::hold_check {data_slew transition new_value history} {
 }
 
 # The worse of the two histories. The first is bisected from the seed; the
-# second is tried once at that result and bisected further only where it
-# fails there. step is the direction in which a trial gets easier.
+# second is tried once at that result and, where it fails there, searched
+# onwards from a bracket of two resolution steps, since the histories
+# differ by a few ps. step is the direction in which a trial gets easier.
 proc char::worse_history {mode data_slew transition new_value seed step} {
     variable histories
-    lassign $histories first second
+    lassign [dict get $histories $mode] first second
     set check [${mode}_check $data_slew $transition $new_value $first]
     set result [bisect $check [expr {$seed + 0.04 * $step}] [expr {$seed - 0.04 * $step}] 0.002]
     set check [${mode}_check $data_slew $transition $new_value $second]
     if {[{*}$check $result]} {
         return $result
     }
-    return [bisect $check [expr {$result + 0.04 * $step}] $result 0.002]
+    return [bisect $check [expr {$result + 0.004 * $step}] $result 0.002 0.02]
 }
 
 # Setup time in ns (D before the edge's midpoint is positive)

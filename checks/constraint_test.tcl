@@ -8,9 +8,13 @@ package require Tcl 8.6
 namespace eval constraint {
     variable repo [file dirname [file dirname [file normalize [info script]]]]
 
-    # Grid point, ns
+    # Data ramp, ns, and PC transition of each frequency, ns: 333 MHz is a
+    # grid point, 300 MHz lies between two and is read as OpenSTA would
     variable data_slew      0.2
-    variable pc_transition  0.886
+    variable frequencies    {333 0.886 300 0.984}
+
+    # Trial histories: D changed in the cycle before, or constant
+    variable histories      {changed constant}
 
     # Short trial
     variable short_share    0.3
@@ -66,18 +70,26 @@ proc constraint::offset {mode figure} {
 # Liberty figures
 # ------------------------------------------------------------------------------
 
-# Table values at the grid point, keyed by mode and edge. Every lookup runs
-# before any deck, so a bad Liberty stops the check without simulating.
+# Table values keyed by mode, edge and frequency: at the grid point by
+# exact lookup, between grid points bilinearly. Every lookup runs before any
+# deck, so a bad Liberty stops the check without simulating.
 proc constraint::figures {path corner cell} {
     variable checks
     variable data_slew
-    variable pc_transition
+    variable frequencies
     set library [libread::read_corner $path $corner]
 
     set figures [dict create]
     foreach {mode edge table new_value} $checks {
         set timing [libread::timing $library $cell D PC ${mode}_rising]
-        dict set figures $mode $edge [libread::lookup $timing $table $data_slew $pc_transition]
+        foreach {frequency transition} $frequencies {
+            if {$frequency == 333} {
+                set value [libread::lookup $timing $table $data_slew $transition]
+            } else {
+                set value [libread::interpolate $timing $table $data_slew $transition]
+            }
+            dict set figures $mode $edge $frequency $value
+        }
     }
     return $figures
 }
@@ -86,59 +98,86 @@ proc constraint::figures {path corner cell} {
 # Trials
 # ------------------------------------------------------------------------------
 
-proc constraint::trial {key mode new_value offset} {
+proc constraint::trial {key mode transition new_value offset history} {
     variable data_slew
-    variable pc_transition
     variable results
     set name [string map {" " _} $key]
-    dict set results $key [char::trial $name $mode $data_slew $pc_transition $new_value $offset]
+    dict set results $key [char::trial $name $mode $data_slew $transition $new_value $offset $history]
 }
 
 # Outcome of one trial as the characteriser's searches judge it. Setup also
-# needs Tq within the limit of the early change.
-proc constraint::stores {mode edge new_value which} {
+# needs Tq within the limit of the early change in the same history.
+proc constraint::stores {mode edge frequency history new_value which} {
     variable results
     variable tq_limit
-    set result [dict get $results "$mode $edge $which"]
+    set result [dict get $results "$mode $edge $frequency $history $which"]
     if {![char::stored $result $new_value]} {
         return 0
     }
     if {$mode eq "hold"} {
         return 1
     }
-    set reference [dict get $results "$mode $edge reference"]
+    set reference [dict get $results "$mode $edge $frequency $history reference"]
     set tq [dict get $result tq]
     return [expr {$tq ne "" && $tq <= $tq_limit * [dict get $reference tq]}]
+}
+
+# The stated figure is the worse of the two histories, so both must store
+# at it, and at least one must be disturbed short of it.
+proc constraint::outcome {mode edge frequency new_value} {
+    variable histories
+    set stores 1
+    set disturbed 0
+    foreach history $histories {
+        if {![stores $mode $edge $frequency $history $new_value stated]} {
+            set stores 0
+        }
+        if {![stores $mode $edge $frequency $history $new_value short]} {
+            set disturbed 1
+        }
+    }
+    return [list $stores $disturbed]
 }
 
 proc constraint::simulate {figures} {
     variable checks
     variable results
-    variable pc_transition
+    variable frequencies
+    variable histories
     set results [dict create]
 
     set tasks {}
-    foreach {mode edge table new_value} $checks {
-        set figure [dict get $figures $mode $edge]
-        lappend tasks [list constraint::trial "$mode $edge stated" $mode $new_value \
-            [offset $mode $figure]]
-        lappend tasks [list constraint::trial "$mode $edge short" $mode $new_value \
-            [offset $mode [short_figure $figure]]]
-        if {$mode eq "setup"} {
-            set early [expr {-0.25 * [char::period $pc_transition]}]
-            lappend tasks [list constraint::trial "$mode $edge reference" $mode $new_value $early]
+    foreach {frequency transition} $frequencies {
+        foreach {mode edge table new_value} $checks {
+            set figure [dict get $figures $mode $edge $frequency]
+            foreach history $histories {
+                set key "$mode $edge $frequency $history"
+                lappend tasks [list constraint::trial "$key stated" $mode $transition $new_value \
+                    [offset $mode $figure] $history]
+                lappend tasks [list constraint::trial "$key short" $mode $transition $new_value \
+                    [offset $mode [short_figure $figure]] $history]
+                if {$mode eq "setup"} {
+                    set early [expr {-0.25 * [char::period $transition]}]
+                    lappend tasks [list constraint::trial "$key reference" $mode $transition $new_value \
+                        $early $history]
+                }
+            }
         }
     }
     char::run_all $tasks
 
     # early change must store
-    foreach {mode edge table new_value} $checks {
-        if {$mode ne "setup"} {
-            continue
-        }
-        set reference [dict get $results "$mode $edge reference"]
-        if {![char::stored $reference $new_value] || [dict get $reference tq] eq ""} {
-            return -code error "setup $edge reference run stored nothing"
+    foreach {frequency transition} $frequencies {
+        foreach {mode edge table new_value} $checks {
+            if {$mode ne "setup"} {
+                continue
+            }
+            foreach history $histories {
+                set reference [dict get $results "$mode $edge $frequency $history reference"]
+                if {![char::stored $reference $new_value] || [dict get $reference tq] eq ""} {
+                    return -code error "setup $edge reference run at $frequency MHz ($history) stored nothing"
+                }
+            }
         }
     }
 }
@@ -150,6 +189,7 @@ proc constraint::simulate {figures} {
 proc constraint::main {arguments} {
     variable repo
     variable checks
+    variable frequencies
 
     if {[llength $arguments] != 3} {
         puts stderr "usage: tclsh checks/constraint_test.tcl CORNER LIBERTY CELL"
@@ -191,20 +231,23 @@ proc constraint::main {arguments} {
 
     # report
     set failed 0
-    foreach {mode edge table new_value} $checks {
-        set figure    [dict get $figures $mode $edge]
-        set short     [short_figure $figure]
-        set stores    [stores $mode $edge $new_value stated]
-        set disturbed [expr {![stores $mode $edge $new_value short]}]
-        set verdict   [decision $stores $disturbed]
-        if {$verdict ne "pass"} {
-            incr failed
+    set count 0
+    foreach {frequency transition} $frequencies {
+        foreach {mode edge table new_value} $checks {
+            set figure [dict get $figures $mode $edge $frequency]
+            set short  [short_figure $figure]
+            lassign [outcome $mode $edge $frequency $new_value] stores disturbed
+            set verdict [decision $stores $disturbed]
+            incr count
+            if {$verdict ne "pass"} {
+                incr failed
+            }
+            puts [format "%s %s %d MHz %-5s %-4s %8.4f ns  stores at %.4f: %-3s  disturbed at %.4f: %-3s  %s" \
+                $cell $corner $frequency $mode $edge $figure $figure [expr {$stores ? "yes" : "no"}] \
+                $short [expr {$disturbed ? "yes" : "no"}] $verdict]
         }
-        puts [format "%s %s %-5s %-4s %8.4f ns  stores at %.4f: %-3s  disturbed at %.4f: %-3s  %s" \
-            $cell $corner $mode $edge $figure $figure [expr {$stores ? "yes" : "no"}] \
-            $short [expr {$disturbed ? "yes" : "no"}] $verdict]
     }
-    puts "constraint_test: [expr {[llength $checks] / 4}] checks, $failed failed"
+    puts "constraint_test: $count checks, $failed failed"
     return [expr {$failed > 0}]
 }
 

@@ -7,7 +7,8 @@ VIRES Design Review Record
 
 The findings below come from the review of the plan that preceded design
 work. Each was shown with a concrete failing case. A second reading of the
-plan and the locked specification added two cases (P1 and P2). This record keeps every finding,
+plan and the locked specification added two cases (P1 and P2), and the
+review of the hold remedy added S1 to S6. This record keeps every finding,
 its fix and the test or run that covers it. A finding whose part is not built
 yet is covered by the named row of signoff/pending until that part exists.
 
@@ -33,9 +34,9 @@ The findings of the first review are listed in the table below.
      - PC straps only in PC rows that hold VIRES cells and fill. Every VIRES
        signal pin keeps a Via1 place with its centre at or below y = 1.43 um
        or at or above y = 2.35 um.
-     - checks/via1_place.tcl and its tests (tests/via1_place.test), run on
-       every committed row-cell LEF. The routed block is
-       ``vires:routed:run`` in signoff/pending.
+     - checks/via1_place.tcl and its tests (tests/via1_place.test) on every
+       committed row-cell LEF, and signoff's routed check, which passes DRC
+       and LVS on the LFSR block with its PC rows.
    * - R2
      - A pterf_1 chain with Q wired to D passes data through two stages in
        one cycle, because the cell is transparent while PC is high (Th about
@@ -44,8 +45,11 @@ The findings of the first review are listed in the table below.
      - Liberty states the true hold. Chain slices carry a hold delay so that
        Tq(min) plus the slice delay exceeds Th(max) at every corner, and the
        block's flow repairs hold from the Liberty arcs.
-     - Chain bench rows ``vires:spec:pterf_1_chain_errors`` and
-       ``vires:spec:pterf_1_hold_margin`` and the block, all pending.
+     - Liberty hold tables at three corners, re-simulated by the own
+       constraint test. Chain rows ``pterf_1_chain_errors`` and
+       ``pterf_1_hold_margin`` pass at tt and ss and fail at ff, where the
+       delay-cell slices cannot hold (S1, ``die:chain_hold_fast``). The
+       block's hold at ff is ``block:sta:hold_fast``.
    * - R3
      - pterfr_1 with a clear NMOS on Q leaves Q_N following X while the
        clear is held, so Q and Q_N disagree.
@@ -68,17 +72,17 @@ The findings of the first review are listed in the table below.
      - high
      - Short decks, bisection seeded from the neighbouring grid point, one
        thread a run, a bound of 500 runs a cell and corner.
-     - Not built; the characteriser comes with the Liberty
-       (``vires:liberty:run``). CI prints the time of each step.
+     - char/engine.tcl stops at the 500th run of a cell and corner. CI
+       prints each corner's run count and each step's time.
    * - R6
      - An energy cross-check that adds the rising-half and falling-half
        integrals cannot see a flipped current sign or a wrong window.
      - medium
      - A second, resonant account on an LC tank, and an RC hand check of
        both loss and recovery.
-     - ``vires:spec:pterf_1_accounting``, ``vires:spec:energy_rc_loss``,
-       ``vires:spec:energy_rc_recovery`` and ``fault:energy_bench_pc_sign``,
-       all pending.
+     - Spec rows ``pterf_1_accounting``, ``energy_rc_loss`` and
+       ``energy_rc_recovery`` at three corners, and the fault
+       energy_pc_sign, which ``pterf_1_accounting`` catches.
    * - R7
      - With the machine's default PDK (another kit), the kit's .spiceinit
        cannot find cornerMOSlv.lib and every ngspice run fails.
@@ -92,8 +96,9 @@ The findings of the first review are listed in the table below.
      - high
      - Every TERF cell gives its own vectors, and the project's own
        constraint test re-simulates setup and hold.
-     - ``vires:logic:pterf_1/*`` is pending until the vectors come with the
-       Liberty; the failure is seen today in signoff's logic check.
+     - signoff's logic and arcs checks on pterf_1 with its own vectors at
+       three corners, and checks/constraint_test.tcl at three corners and
+       at 300 MHz (tests/constraint_test.test).
 
 3. Cases of the second reading
 ==============================
@@ -135,7 +140,82 @@ simulated.
      - ``die:pc_pad_bond_pad`` in signoff/pending, with the pad's other
        rows.
 
-4. Layout notes
+4. Review of the hold remedy
+============================
+
+After the first layout, pterf_1 was measured transparent while PC is high,
+and a change of the sense-device ratio was proposed to make it
+edge-triggered. The changed plan was reviewed with schematic-level ngspice
+runs, and the proposal was dropped. The cell keeps the flipping ratio, and
+pTERF and nTERF stages alternate. The findings are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With PMOS of 0.15 um against pull-downs of 0.30 um, a late pull-down
+       flips the pair. Th is 0.99 ns at tt and 1.14 ns at ff, hold repair
+       adds 33 buffers to a 16-flip-flop block, and the chain with
+       delay-cell slices makes 49 shift errors at ff.
+     - high
+     - Data inputs of pTERF cells change only while PC is low. Chains and
+       blocks alternate pTERF and nTERF stages. The fast corner joins the
+       specification, with a chain row at 300 MHz.
+     - Chain rows ``pterf_1_chain_errors``, ``pterf_1_chain_errors_300mhz``
+       and ``pterf_1_hold_margin`` at three corners, pending at ff as
+       ``die:chain_hold_fast`` until the two-phase slices. The block's hold
+       buffers and slack at ff are in its report and in
+       ``block:sta:hold_fast``.
+   * - S2
+     - With the holding ratio, Th with D changed in the previous cycle is
+       about twice Th with D constant, and exceeds Tq at ff.
+     - high
+     - The holding ratio is dropped. Setup and hold are characterised from
+       the worse of the two histories.
+     - char/flipflop.tcl searches both histories. checks/constraint_test.tcl
+       re-simulates both at three corners and at 300 MHz.
+   * - S3
+     - With the holding ratio, a change of D while PC is high makes the
+       late pull-down fight the PMOS until PC falls (45 to 170 fJ per change).
+     - high
+     - The flipping ratio is kept for every pTERF cell. The energy bench
+       adds an active figure with D changing a Tq after the edge.
+     - The sizing sweep (bench/sizing.tcl) keeps only sizes whose PC energy
+       per late change is under 10 fJ at every corner. The energy bench
+       prints the late active figure.
+   * - S4
+     - nterf_1 with mirrored holding widths fails to capture at tt, because
+       the floating node is bootstrapped above VDD and overpowers the weak
+       pull-up.
+     - high
+     - nterf_1 is sized by its own sweep with a capture scan over the whole
+       period at every corner and at 300 and 500 MHz.
+     - nterf_1 is not built; its checks are pending
+       (``vires:lvs:nterf_1`` and the rows beside it).
+   * - S5
+     - pterfr_1 with weak pull-downs and a reset PMOS that holds D_b at 85 to
+       91% of VDD resets one or two edges late at ss.
+     - high
+     - The reset is judged by storing 0 at the next edge with the held node
+       below 0.25 V at every corner and at 500 MHz.
+     - pterfr_1 is not built; its checks are pending
+       (``vires:lvs:pterfr_1`` and the rows beside it).
+   * - S6
+     - Dropping the own constraint test wherever signoff's logic walk passes
+       would leave the history-dependent hold unchecked.
+     - medium
+     - Every TERF cell keeps its own vectors and the own constraint test.
+     - The own vectors of pterf_1 in signoff/vires.toml and
+       checks/constraint_test.tcl, run by ``make check``.
+
+5. Layout notes
 ===============
 
 The architecture gives Via1 centres at or below 1.43 um and at or above

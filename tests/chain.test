@@ -131,6 +131,10 @@ test chain-pc-transitions "PC transition of each run against the sine" -body {
     set found
 } -result {1 1}
 
+# The limit and stand-in tests read case copies of the Liberty, whose tables
+# the hand figures below were worked from; the real chains read the library.
+set case_liberty    [file join $repo tests cases chain]
+set case_library    [libread::read_corner [file join $case_liberty vires_typ_1p20V_25C.lib] typ_1p20V_25C]
 set typical_library [libread::read_corner [file join $repo lib vires_typ_1p20V_25C.lib] typ_1p20V_25C]
 
 proc rounded_limits {limits} {
@@ -142,7 +146,7 @@ proc rounded_limits {limits} {
 }
 
 test chain-hold-limits-grid "hold limits at 333 MHz are the table's own" -body {
-    rounded_limits [chain::hold_limits $typical_library pterf_1 0.886]
+    rounded_limits [chain::hold_limits $case_library pterf_1 0.886]
 } -result {0.02000 1.07318 0.20000 1.01443 1.00000 0.87911}
 
 # Share of the way from 0.886 to 1.476 ns: 0.098 / 0.590 = 0.16610. At slew
@@ -150,15 +154,15 @@ test chain-hold-limits-grid "hold limits at 333 MHz are the table's own" -body {
 # 1.22446; at slew 1.0 the rise limit, 0.87911 + 0.16610 (1.77710 - 0.87911)
 # = 1.02827.
 test chain-hold-limits-300mhz "hold limits at the 300 MHz transition" -body {
-    rounded_limits [chain::hold_limits $typical_library pterf_1 0.984]
+    rounded_limits [chain::hold_limits $case_library pterf_1 0.984]
 } -result {0.02000 1.22446 0.20000 1.16571 1.00000 1.02827}
 
 test chain-hold-limits-outside "a PC transition below the table" -body {
-    chain::hold_limits $typical_library pterf_1 0.5
+    chain::hold_limits $case_library pterf_1 0.5
 } -returnCodes error -result {rise_constraint index_2 point 0.5 outside 0.59000 to 1.47600}
 
 test chain-hold-limits-no-cell "a cell the Liberty lacks" -body {
-    chain::hold_limits $typical_library nterf_1 0.984
+    chain::hold_limits $case_library nterf_1 0.984
 } -returnCodes error -result {expected one cell (nterf_1), found 0}
 
 # ------------------------------------------------------------------------------
@@ -375,6 +379,7 @@ proc run_bench {mode args} {
         SIGNOFF_HEADER   [file join $::scratch header.sp] \
         SIGNOFF_NETLIST  [file join $::scratch pterf_1.spice] \
         CHAIN_FAKE       $mode \
+        CHAIN_LIBERTY    $::case_liberty \
         PATH             $::fake_bin:$::env(PATH)]
     set settings [dict merge $settings $args]
     set saved [dict create]
@@ -585,6 +590,7 @@ test chain-hand-margin "hold margins at the typical corner against hand sums" -b
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
     write_file $header ".lib $models mos_tt\n.temp 25\n.param vdd=1.2\n"
     lassign [run_bench real SIGNOFF_HEADER $header PATH $env(PATH) \
+        CHAIN_LIBERTY [file join $repo lib] \
         SIGNOFF_NETLIST [file join $repo build extracted pterf_1.spice]] status output
     set timing [libread::timing $typical_library pterf_1 D PC hold_rising]
     set found $status

@@ -67,6 +67,49 @@ foreach {name figure shortfall short} {
     } -result [list $shortfall $short]
 }
 
+# ------------------------------------------------------------------------------
+# Two histories
+# ------------------------------------------------------------------------------
+
+# Trial results for one hold check: "stores" marks the trials that keep Q
+proc hold_results {stores} {
+    set constraint::results [dict create]
+    foreach history {changed constant} {
+        foreach which {stated short} {
+            set kept [expr {"$history $which" in $stores}]
+            dict set constraint::results "hold fall 333 $history $which" \
+                [dict create qend [expr {$kept ? 1.2 : 0.0}] worst [expr {$kept ? 1.2 : 0.0}] back 0 tq ""]
+        }
+    }
+}
+
+# engine.tcl sets PDK and the background error handler for the whole
+# interpreter, so both are put back for the files that follow.
+set saved_bgerror [interp bgerror {}]
+set saved_pdk     [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
+source [file join $repo char engine.tcl]
+source [file join $repo char flipflop.tcl]
+interp bgerror {} $saved_bgerror
+if {$saved_pdk eq ""} {
+    unset -nocomplain env(PDK)
+} else {
+    set env(PDK) $saved_pdk
+}
+set char::corner typ_1p20V_25C
+
+foreach {name stores expected} {
+    both-short-hold        {{changed stated} {constant stated} {changed short} {constant short}}  {1 0}
+    changed-disturbed      {{changed stated} {constant stated} {constant short}}                  {1 1}
+    constant-disturbed     {{changed stated} {constant stated} {changed short}}                   {1 1}
+    changed-lost           {{constant stated} {constant short}}                                   {0 1}
+    constant-lost          {{changed stated} {changed short}}                                     {0 1}
+} {
+    test constraint-outcome-$name "hold outcome over both histories: $name" -body {
+        hold_results $stores
+        constraint::outcome hold fall 333 1
+    } -result $expected
+}
+
 test constraint-offset-setup "setup figure is D before the edge" -body {
     constraint::offset setup -0.036
 } -result 0.036
@@ -86,6 +129,7 @@ foreach {name corner file cell pattern} {
     no-hold-table    typ_1p20V_25C    no_hold_table.lib  pterf_1  {expected one fall_constraint}
     missing-netlist  typ_1p20V_25C    nocell.lib         nocell   {no netlist .*nocell.spice$}
     unknown-corner   nokit            nocell.lib         pterf_1  {unknown corner nokit$}
+    narrow-range     typ_1p20V_25C    narrow_range.lib   pterf_1  {point 0.984 outside 0.59000 to 0.95000}
 } {
     test constraint-input-$name $file \
         -body [list constraint_result $corner [file join $constraint_cases $file] $cell [list $pattern]] \
@@ -156,18 +200,25 @@ test constraint-setup-late "setup rise 0.3 ns too optimistic" -setup {
     set late_lib [file join $scratch setup_late.lib]
     set late [setup_late_copy $late_lib]
 } -body {
-    set pattern [format {^pterf_1 typ_1p20V_25C setup rise +%.4f ns +stores at %.4f: no .* FAIL$} $late $late]
-    constraint_result $typical $late_lib pterf_1 [list $pattern {^constraint_test: 4 checks, 1 failed$}]
-} -result {1 1 1}
+    set pattern [format {^pterf_1 typ_1p20V_25C 333 MHz setup rise +%.4f ns +stores at %.4f: no .* FAIL$} $late $late]
+    constraint_result $typical $late_lib pterf_1 [list $pattern \
+        {^pterf_1 typ_1p20V_25C 300 MHz setup rise .* FAIL$} \
+        {^pterf_1 typ_1p20V_25C 300 MHz hold  rise .* pass$} \
+        {^constraint_test: 8 checks, 2 failed$}]
+} -result {1 1 1 1 1}
 
 test constraint-typical "committed typical Liberty" -body {
     constraint_result $typical [file join $repo lib vires_typ_1p20V_25C.lib] pterf_1 {
-        {^pterf_1 typ_1p20V_25C setup rise .* pass$}
-        {^pterf_1 typ_1p20V_25C setup fall .* pass$}
-        {^pterf_1 typ_1p20V_25C hold  rise .* pass$}
-        {^pterf_1 typ_1p20V_25C hold  fall .* pass$}
-        {^constraint_test: 4 checks, 0 failed$}
+        {^pterf_1 typ_1p20V_25C 333 MHz setup rise .* pass$}
+        {^pterf_1 typ_1p20V_25C 333 MHz setup fall .* pass$}
+        {^pterf_1 typ_1p20V_25C 333 MHz hold  rise .* pass$}
+        {^pterf_1 typ_1p20V_25C 333 MHz hold  fall .* pass$}
+        {^pterf_1 typ_1p20V_25C 300 MHz setup rise .* pass$}
+        {^pterf_1 typ_1p20V_25C 300 MHz setup fall .* pass$}
+        {^pterf_1 typ_1p20V_25C 300 MHz hold  rise .* pass$}
+        {^pterf_1 typ_1p20V_25C 300 MHz hold  fall .* pass$}
+        {^constraint_test: 8 checks, 0 failed$}
     }
-} -result {0 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

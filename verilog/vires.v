@@ -19,8 +19,8 @@ module pterf_1 (D, PC, Q, Q_N);
     assign Q   = state;
     assign Q_N = ~state;
     specify
-        (posedge PC => (Q +: D)) = (0.598, 0.392);
-        (posedge PC => (Q_N -: D)) = (0.603, 0.386);
-        $setuphold(posedge PC, D, -0.002, 1.014);
+        (posedge PC => (Q +: D)) = (0.592, 0.386);
+        (posedge PC => (Q_N -: D)) = (0.597, 0.380);
+        $setuphold(posedge PC, D, 0.002, 1.001);
     endspecify
 endmodule

@@ -10,8 +10,8 @@ rect -48 350 1296 834
 << nmos >>
 rect 136 96 162 156
 rect 238 96 264 156
-rect 448 96 474 156
-rect 562 96 588 156
+rect 448 96 474 126
+rect 562 96 588 126
 rect 772 96 798 156
 rect 874 96 900 156
 rect 976 96 1002 156
@@ -38,16 +38,20 @@ rect 264 142 332 156
 rect 264 110 286 142
 rect 318 110 332 142
 rect 264 96 332 110
-rect 374 142 448 156
+rect 374 142 434 156
 rect 374 110 388 142
-rect 420 110 448 142
+rect 420 126 434 142
+rect 488 142 548 156
+rect 488 126 502 142
+rect 420 110 448 126
 rect 374 96 448 110
-rect 474 142 562 156
-rect 474 110 502 142
-rect 534 110 562 142
+rect 474 110 502 126
+rect 534 126 548 142
+rect 602 142 662 156
+rect 602 126 616 142
+rect 534 110 562 126
 rect 474 96 562 110
-rect 588 142 662 156
-rect 588 110 616 142
+rect 588 110 616 126
 rect 648 110 662 142
 rect 588 96 662 110
 rect 704 142 772 156
@@ -245,8 +249,8 @@ rect 244 201 474 227
 rect 244 198 264 201
 rect 198 184 264 198
 rect 238 156 264 184
-rect 448 156 474 201
-rect 562 156 588 280
+rect 448 126 474 201
+rect 562 126 588 280
 rect 772 156 798 412
 rect 874 350 900 412
 rect 874 336 940 350

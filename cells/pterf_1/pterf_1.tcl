@@ -19,9 +19,14 @@ row::frame
 # Diffusion
 # ------------------------------------------------------------------------------
 
-# NMOS strips, W 0.30: inverters, sense pull-downs, NOR pull-downs
+# NMOS strips: inverters and NOR pull-downs at W 0.30, the sense pull-downs
+# at W 0.15 with contact heads kept 0.07 clear of the gate poly
 row::rect ndiff  0.34 0.48 1.66 0.78
-row::rect ndiff  1.87 0.48 3.31 0.78
+row::rect ndiff  1.87 0.48 2.17 0.78
+row::rect ndiff  2.17 0.48 2.44 0.63
+row::rect ndiff  2.44 0.48 2.74 0.78
+row::rect ndiff  2.74 0.48 3.01 0.63
+row::rect ndiff  3.01 0.48 3.31 0.78
 row::rect ndiff  3.52 0.48 5.86 0.78
 
 # PMOS strips: inverters and NOR stacks at W 0.30, the cross-coupled pair at

@@ -37,9 +37,13 @@ Sign-off is the installed command `signoff`, which this project needs and does
 not ship. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending.
 
-`make` also characterises every cell at both corners and builds the routed
-LFSR self-test block. `make check` runs, in order, the tests, the block's
-static timing at both corners, the constraint re-simulation and signoff.
+`make` also characterises every cell at the three corners of the
+specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C) and
+builds the routed LFSR self-test block. `make check` runs, in order, the
+tests, the block's static timing at the three corners, the constraint
+re-simulation at each corner and at 300 MHz, and signoff. `make sizing`
+reruns the sense-device sweep of pterf_1 and rewrites doc/sizing/pterf_1.txt,
+which is committed.
 `make doc` writes doc/datasheet.rst from the Liberty files and the benches of
 the last signoff run, and a plot of energy per cycle against PC frequency into
 build/doc/.
@@ -62,7 +66,7 @@ ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
 | verilog/vires.v               | models with delays from Liberty (generated)   |
 | layout/                       | Magic helpers shared by the cells             |
 | char/                         | characteriser, Liberty and Verilog writers    |
-| bench/                        | energy, RC and chain benches run by signoff   |
+| bench/                        | energy, RC and chain benches, sizing sweep    |
 | block/                        | LFSR self-test block: RTL, flow and STA       |
 | checks/                       | the project's own checks                      |
 | signoff/                      | signoff configuration, locked limits, pending |
