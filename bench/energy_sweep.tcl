@@ -154,6 +154,7 @@ proc plot {rows path} {
 if {[catch {
     set rows [sweep $frequencies $corner]
     set table [file rootname $output].csv
+    file mkdir [file dirname $table]
     set channel [open $table w]
     puts $channel "frequency_mhz,pterf_1_idle_fj,pterf_1_active_fj,dfrbp_1_idle_fj,dfrbp_1_active_fj"
     foreach row $rows {

@@ -125,10 +125,11 @@ simulated.
      - The chain bench and the block's hold analysis also run at ff,
        1.32 V, -40 C and at the lowest PC frequency allowed, before the
        hold remedy is chosen. The slow-corner setup check stays.
-     - The case holds. bench/chain_pterf_1.tcl run by hand with the mos_ff
-       models at 1.32 V and -40 C on the extracted pterf_1 gives 49 shift
-       errors in the chains of 2 and 8 slices, with three delay cells a
-       slice and with four. Open as ``die:chain_hold_fast``.
+     - The case holds. The chain bench, run by signoff at the three corners
+       and at 333 and 300 MHz, gives 49 shift errors at ff at both
+       frequencies and 19 at tt at 300 MHz (signoff run of 2026-12-21
+       00:22 UTC). Open as ``die:chain_hold_fast`` and the three chain rows
+       of the specification.
    * - P2
      - pc_pad is 80 x 180 um and carries every sg13g2_io rail, which fill
        Metal3 to TopMetal2 over the whole height but a 7 um gap. A TopMetal2
