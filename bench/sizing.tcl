@@ -231,11 +231,13 @@ proc sizing::measure {corner pair pulldown folder} {
     char::run_all $tasks
 
     set vdd $env(SIGNOFF_VDD)
-    set figures [dict create]
+    set waves [dict create]
     foreach name {idle_0 idle_1 active late} {
-        set wave [energy::read_wave [file join $folder $name wave.txt]]
-        dict set figures $name [lindex [bench::supply_account $wave] 0]
-        dict set waves $name $wave
+        dict set waves $name [energy::read_wave [file join $folder $name wave.txt]]
+    }
+    set figures [dict create]
+    foreach name {idle_0 idle_1} {
+        dict set figures $name [lindex [bench::supply_account [dict get $waves $name]] 0]
     }
     set late_wave [dict get $waves late]
     set times [energy::column $late_wave time]
@@ -331,7 +333,11 @@ proc sizing::report {results chosen period_ns stamp drawn} {
         set held {}
         set setup {}
         set reasons {}
-        dict for {corner figures} $by_corner {
+        foreach corner $corners {
+            if {![dict exists $by_corner $corner]} {
+                return -code error "point $point has no figures at $corner"
+            }
+            set figures [dict get $by_corner $corner]
             lappend late [dict get $figures late_fj]
             lappend held [dict get $figures held_v]
             lappend setup [dict get $figures setup_ps]

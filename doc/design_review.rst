@@ -146,10 +146,10 @@ simulated.
 
 After the first layout, pterf_1 was measured transparent while PC is high,
 and a change of the sense-device ratio was proposed to make it
-edge-triggered. The changed plan was reviewed with schematic-level ngspice
-runs, and the proposal was dropped. The cell keeps the flipping ratio, and
-pTERF and nTERF stages alternate. The findings are listed in the table
-below.
+edge-triggered. The changed plan was worked through by reading and by
+schematic-level ngspice runs of the pterf_1 schematic, and the proposal was
+dropped. The cell keeps the flipping ratio, and pTERF and nTERF stages
+alternate. The findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1

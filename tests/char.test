@@ -529,6 +529,124 @@ test second-setup-after "D 10 ps after the stated setup time is not" -body {
 } -result 0
 
 # ------------------------------------------------------------------------------
+# Worse of two histories
+# ------------------------------------------------------------------------------
+
+# Stand-in checks: a trial passes past a threshold of its history, and each
+# call is counted. Setup offsets pass below the threshold, hold above.
+proc stand_in_check {mode history offset} {
+    incr ::history_calls
+    set threshold [dict get $::history_thresholds $history]
+    expr {$mode eq "setup" ? $offset <= $threshold : $offset >= $threshold}
+}
+
+proc history_search {mode thresholds seed} {
+    set ::history_calls 0
+    set ::history_thresholds $thresholds
+    rename char::${mode}_check saved_check
+    proc char::${mode}_check {data_slew transition new_value history} \
+        "list stand_in_check $mode \$history"
+    try {
+        set step [expr {$mode eq "setup" ? -1 : 1}]
+        set result [char::worse_history $mode 0.2 0.886 1 $seed $step]
+    } finally {
+        rename char::${mode}_check {}
+        rename saved_check char::${mode}_check
+    }
+    return $result
+}
+
+# "ok" when the result passes in both histories and lies within 2 ps of the
+# worse threshold
+proc history_case {mode thresholds seed} {
+    set result [history_search $mode $thresholds $seed]
+    set worse [expr {$mode eq "setup" ? min([dict get $thresholds changed], [dict get $thresholds constant])
+                                      : max([dict get $thresholds changed], [dict get $thresholds constant])}]
+    set gap [expr {$mode eq "setup" ? $worse - $result : $result - $worse}]
+    if {$gap >= -1e-12 && $gap <= 0.002} {
+        return ok
+    }
+    return "result $result for the worse threshold $worse"
+}
+
+foreach {name                 mode   changed  constant  seed} {
+    hold-changed-worse        hold   1.020    1.000     1.0
+    hold-constant-worse       hold   1.000    1.020     1.0
+    hold-constant-far-worse   hold   1.000    1.150     1.0
+    hold-equal                hold   1.010    1.010     1.0
+    setup-changed-worse       setup  -0.060   -0.040    -0.05
+    setup-constant-worse      setup  -0.040   -0.060    -0.05
+    setup-changed-far-worse   setup  -0.200   -0.040    -0.05
+    setup-one-step-worse      setup  -0.0410  -0.0400   -0.05
+} {
+    test history-$name "worse history, $mode: changed $changed, constant $constant" \
+        -body [list history_case $mode [dict create changed $changed constant $constant] $seed] -result ok
+}
+
+# The history searched first for each mode is the one that was mostly worse,
+# so a second one that is no worse costs a single trial more than one that is
+# better, and one that is worse costs a search of its own.
+test history-second-trials "trials spent on the second history" -body {
+    set better [history_search hold {changed 1.020 constant 1.000} 1.0]
+    set better_calls $::history_calls
+    history_search hold {changed 1.020 constant 1.020} 1.0
+    set equal_calls $::history_calls
+    history_search hold {changed 1.020 constant 1.100} 1.0
+    set worse_calls $::history_calls
+    list [format %.3f $better] [expr {$equal_calls == $better_calls}] [expr {$worse_calls > $better_calls + 1}]
+} -result {1.020 1 1}
+
+# Levels that D takes in a trial deck, as 0 and 1, and the number of PC
+# cycles, counted as rising crossings of half VDD in the PC source
+proc trial_waves {mode history} {
+    set char::corner typ_1p20V_25C
+    rename char::run saved_run
+    proc char::run {name text expected args} {
+        set ::trial_deck $text
+        return {qend 1.2 qspan 1.2}
+    }
+    try {
+        char::trial wave_check $mode 0.2 0.886 1 0.5 $history
+    } finally {
+        rename char::run {}
+        rename saved_run char::run
+    }
+    foreach source {vd vpc} {
+        regexp -line "^$source \\S+ 0 pwl\\((.*)\\)$" $::trial_deck -> points
+        set values($source) [lmap {time volts} $points {set volts}]
+    }
+    set levels {}
+    foreach volts $values(vd) {
+        set bit [expr {$volts > 0.6}]
+        if {[lindex $levels end] ne $bit} {
+            lappend levels $bit
+        }
+    }
+    set cycles 0
+    foreach previous [lrange $values(vpc) 0 end-1] next [lrange $values(vpc) 1 end] {
+        if {$previous < 0.6 && $next >= 0.6} {
+            incr cycles
+        }
+    }
+    list $levels $cycles
+}
+
+foreach {mode history levels cycles} {
+    setup  changed   {1 0 1}  3
+    setup  constant  {0 1}    2
+    hold   changed   {0 1 0}  2
+    hold   constant  {1 0}    2
+} {
+    test trial-waves-$mode-$history "D and PC of a $mode trial, D $history before" \
+        -body [list trial_waves $mode $history] -result [list $levels $cycles]
+}
+
+test history-unknown-mode "a trial of an unknown kind is refused" -body {
+    set char::corner typ_1p20V_25C
+    char::trial unknown_mode recovery 0.2 0.886 1 0.0 changed
+} -returnCodes error -result {unknown trial recovery changed}
+
+# ------------------------------------------------------------------------------
 # Clean-up
 # ------------------------------------------------------------------------------
 

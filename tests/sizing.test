@@ -226,6 +226,7 @@ foreach {name figures message} {
 proc point {typ_idle {fast_late 1.0}} {
     dict create \
         typ_1p20V_25C   [dict create idle_fj $typ_idle late_fj 1.0 held_v 0.1 setup_ps 0] \
+        slow_1p08V_125C [dict create idle_fj 9.9 late_fj 1.0 held_v 0.1 setup_ps 0] \
         fast_1p32V_m40C [dict create idle_fj 9.9 late_fj $fast_late held_v 0.1 setup_ps 0]
 }
 
@@ -248,6 +249,19 @@ test sizing-choose-none "no passing point is an error" -body {
 test sizing-choose-no-typical "a point without the selection corner fails" -body {
     sizing::choose [dict create {0.15 0.30} [dict create fast_1p32V_m40C [dict create idle_fj 1 late_fj 1 held_v 0.1 setup_ps 0]]] 3.0
 } -returnCodes error -result {point 0.15 0.30 has no figures at typ_1p20V_25C}
+
+test sizing-report-order "failures are listed in corner order, whatever order they arrived in" -body {
+    set late [dict create idle_fj 0.3 late_fj 11.0 held_v 0.1 setup_ps 0]
+    set results [dict create {0.30 0.15} [dict create \
+        fast_1p32V_m40C $late slow_1p08V_125C $late typ_1p20V_25C $late] {0.15 0.15} [point 0.2]]
+    set text [sizing::report $results {0.15 0.15} 3.0 test "pair 0.15 um, pull-downs 0.15 um"]
+    regexp -line {^0.30 +0.15 .*fails: late change 11.00 fJ at typ_1p20V_25C, late change 11.00 fJ at slow_1p08V_125C, late change 11.00 fJ at fast_1p32V_m40C$} $text
+} -result 1
+
+test sizing-report-missing-corner "a point without figures at one corner stops the report" -body {
+    set results [dict create {0.15 0.15} [dict remove [point 0.2] slow_1p08V_125C]]
+    sizing::report $results {0.15 0.15} 3.0 test "pair 0.15 um, pull-downs 0.15 um"
+} -returnCodes error -result {point 0.15 0.15 has no figures at slow_1p08V_125C}
 
 test sizing-report-verdicts "the report marks the choice and names each failure" -body {
     set results [dict create {0.15 0.30} [point 0.2 10.5] {0.30 0.42} [point 0.3]]

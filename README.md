@@ -38,13 +38,14 @@ not ship. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending.
 
 `make` also characterises every cell at the three corners of the
-specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C) and
-builds the routed LFSR self-test block. `make check` runs, in order, the
-tests, the block's static timing at the three corners, the constraint
-re-simulation at each corner and at 300 MHz, and signoff. `make sizing`
-reruns the sense-device sweep of pterf_1 and rewrites doc/sizing/pterf_1.txt,
-which is committed.
-`make doc` writes doc/datasheet.rst from the Liberty files and the benches of
+specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C). `make
+check` builds the routed LFSR self-test block and runs, in order, the tests,
+the block's static timing at the three corners, the constraint
+re-simulation at each corner and at 300 MHz, and signoff. A negative slack
+of the block that signoff/pending lists as block:sta:CHECK_CORNER is printed
+as a listed miss and does not stop the run. `make sizing` reruns the
+sense-device sweep of pterf_1 and rewrites doc/sizing/pterf_1.txt, which is
+committed. `make doc` writes doc/datasheet.rst from the Liberty files and the benches of
 the last signoff run, and a plot of energy per cycle against PC frequency into
 build/doc/.
 
