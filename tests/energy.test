@@ -756,6 +756,61 @@ foreach {name      value} {
 }
 
 # ------------------------------------------------------------------------------
+# Tq of the bench against the Liberty
+# ------------------------------------------------------------------------------
+
+# The bench's active run at the typical corner, twelve cycles, on the
+# extracted netlist. Its Tq, the mean of the rise and the fall of Q after the
+# rising PC midpoints, must lie within 5% of the mean of the committed
+# Liberty's cell_rise and cell_fall at the 333 MHz PC transition and the
+# input capacitance of one sg13g2_inv_1, which the characteriser measured in
+# runs of its own. Timing from the wrong PC edge is off by half a period.
+test energy-tq-liberty "the active run's Tq against the typical Liberty" -body {
+    set folder [file join $repo build scratch energy_tq]
+    file delete -force $folder
+    file mkdir $folder
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel ".lib $models mos_tt\n.temp 25"
+    close $channel
+    set saved [list $bench::cycles $bench::settle $bench::probes [array get env SIGNOFF_*]]
+    array set env [list SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_HEADER $header \
+        SIGNOFF_NETLIST [file join $repo build extracted pterf_1.spice]]
+    set bench::cycles 12
+    set bench::settle 4
+    set bench::probes {v(q)}
+    try {
+        set channel [open [file join $folder deck.sp] w]
+        puts -nonewline $channel [bench::deck tq pterf_1 toggle sine]
+        close $channel
+        file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+        set env(PDK) ihp-sg13g2
+        exec sh -c "cd '$folder' && ngspice -b deck.sp > run.txt 2>&1"
+        set tq [bench::output_delay [energy::read_wave [file join $folder wave.txt]] $vdd]
+    } finally {
+        lassign $saved bench::cycles bench::settle bench::probes signoff
+        foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
+            unset -nocomplain env($name)
+        }
+        array set env $signoff
+        if {$saved_pdk eq ""} {
+            unset -nocomplain env(PDK)
+        } else {
+            set env(PDK) $saved_pdk
+        }
+    }
+
+    set kit [libread::read_file [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]]
+    set load [libread::attribute [libread::one [libread::one $kit cell sg13g2_inv_1] pin A] capacitance]
+    set vires [libread::read_file [file join $repo lib vires_typ_1p20V_25C.lib]]
+    set timing [libread::timing $vires pterf_1 Q PC rising_edge]
+    set stated [expr {([libread::interpolate $timing cell_rise 0.886 $load]
+                       + [libread::interpolate $timing cell_fall 0.886 $load]) / 2 * 1e-9}]
+    near $tq $stated 0.05
+} -result ok
+
+# ------------------------------------------------------------------------------
 # Cleanup
 # ------------------------------------------------------------------------------
 
