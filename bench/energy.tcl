@@ -135,21 +135,6 @@ proc energy::larger {first second} {
     return [expr {$first >= $second ? $first : $second}]
 }
 
-# Times at which a trace crosses level downwards, interpolated.
-proc energy::falling_crossings {times values level} {
-    set found {}
-    set previous_time [lindex $times 0]
-    set previous_value [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$previous_value > $level && $value <= $level && $value != $previous_value} {
-            lappend found [expr {$previous_time + ($previous_value - $level) * ($time - $previous_time) / ($previous_value - $value)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $found
-}
-
 # Crossings of a level in either direction, interpolated, as a flat list of
 # time and direction (rise or fall). A value on the level counts as above
 # it. Every value must be a number.

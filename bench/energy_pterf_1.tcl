@@ -343,6 +343,21 @@ proc bench::output_delay {wave vdd} {
 # Runs
 # ------------------------------------------------------------------------------
 
+# Model header and SIGNOFF_ settings for a run of the bench's decks outside
+# signoff, at one of the characteriser's corners; returns the corner's VDD
+proc bench::outside_signoff {corner netlist folder} {
+    global env
+    set spec [dict get $char::corners $corner]
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel ".lib $models mos_[dict get $spec process]\n.temp [dict get $spec temp]\n.param vdd=[dict get $spec vdd]"
+    close $channel
+    array set env [list SIGNOFF_CORNER $corner SIGNOFF_VDD [dict get $spec vdd] SIGNOFF_HEADER $header \
+        SIGNOFF_NETLIST $netlist SIGNOFF_DIR $folder]
+    return [dict get $spec vdd]
+}
+
 # ngspice runs at once: VIRES_WORKERS, or one a core
 proc bench::workers {} {
     global env

@@ -21,18 +21,10 @@ if {$output eq ""} {
 # The bench reads its corner from the environment that signoff would set; the
 # sweep sets the same names for the typical corner.
 proc sweep {frequencies corner} {
-    global env
-    set spec [dict get $char::corners $corner]
     set folder [file normalize [file join build energy_sweep]]
     file delete -force $folder
     file mkdir $folder
-    set header [file join $folder header.spice]
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    set channel [open $header w]
-    puts $channel ".lib $models mos_[dict get $spec process]\n.temp [dict get $spec temp]\n.param vdd=[dict get $spec vdd]"
-    close $channel
-    array set env [list SIGNOFF_CORNER $corner SIGNOFF_VDD [dict get $spec vdd] SIGNOFF_HEADER $header \
-        SIGNOFF_NETLIST [file normalize build/extracted/pterf_1.spice] SIGNOFF_DIR $folder]
+    bench::outside_signoff $corner [file normalize build/extracted/pterf_1.spice] $folder
     set char::rundir $folder
     set char::workers [bench::workers]
 

@@ -180,7 +180,6 @@ proc sizing::measure {corner pair pulldown folder} {
     variable transition
     variable data_slew
     variable run_limit
-    global env
     file delete -force $folder
     file mkdir $folder
 
@@ -196,17 +195,7 @@ proc sizing::measure {corner pair pulldown folder} {
     puts $channel [resize $text [dict create pair $pair pulldown $pulldown]]
     close $channel
 
-    set spec [dict get $char::corners $corner]
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    set header [file join $folder header.spice]
-    set channel [open $header w]
-    puts $channel ".lib $models mos_[dict get $spec process]\n.temp [dict get $spec temp]"
-    close $channel
-
-    set env(SIGNOFF_CORNER)  $corner
-    set env(SIGNOFF_VDD)     [dict get $spec vdd]
-    set env(SIGNOFF_HEADER)  $header
-    set env(SIGNOFF_NETLIST) $netlist
+    set vdd [bench::outside_signoff $corner $netlist $folder]
     set char::corner  $corner
     set char::netlist $netlist
     set char::rundir  $folder
@@ -230,7 +219,6 @@ proc sizing::measure {corner pair pulldown folder} {
     variable setup [dict create]
     char::run_all $tasks
 
-    set vdd $env(SIGNOFF_VDD)
     set waves [dict create]
     foreach name {idle_0 idle_1 active late} {
         dict set waves $name [energy::read_wave [file join $folder $name wave.txt]]
@@ -428,7 +416,7 @@ proc sizing::main {arguments} {
     if {$output eq ""} {
         return -code error "usage: sizing.tcl REPORT"
     }
-    set workers [expr {[info exists ::env(VIRES_WORKERS)] ? $::env(VIRES_WORKERS) : [exec nproc]}]
+    set workers [bench::workers]
     set folder [file join $::root build sizing pterf_1]
     file delete -force $folder
 

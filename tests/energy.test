@@ -769,14 +769,8 @@ test energy-tq-liberty "the active run's Tq against the typical Liberty" -body {
     set folder [file join $repo build scratch energy_tq]
     file delete -force $folder
     file mkdir $folder
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    set header [file join $folder header.spice]
-    set channel [open $header w]
-    puts $channel ".lib $models mos_tt\n.temp 25"
-    close $channel
     set saved [list $bench::cycles $bench::settle $bench::probes [array get env SIGNOFF_*]]
-    array set env [list SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_HEADER $header \
-        SIGNOFF_NETLIST [file join $repo build extracted pterf_1.spice]]
+    bench::outside_signoff typ_1p20V_25C [file join $repo build extracted pterf_1.spice] $folder
     set bench::cycles 12
     set bench::settle 4
     set bench::probes {v(q)}
@@ -790,8 +784,8 @@ test energy-tq-liberty "the active run's Tq against the typical Liberty" -body {
         set tq [bench::output_delay [energy::read_wave [file join $folder wave.txt]] $vdd]
     } finally {
         lassign $saved bench::cycles bench::settle bench::probes signoff
-        foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
-            unset -nocomplain env($name)
+        foreach name [array names env SIGNOFF_*] {
+            unset env($name)
         }
         array set env $signoff
         if {$saved_pdk eq ""} {
