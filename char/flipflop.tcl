@@ -9,8 +9,12 @@ namespace eval char {
     variable data_slews     {0.02 0.2 1.0}
     variable constraint_pc  {0.590 0.886 1.476}
 
+    # PC edge on which each TERF cell captures
+    variable capture_edges {pterf_1 rising nterf_1 falling}
+
     # cell description, set by char::cell
     variable cell    ""
+    variable edge    rising
     variable ports   {}
     variable data    D
     variable clock   PC
@@ -23,7 +27,13 @@ proc char::cell {name} {
     variable cell
     variable ports
     variable netlist
+    variable edge
+    variable capture_edges
+    if {![dict exists $capture_edges $name]} {
+        return -code error "$name is not a TERF cell of the characteriser"
+    }
     set cell $name
+    set edge [dict get $capture_edges $name]
     if {![file readable $netlist]} {
         return -code error "no netlist $netlist"
     }
@@ -70,6 +80,22 @@ proc char::cycle_points {start transition} {
     return $points
 }
 
+# PC source from points drawn for a rising-edge cell. A falling-edge cell
+# gets the mirror image, VDD less each level, so that every edge, gap and
+# data change keeps its place and only the sense of PC turns over.
+proc char::pc_source {points} {
+    variable edge
+    if {$edge eq "falling"} {
+        set vdd [vdd]
+        set mirrored {}
+        foreach {time volts} $points {
+            lappend mirrored $time [expr {$vdd - $volts}]
+        }
+        set points $mirrored
+    }
+    return "vpc pc 0 [pwl $points]\n"
+}
+
 proc char::level {value} {
     return [expr {$value ? [vdd] : 0}]
 }
@@ -80,11 +106,12 @@ proc char::level {value} {
 
 # One capture of new_value after the cell held the other value, which .ic
 # sets, so that the heaviest loads need no settling cycle. D changes 2.2 ns
-# before the edge, as in use while PC is low: the sense node whose pull-down
-# turns off is coupled below ground and starts the edge from there. The
-# measured edge is a rising half sine after which PC stays high, the stimulus
-# of signoff's arcs check. Returns delay and slew of both outputs (ns) and the
-# VDD energy of the event (pJ) over its window (ns).
+# before the edge, as in use between edges: the sense node whose pull-down
+# (pull-up in nterf_1) turns off is coupled past its rail and starts the
+# edge from there. The measured edge is a rising half sine after which PC
+# stays high, the stimulus of signoff's arcs check, mirrored for a
+# falling-edge cell. Returns delay and slew of both outputs (ns) and the VDD
+# energy of the event (pJ) over its window (ns).
 proc char::capture {name transition load_q load_qn new_value} {
     set vdd [vdd]
     set old [expr {!$new_value}]
@@ -102,7 +129,7 @@ proc char::capture {name transition load_q load_qn new_value} {
 
     set text [header "$name capture"]
     append text [circuit [list Q $load_q Q_N $load_qn]]
-    append text "vpc pc 0 [pwl $pc]\nvd d 0 [pwl $d]\n"
+    append text "[pc_source $pc]vd d 0 [pwl $d]\n"
     append text ".ic v(q)=[level $old] v(q_n)=[level $new_value]\n"
 
     set half [expr {$vdd / 2}]
@@ -134,8 +161,8 @@ proc char::capture {name transition load_q load_qn new_value} {
 # ------------------------------------------------------------------------------
 
 # Each trial ends in the measured cycle, after one or two cycles that set the
-# sense nodes up. A flat low gap after each leaves room for the slowest data
-# ramp. offset is the 50% time of the data change after the measured edge's
+# sense nodes up. A flat gap after each (low, or high for a falling-edge
+# cell) leaves room for the slowest data ramp. offset is the 50% time of the data change after the measured edge's
 # midpoint, negative for a setup trial. history says what D did before:
 #
 #   setup changed   D new, stored; D old in the gap, stored; D new at offset
@@ -143,8 +170,9 @@ proc char::capture {name transition load_q load_qn new_value} {
 #   hold  changed   D old from the start, stored; D new in the gap; D old at offset
 #   hold  constant  D new from the start, stored; D old at offset
 #
-# The sense node that swung last rests near the PMOS threshold while PC is
-# low, so the two histories start the measured edge from different levels.
+# The sense node that swung last rests near the threshold of its device on
+# PC in the gap, so the two histories start the measured edge from different
+# levels.
 proc char::trial {name mode data_slew transition new_value offset {history changed}} {
     set vdd [vdd]
     set old [expr {!$new_value}]
@@ -189,7 +217,7 @@ proc char::trial {name mode data_slew transition new_value offset {history chang
 
     set text [header "$name $mode $history"]
     append text [circuit {Q 0.001 Q_N 0.001}]
-    append text "vpc pc 0 [pwl $pc]\nvd d 0 [pwl $d]\n"
+    append text "[pc_source $pc]vd d 0 [pwl $d]\n"
 
     # settling is taken at 95% so that the 90% limit on the later excursion
     # is not met by interpolation at the settling point itself
@@ -343,7 +371,7 @@ proc char::pin_charge {name pin state} {
         set d [list 0 [level $state]]
         set windows [list 3.9 [expr {$end + 1.9}] [expr {$end + 1.9}] [expr {$end + 4.0 + [period $transition] / 2}]]
     }
-    append text "vpc pc 0 [pwl $pc]\nvd d 0 [pwl $d]\n"
+    append text "[pc_source $pc]vd d 0 [pwl $d]\n"
     lassign $windows rise_from rise_to fall_from fall_to
     set measures [list \
         "qrise integ i(v$lower) from=${rise_from}n to=${rise_to}n" \
@@ -352,6 +380,13 @@ proc char::pin_charge {name pin state} {
         "efall integ i(vvdd) from=${fall_from}n to=${fall_to}n"]
     append text [control 0.01 $fall_to $measures]
     set figures [run $name $text {qrise qfall erise efall}]
+
+    # the mirrored PC of a falling-edge cell falls in the first window
+    variable edge
+    if {$pin eq "PC" && $edge eq "falling"} {
+        set figures [dict create qrise [dict get $figures qfall] qfall [dict get $figures qrise] \
+                                 erise [dict get $figures efall] efall [dict get $figures erise]]
+    }
 
     set capacitance [larger [expr {abs([dict get $figures qrise]) / $vdd * 1e12}] \
                             [expr {abs([dict get $figures qfall]) / $vdd * 1e12}]]
@@ -416,7 +451,7 @@ proc char::completes {name load} {
 
     set text [header "$name completes"]
     append text [circuit [list Q $load Q_N $load]]
-    append text "vpc pc 0 [pwl $pc]\nvd d 0 [pwl $d]\n"
+    append text "[pc_source $pc]vd d 0 [pwl $d]\n"
     append text ".ic v(q)=0 v(q_n)=$vdd\n"
     set measures [list \
         "q1 find v(q) at=[format %.6gn $first]" "qn1 find v(q_n) at=[format %.6gn $first]" \

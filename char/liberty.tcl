@@ -102,7 +102,8 @@ proc char::liberty {corner library} {
     append text "  lu_table_template (driver_waveform_template) {\n    variable_1 : input_net_transition;\n    variable_2 : normalized_voltage;\n"
     append text "    index_1 (\"[numbers $pc_transitions]\");\n    index_2 (\"[numbers $levels]\");\n  }\n"
 
-    # PC edge: the rising half of a sine, as time against normalized voltage
+    # PC edge: the rising half of a sine, as time against normalized voltage.
+    # The falling half is its mirror image, so one table serves both edges.
     append text "  normalized_driver_waveform (driver_waveform_template) {\n    driver_waveform_name : \"pc_sine\";\n"
     append text "    index_1 (\"[numbers $pc_transitions]\");\n    index_2 (\"[numbers $levels]\");\n    values ( \\\n"
     set lines {}
@@ -127,6 +128,7 @@ proc char::liberty {corner library} {
 # ------------------------------------------------------------------------------
 
 proc char::cell_text {cell figures vdd} {
+    variable capture_edges
     variable pc_transitions
     variable loads
     variable data_slews
@@ -150,13 +152,15 @@ proc char::cell_text {cell figures vdd} {
         set when [format "%sD&%sQ" [expr {$data ? "" : "!"}] [expr {$stored ? "" : "!"}]]
         append text "    leakage_power () {\n      when : \"!PC&$when\";\n      value : [format %.5g $value];\n    }\n"
     }
-    append text "    ff (IQ, IQN) {\n      clocked_on : \"PC\";\n      next_state : \"D\";\n    }\n"
+    set edge [dict get $capture_edges $cell]
+    set clock [expr {$edge eq "rising" ? "PC" : "!PC"}]
+    append text "    ff (IQ, IQN) {\n      clocked_on : \"$clock\";\n      next_state : \"D\";\n    }\n"
 
     # D
     set d_cap [larger [dict get $figures pin D 0 capacitance] [dict get $figures pin D 1 capacitance]]
     append text "    pin (D) {\n      direction : input;\n      capacitance : [format %.6f $d_cap];\n"
     foreach mode {setup hold} {
-        append text "      timing () {\n        related_pin : \"PC\";\n        timing_type : ${mode}_rising;\n"
+        append text "      timing () {\n        related_pin : \"PC\";\n        timing_type : ${mode}_$edge;\n"
 
         # rise_constraint is D rising at the constraint time: the new value
         # 1 for setup, a return from 0 to 1 (stored value 0) for hold
@@ -194,7 +198,7 @@ proc char::cell_text {cell figures vdd} {
         set fall_new [expr {!$rise_new}]
         append text "    pin ($pin) {\n      direction : output;\n      function : \"$function\";\n"
         append text "      max_capacitance : [format %.3f [largest_load [dict get $figures completes]]];\n"
-        append text "      timing () {\n        related_pin : \"PC\";\n        timing_type : rising_edge;\n"
+        append text "      timing () {\n        related_pin : \"PC\";\n        timing_type : ${edge}_edge;\n"
         foreach {group new figure} [list cell_rise $rise_new delay rise_transition $rise_new slew \
                                          cell_fall $fall_new delay fall_transition $fall_new slew] {
             append text [table 8 $group delay_template $pc_transitions $loads \

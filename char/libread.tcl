@@ -173,6 +173,18 @@ proc libread::timing {library cell pin related type} {
     return -code error "$cell/$pin has no $type timing on $related"
 }
 
+# Edge on which a flip-flop cell captures, from its ff group: rising for
+# clocked_on "PC", falling for "!PC" or "PC'".
+proc libread::capture_edge {library cell} {
+    set flop [one [one $library cell $cell] ff]
+    set clock [string map {" " ""} [attribute $flop clocked_on]]
+    switch -- $clock {
+        PC {return rising}
+        !PC - PC' {return falling}
+    }
+    return -code error "$cell is clocked on '$clock', not on an edge of PC"
+}
+
 # Value of a table at exact index points.
 proc libread::lookup {timing table first second} {
     set group [one $timing $table]

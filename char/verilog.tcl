@@ -20,26 +20,28 @@ proc verilog::larger {first second} {
     return [expr {$first >= $second ? $first : $second}]
 }
 
-# Specify block of a flip-flop clocked on the rising edge of PC; a check
-# takes the larger of the rise and fall constraints.
+# Specify block of a flip-flop clocked on an edge of PC; a check takes the
+# larger of the rise and fall constraints.
 proc verilog::specify {library cell} {
     variable pc_transition
     variable load
     variable data_slew
+    set edge [libread::capture_edge $library $cell]
+    set event [expr {$edge eq "rising" ? "posedge" : "negedge"}]
     set lines "    specify\n"
     foreach {pin sense} {Q + Q_N -} {
-        set timing [libread::timing $library $cell $pin PC rising_edge]
+        set timing [libread::timing $library $cell $pin PC ${edge}_edge]
         set rise [libread::lookup $timing cell_rise $pc_transition $load]
         set fall [libread::lookup $timing cell_fall $pc_transition $load]
-        append lines [format "        (posedge PC => (%s %s: D)) = (%.3f, %.3f);\n" $pin $sense $rise $fall]
+        append lines [format "        (%s PC => (%s %s: D)) = (%.3f, %.3f);\n" $event $pin $sense $rise $fall]
     }
     set values {}
-    foreach type {setup_rising hold_rising} {
+    foreach type [list setup_$edge hold_$edge] {
         set timing [libread::timing $library $cell D PC $type]
         lappend values [larger [libread::lookup $timing rise_constraint $data_slew $pc_transition] \
                                [libread::lookup $timing fall_constraint $data_slew $pc_transition]]
     }
-    append lines [format "        \$setuphold(posedge PC, D, %.3f, %.3f);\n" {*}$values]
+    append lines [format "        \$setuphold(%s PC, D, %.3f, %.3f);\n" $event {*}$values]
     append lines "    endspecify\n"
     return $lines
 }

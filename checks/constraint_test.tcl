@@ -78,10 +78,10 @@ proc constraint::figures {path corner cell} {
     variable data_slew
     variable frequencies
     set library [libread::read_corner $path $corner]
-
+    set capture [libread::capture_edge $library $cell]
     set figures [dict create]
     foreach {mode edge table new_value} $checks {
-        set timing [libread::timing $library $cell D PC ${mode}_rising]
+        set timing [libread::timing $library $cell D PC ${mode}_$capture]
         foreach {frequency transition} $frequencies {
             if {$frequency == 333} {
                 set value [libread::lookup $timing $table $data_slew $transition]
@@ -91,6 +91,7 @@ proc constraint::figures {path corner cell} {
             dict set figures $mode $edge $frequency $value
         }
     }
+    dict set figures capture $capture
     return $figures
 }
 
@@ -221,6 +222,9 @@ proc constraint::main {arguments} {
     if {[catch {
         set figures [figures $path $corner $cell]
         char::cell $cell
+        if {[dict get $figures capture] ne $char::edge} {
+            error "the Liberty clocks $cell on the [dict get $figures capture] edge, the characteriser on the $char::edge"
+        }
         file delete -force $char::rundir
         file mkdir $char::rundir
         simulate $figures

@@ -170,6 +170,38 @@ test cell-continued "cell, ports on a continuation line" -body {
     set char::ports
 } -result {D PC Q Q_N VDD VSS}
 
+test cell-unknown "cell, a cell the characteriser does not know" -body {
+    set char::netlist $netlist
+    char::cell sg13g2_dfrbp_1
+} -returnCodes error -result {sg13g2_dfrbp_1 is not a TERF cell of the characteriser}
+
+# ------------------------------------------------------------------------------
+# Capture edge
+# ------------------------------------------------------------------------------
+
+# PC levels of the source line for points drawn for a rising-edge cell
+proc pc_levels {cell points} {
+    set char::corner typ_1p20V_25C
+    set char::netlist [file join $::repo cells $cell $cell.spice]
+    char::cell $cell
+    regexp {^vpc pc 0 pwl\((.*)\)\n$} [char::pc_source $points] -> text
+    lmap {time volts} $text {format %.3f $volts}
+}
+
+foreach {cell edge levels} {
+    pterf_1  rising   {0.000 1.200 0.300}
+    nterf_1  falling  {1.200 0.000 0.900}
+} {
+    test capture-edge-$cell "$cell captures on the $edge edge" -body {
+        pc_levels $cell {0 0 1 1.2 2 0.3}
+        set char::edge
+    } -result $edge
+
+    test capture-source-$cell "PC levels of $cell" -body {
+        pc_levels $cell {0 0 1 1.2 2 0.3}
+    } -result $levels
+}
+
 # ------------------------------------------------------------------------------
 # Characteriser main and worker pool
 # ------------------------------------------------------------------------------
@@ -597,9 +629,11 @@ test history-second-trials "trials spent on the second history" -body {
 } -result {1.020 1 1}
 
 # Levels that D takes in a trial deck, as 0 and 1, and the number of PC
-# cycles, counted as rising crossings of half VDD in the PC source
-proc trial_waves {mode history} {
+# cycles, counted as crossings of half VDD in the sense of the cell's capture edge
+proc trial_waves {mode history {cell pterf_1}} {
     set char::corner typ_1p20V_25C
+    set char::netlist [file join $::repo cells $cell $cell.spice]
+    char::cell $cell
     rename char::run saved_run
     proc char::run {name text expected args} {
         set ::trial_deck $text
@@ -623,8 +657,9 @@ proc trial_waves {mode history} {
         }
     }
     set cycles 0
+    set rising [expr {$char::edge eq "rising"}]
     foreach previous [lrange $values(vpc) 0 end-1] next [lrange $values(vpc) 1 end] {
-        if {$previous < 0.6 && $next >= 0.6} {
+        if {$rising ? $previous < 0.6 && $next >= 0.6 : $previous > 0.6 && $next <= 0.6} {
             incr cycles
         }
     }
@@ -639,6 +674,10 @@ foreach {mode history levels cycles} {
 } {
     test trial-waves-$mode-$history "D and PC of a $mode trial, D $history before" \
         -body [list trial_waves $mode $history] -result [list $levels $cycles]
+
+    # the same trial of nterf_1 has as many falling PC edges
+    test trial-waves-nterf-$mode-$history "D and falling PC of an nterf_1 $mode trial, D $history before" \
+        -body [list trial_waves $mode $history nterf_1] -result [list $levels $cycles]
 }
 
 test history-unknown-mode "a trial of an unknown kind is refused" -body {

@@ -107,4 +107,24 @@ test libread-missing-table "a table the timing group lacks" -body {
     libread::interpolate $timing fall_constraint 0.3 2.0
 } -returnCodes error -result {expected one fall_constraint (*), found 0}
 
+# ------------------------------------------------------------------------------
+# Capture edge
+# ------------------------------------------------------------------------------
+
+set edge_library [libread::read_file [file join $repo tests cases libread edges.lib]]
+
+foreach {cell expected} {rising rising falling falling primed falling} {
+    test libread-capture-$cell "capture edge of $cell" -body {
+        libread::capture_edge $edge_library $cell
+    } -result $expected
+}
+
+test libread-capture-other-clock "a flip-flop on another clock is refused" -body {
+    libread::capture_edge $edge_library other_clock
+} -returnCodes error -result {other_clock is clocked on 'CLK', not on an edge of PC}
+
+test libread-capture-no-flop "a cell without an ff group is refused" -body {
+    libread::capture_edge $edge_library no_flop
+} -returnCodes error -result {expected one ff (*), found 0}
+
 cleanupTests
