@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# energy_pterf_1.tcl       energy per cycle of pterf_1 and sg13g2_dfrbp_1
+# energy_flop.tcl          energy per cycle of a TERF cell and sg13g2_dfrbp_1
 # ------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -36,10 +36,29 @@ namespace eval bench {
     # loads the tank
     variable pc_capacitance ""
 
-    # D of the "late" pattern changes this long after the rising PC
+    # D of the "late" pattern changes this long after the capturing PC
     # midpoint (s), and probes names more vectors to save
     variable late_delay 0.35e-9
     variable probes     {}
+
+    # capturing PC midpoint, in periods after the sine's trough
+    variable capture {
+        pterf_1         0.25
+        nterf_1         0.75
+        sg13g2_dfrbp_1  0.25
+    }
+
+    # cells the bench measures
+    variable flops {pterf_1 nterf_1}
+}
+
+# Time of a cell's capturing PC midpoint after the sine's trough (s)
+proc bench::capture_edge {cell period} {
+    variable capture
+    if {![dict exists $capture $cell]} {
+        return -code error "unknown cell '$cell'"
+    }
+    return [expr {[dict get $capture $cell] * $period}]
 }
 
 # ------------------------------------------------------------------------------
@@ -48,10 +67,11 @@ namespace eval bench {
 
 # Cell on its own supply, D through one sg13g2_inv_1 and a sense source, each
 # output into one sg13g2_inv_1 on a load supply. pattern is "0", "1",
-# "toggle" or "late". A toggling D changes at each PC trough, a quarter
-# period before the edge; a late one changes late_delay after each rising
-# PC midpoint, while PC is high. The tank starts at a PC peak, so its D
-# pattern runs half a period later.
+# "toggle" or "late". A toggling D changes a quarter period before each
+# capturing PC midpoint, at the troughs for a rising edge and at the peaks
+# for a falling one. A late D changes late_delay after each capturing
+# midpoint, in the half of PC where the cell must see no change. The tank
+# starts at a PC peak, so its D pattern runs half a period later.
 proc bench::deck {name cell pattern pc_source {setting 0}} {
     variable frequency
     variable cycles
@@ -61,6 +81,7 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
     global env
     set vdd $env(SIGNOFF_VDD)
     set period [expr {1.0 / $frequency}]
+    set edge [capture_edge $cell $period]
     set kit [file join $::here .. build extracted]
 
     set text "* energy $name at $env(SIGNOFF_CORNER)\n.include $env(SIGNOFF_HEADER)\n"
@@ -82,7 +103,9 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
         toggle - late {
             set shift [expr {$pc_source eq "tank" ? $period / 2 : 0}]
             if {$pattern eq "late"} {
-                set shift [expr {$shift + $period / 4 + $late_delay}]
+                set shift [expr {$shift + $edge + $late_delay}]
+            } else {
+                set shift [expr {$shift + $edge - $period / 4}]
             }
             set points [list 0 $high]
             set level 0
@@ -100,8 +123,8 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
     append text "xloadq yq q vddl vss sg13g2_inv_1\nxloadqn yqn q_n vddl vss sg13g2_inv_1\n"
 
     switch -- $cell {
-        pterf_1 {
-            append text "xdut d pc q q_n vddc vss pterf_1\n"
+        pterf_1 - nterf_1 {
+            append text "xdut d pc q q_n vddc vss $cell\n"
         }
         sg13g2_dfrbp_1 {
             append text "xdut q q_n pc d vddc vddc vss sg13g2_dfrbp_1\n"
@@ -113,7 +136,9 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
         sine {
             append text "vpc pc 0 sin([expr {$vdd / 2}] [expr {$vdd / 2}] $frequency 0 0 -90)\n"
             set saved "v(pc) i(vpc) i(vcell) v(d) i(vsense)"
-            set analysis "tran 2p [stop_time $cycles $period] 0 2p"
+            # a run of a falling-edge cell ends half a period later, so
+            # that Q has as long after its last edge as after a rising one
+            set analysis "tran 2p [stop_time [expr {$cycles + $edge / $period - 0.25}] $period] 0 2p"
             set tolerance "reltol=1e-5 abstol=1e-15"
         }
         tank {
@@ -197,7 +222,9 @@ proc bench::d_power {wave} {
 # the rise of the tank's stored energy, plus the cell's VDD energy, less the
 # D pin's. At a peak the coil carries only the cell's PC current, which is
 # not zero while D moves, so the coil's energy is counted with the
-# capacitor's.
+# capacitor's. A toggling D of nterf_1 changes at these peaks, and each
+# change is still counted once, since the window spans whole periods of the
+# two-cycle pattern.
 proc bench::resonant_account {wave} {
     variable cycles
     variable settle
@@ -306,18 +333,20 @@ proc bench::tank_lock {wave} {
 # ------------------------------------------------------------------------------
 
 # Tq of a run whose PC is the sine from its trough: the mean, over the
-# measured cycles, of the time from each rising PC midpoint to the first
-# 50% crossing of Q after it, rising or falling. Both edges of Q must occur.
-proc bench::output_delay {wave vdd} {
+# measured cycles, of the time from each capturing PC midpoint of the cell
+# to the first 50% crossing of Q after it, rising or falling. Both edges of
+# Q must occur.
+proc bench::output_delay {wave vdd {cell pterf_1}} {
     variable frequency
     variable cycles
     variable settle
     set period [expr {1.0 / $frequency}]
+    set offset [capture_edge $cell $period]
     set found [energy::crossings [energy::column $wave time] [energy::column $wave v(q)] [expr {$vdd / 2.0}]]
     set total 0.0
     set directions {}
     for {set cycle $settle} {$cycle < $cycles} {incr cycle} {
-        set edge [expr {$cycle * $period + $period / 4}]
+        set edge [expr {$cycle * $period + $offset}]
         set crossing ""
         foreach {at direction} $found {
             if {$at >= $edge && $at < $edge + $period} {
@@ -415,47 +444,58 @@ proc bench::fork {script} {
 
 # The active run, then both late runs, whose D changes the Tq that the
 # active run measured after each edge.
-proc bench::run_active_and_late {} {
+proc bench::run_active_and_late {cell} {
     variable folders
     variable late_delay
     global env
-    run_case pterf_active pterf_1 toggle sine
-    set wave [energy::read_wave [file join $char::rundir [dict get $folders pterf_active] wave.txt]]
-    set late_delay [output_delay $wave $env(SIGNOFF_VDD)]
-    fork [list bench::run_case tank_late pterf_1 late tank]
-    run_case pterf_late pterf_1 late sine
+    run_case cell_active $cell toggle sine
+    set wave [energy::read_wave [file join $char::rundir [dict get $folders cell_active] wave.txt]]
+    set late_delay [output_delay $wave $env(SIGNOFF_VDD) $cell]
+    fork [list bench::run_case tank_late $cell late tank]
+    run_case cell_late $cell late sine
 }
 
-proc bench::main {} {
+proc bench::main {cell} {
     global env
+    variable flops
     variable pc_capacitance
+    if {$cell ni $flops} {
+        return -code error "unknown cell '$cell', not one of [join $flops {, }]"
+    }
+    set corner $env(SIGNOFF_CORNER)
+    set liberty [libread::read_corner [file join $::here .. lib vires_$corner.lib] $corner]
+    set pc_capacitance [pin_capacitance $liberty $cell PC]
+    measure $cell
+}
+
+# Every case of a cell and of the kit cell, and the figures printed as
+# signoff reads them
+proc bench::measure {cell} {
+    global env
     variable probes
     variable late_delay
     set char::rundir $env(SIGNOFF_DIR)
     set char::workers [workers]
-    set corner $env(SIGNOFF_CORNER)
-    set liberty [libread::read_corner [file join $::here .. lib vires_$corner.lib] $corner]
-    set pc_capacitance [pin_capacitance $liberty pterf_1 PC]
     set probes {v(q)}
 
-    set cases {
-        pterf_active    pterf_1         toggle sine
-        pterf_late      pterf_1         late   sine
-        tank_active     pterf_1         toggle tank
-        tank_late       pterf_1         late   tank
-        pterf_idle_0    pterf_1         0      sine
-        pterf_idle_1    pterf_1         1      sine
-        tank_idle_0     pterf_1         0      tank
-        tank_idle_1     pterf_1         1      tank
-        dfrbp_idle_0    sg13g2_dfrbp_1  0      square
-        dfrbp_idle_1    sg13g2_dfrbp_1  1      square
-        dfrbp_active    sg13g2_dfrbp_1  toggle square
-    }
+    set cases [list \
+        cell_active     $cell           toggle sine   \
+        cell_late       $cell           late   sine   \
+        tank_active     $cell           toggle tank   \
+        tank_late       $cell           late   tank   \
+        cell_idle_0     $cell           0      sine   \
+        cell_idle_1     $cell           1      sine   \
+        tank_idle_0     $cell           0      tank   \
+        tank_idle_1     $cell           1      tank   \
+        dfrbp_idle_0    sg13g2_dfrbp_1  0      square \
+        dfrbp_idle_1    sg13g2_dfrbp_1  1      square \
+        dfrbp_active    sg13g2_dfrbp_1  toggle square \
+    ]
     variable folders [dict create]
-    set tasks [list bench::run_active_and_late]
-    foreach {name cell pattern source} $cases {
-        if {$name ni {pterf_active pterf_late tank_late}} {
-            lappend tasks [list bench::run_case $name $cell $pattern $source]
+    set tasks [list [list bench::run_active_and_late $cell]]
+    foreach {name case_cell pattern source} $cases {
+        if {$name ni {cell_active cell_late tank_late}} {
+            lappend tasks [list bench::run_case $name $case_cell $pattern $source]
         }
     }
     char::run_all $tasks
@@ -463,7 +503,7 @@ proc bench::main {} {
     set figures [dict create]
     set shift 0.0
     set droop 0.0
-    foreach {name cell pattern source} $cases {
+    foreach {name case_cell pattern source} $cases {
         set wave [energy::read_wave [file join $char::rundir [dict get $folders $name] wave.txt]]
         if {$source eq "tank"} {
             lassign [tank_lock $wave] tank_shift tank_droop
@@ -476,13 +516,13 @@ proc bench::main {} {
     }
 
     # idle is the larger of the two D values, for both cells
-    set idle_0 [lindex [dict get $figures pterf_idle_0] 0]
-    set idle_1 [lindex [dict get $figures pterf_idle_1] 0]
+    set idle_0 [lindex [dict get $figures cell_idle_0] 0]
+    set idle_1 [lindex [dict get $figures cell_idle_1] 0]
     lassign [quoted_idle $idle_0 $idle_1] idle quoted
-    lassign [dict get $figures pterf_idle_$quoted] - delivered returned
+    lassign [dict get $figures cell_idle_$quoted] - delivered returned
     set resonant [dict get $figures tank_idle_$quoted]
-    set active [lindex [dict get $figures pterf_active] 0]
-    set late [lindex [dict get $figures pterf_late] 0]
+    set active [lindex [dict get $figures cell_active] 0]
+    set late [lindex [dict get $figures cell_late] 0]
     set active_resonant [dict get $figures tank_active]
     set late_resonant [dict get $figures tank_late]
     set reference_idle [energy::larger [lindex [dict get $figures dfrbp_idle_0] 0] [lindex [dict get $figures dfrbp_idle_1] 0]]
@@ -515,8 +555,13 @@ proc bench::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch bench::main message]} {
-        puts stderr "energy_pterf_1: $message"
+    if {[catch {
+        if {[llength $argv] != 1} {
+            error "usage: energy_flop.tcl CELL, CELL one of [join $bench::flops {, }]"
+        }
+        bench::main [lindex $argv 0]
+    } message]} {
+        puts stderr "energy_flop: $message"
         exit 1
     }
 }

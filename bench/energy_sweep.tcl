@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here energy_pterf_1.tcl]
+source [file join $here energy_flop.tcl]
 
 set frequencies {200e6 333.333333e6 500e6}
 set corner      typ_1p20V_25C

@@ -17,7 +17,7 @@ set saved_pdk     [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
 set saved_vdd     [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : ""}]
 set saved_workers [expr {[info exists env(VIRES_WORKERS)] ? $env(VIRES_WORKERS) : ""}]
 
-source [file join $repo bench energy_pterf_1.tcl]
+source [file join $repo bench energy_flop.tcl]
 
 interp bgerror {} $saved_bgerror
 if {$saved_pdk eq ""} {
@@ -496,8 +496,10 @@ foreach {name         times     values        message} {
 # ------------------------------------------------------------------------------
 
 # Q from 0 V over the bench's cycles. Each cycle lists the times after its
-# rising PC midpoint at which Q flips, each flip a 10 ps ramp.
-proc q_wave {flips} {
+# PC midpoint at which Q flips, each flip a 10 ps ramp. The midpoint lies
+# edge periods after the sine's trough, a quarter for the rising one and
+# three quarters for the falling one.
+proc q_wave {flips {edge 0.25}} {
     set period [expr {1.0 / $bench::frequency}]
     set times  {0.0}
     set values {0.0}
@@ -505,7 +507,7 @@ proc q_wave {flips} {
     set cycle  0
     foreach offsets $flips {
         foreach offset $offsets {
-            set at [expr {$cycle * $period + $period / 4 + $offset}]
+            set at [expr {$cycle * $period + $edge * $period + $offset}]
             lappend times [expr {$at - 5e-12}] [expr {$at + 5e-12}]
             lappend values [expr {$level * $::vdd}] [expr {(1 - $level) * $::vdd}]
             set level [expr {1 - $level}]
@@ -529,8 +531,8 @@ proc q_flips {{cycle -1} {offsets {}}} {
     return $flips
 }
 
-proc tq_ps {wave} {
-    expr {[bench::output_delay $wave $::vdd] * 1e12}
+proc tq_ps {wave {cell pterf_1}} {
+    expr {[bench::output_delay $wave $::vdd $cell] * 1e12}
 }
 
 # Cycle 10 rises and cycle 11 falls; a flip 6 ps from either end of a
@@ -539,27 +541,53 @@ set period_ps    [expr {1e12 / $bench::frequency}]
 set inside_end   [expr {($period_ps - 6) * 1e-12}]
 set outside_end  [expr {($period_ps + 6) * 1e-12}]
 
-foreach {name               cycle  offsets                        expected} {
-    both-edges              -1     {}                             450.0
-    rise-glitch-first       10     {300e-12 310e-12 500e-12}      437.5
-    fall-glitch-first       11     {300e-12 310e-12 400e-12}      443.75
-    just-after-edge         10     6e-12                          {450.0 - 494.0 / 16}
-    just-inside-cycle       10     $inside_end                    {450.0 + ($period_ps - 506) / 16}
+foreach {cell edge prefix} {pterf_1 0.25 energy-tq nterf_1 0.75 energy-tq-nterf} {
+    foreach {name               cycle  offsets                        expected} {
+        both-edges              -1     {}                             450.0
+        rise-glitch-first       10     {300e-12 310e-12 500e-12}      437.5
+        fall-glitch-first       11     {300e-12 310e-12 400e-12}      443.75
+        just-after-edge         10     6e-12                          {450.0 - 494.0 / 16}
+        just-inside-cycle       10     $inside_end                    {450.0 + ($period_ps - 506) / 16}
+    } {
+        test $prefix-$name "Tq of $cell: $name" -body {
+            near [tq_ps [q_wave [q_flips $cycle [subst $offsets]] $edge] $cell] [expr $expected] 1e-9
+        } -result ok
+    }
+
+    set no_crossing "Q made no 50% crossing in the cycle after the PC edge of cycle 10"
+    foreach {name               cycle  offsets} {
+        missing-crossing        10     {}
+        just-before-edge        10     -6e-12
+        just-past-cycle         10     $outside_end
+    } {
+        test $prefix-$name "Tq of $cell refused: $name" -body {
+            tq_ps [q_wave [q_flips $cycle [subst $offsets]] $edge] $cell
+        } -returnCodes error -result $no_crossing
+    }
+}
+
+# Q that flips 450 ps after every midpoint of one sense, measured from the
+# other sense's, reads half a period too long.
+foreach {name               sense    cell     expected} {
+    rising-as-rising        rising   pterf_1  450.0
+    falling-as-falling      falling  nterf_1  450.0
+    falling-as-rising       falling  pterf_1  {$period_ps / 2 + 450.0}
+    rising-as-falling       rising   nterf_1  {$period_ps / 2 + 450.0}
 } {
-    test energy-tq-$name "Tq: $name" -body {
-        near [tq_ps [q_wave [q_flips $cycle [subst $offsets]]]] [expr $expected] 1e-9
+    test energy-tq-edge-$name "Tq of $cell, Q timed from the $sense midpoints" -body {
+        set edge [dict get {rising 0.25 falling 0.75} $sense]
+        near [tq_ps [q_wave [lrepeat [expr {$bench::cycles + 1}] 450e-12] $edge] $cell] [expr $expected] 1e-9
     } -result ok
 }
 
-set no_crossing "Q made no 50% crossing in the cycle after the PC edge of cycle 10"
-foreach {name               cycle  offsets} {
-    missing-crossing        10     {}
-    just-before-edge        10     -6e-12
-    just-past-cycle         10     $outside_end
+foreach {name          cell} {
+    other-cell        pterf_2
+    upper-case        PTERF_1
+    empty             {}
 } {
-    test energy-tq-$name "Tq refused: $name" -body {
-        tq_ps [q_wave [q_flips $cycle [subst $offsets]]]
-    } -returnCodes error -result $no_crossing
+    test energy-tq-cell-$name "Tq refused for cell '$cell'" -body {
+        tq_ps [q_wave [q_flips]] $cell
+    } -returnCodes error -result "unknown cell '$cell'"
 }
 
 test energy-tq-rises-only "Q that rises after every edge and falls late" -body {
@@ -675,12 +703,12 @@ proc first_change {text} {
     return [expr {[lindex $points 2] + 25e-12}]
 }
 
-proc deck_text {pattern source} {
-    foreach {name value} {SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_HEADER header.spice SIGNOFF_NETLIST pterf_1.spice} {
+proc deck_text {pattern source {cell pterf_1}} {
+    foreach {name value} [list SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_HEADER header.spice SIGNOFF_NETLIST $cell.spice] {
         set saved($name) [expr {[info exists ::env($name)] ? $::env($name) : ""}]
         set ::env($name) $value
     }
-    set status [catch {bench::deck case pterf_1 $pattern $source} text]
+    set status [catch {bench::deck case $cell $pattern $source} text]
     foreach name [array names saved] {
         if {$saved($name) eq ""} {
             unset -nocomplain ::env($name)
@@ -692,18 +720,140 @@ proc deck_text {pattern source} {
 }
 
 # The sine starts at its trough and the tank at its peak, half a period on.
+# nterf_1 captures half a period after pterf_1.
 set bench::late_delay 0.45e-9
-foreach {name          pattern  source  expected} {
-    sine-trough        toggle   sine    {$bench_period}
-    tank-trough        toggle   tank    {1.5 * $bench_period}
-    sine-late          late     sine    {1.25 * $bench_period + 0.45e-9}
-    tank-late          late     tank    {1.75 * $bench_period + 0.45e-9}
+foreach {name                cell     pattern  source  expected} {
+    sine-trough              pterf_1  toggle   sine    {$bench_period}
+    tank-trough              pterf_1  toggle   tank    {1.5 * $bench_period}
+    sine-late                pterf_1  late     sine    {1.25 * $bench_period + 0.45e-9}
+    tank-late                pterf_1  late     tank    {1.75 * $bench_period + 0.45e-9}
+    nterf-sine-peak          nterf_1  toggle   sine    {1.5 * $bench_period}
+    nterf-tank-peak          nterf_1  toggle   tank    {2 * $bench_period}
+    nterf-sine-late          nterf_1  late     sine    {1.75 * $bench_period + 0.45e-9}
+    nterf-tank-late          nterf_1  late     tank    {2.25 * $bench_period + 0.45e-9}
 } {
-    test energy-deck-$name "first D change, $pattern on the $source" -body {
-        near [first_change [deck_text $pattern $source]] [expr $expected] 1e-9
+    test energy-deck-$name "first D change of $cell, $pattern on the $source" -body {
+        near [first_change [deck_text $pattern $source $cell]] [expr $expected] 1e-9
     } -result ok
 }
+
+# Middles of all D ramps of a deck's PWL source
+proc d_changes {text} {
+    if {![regexp -line {^vin din 0 pwl\((.*)\)$} $text -> points]} {
+        return -code error "no PWL source"
+    }
+    set found {}
+    foreach {before - after -} [lrange $points 2 end] {
+        lappend found [expr {($before + $after) / 2}]
+    }
+    return $found
+}
+
+# PC of a deck at a time, and whether it rises or falls there, from the
+# deck's own sine source or from its tank, which starts at the peak its .ic
+# sets and rings at the bench's frequency
+proc pc_at {text at} {
+    if {[regexp -line {^vpc pc 0 sin\((\S+) (\S+) (\S+) 0 0 (\S+)\)$} $text -> offset amplitude frequency phase]} {
+        set angle [expr {2 * $::pi * $frequency * $at + $phase * $::pi / 180}]
+        return [list [expr {$offset + $amplitude * sin($angle)}] [expr {cos($angle) > 0 ? "rise" : "fall"}]]
+    }
+    if {[regexp -line {^\.ic v\(pc\)=(\S+)$} $text -> peak]} {
+        set angle [expr {2 * $::pi * $bench::frequency * $at}]
+        return [list [expr {$peak / 2 * (1 + cos($angle))}] [expr {sin($angle) > 0 ? "fall" : "rise"}]]
+    }
+    return -code error "no PC source"
+}
+
+# D changes of a deck that miss their place on PC: toggling ones must sit
+# on a PC level, late ones late_delay after a PC midpoint of one sense. Also
+# counts the changes and those not one period after the one before.
+proc d_misses {text pattern place} {
+    set period [expr {1.0 / $bench::frequency}]
+    set changes [d_changes $text]
+    set misses {}
+    set previous ""
+    foreach at $changes {
+        if {$previous ne "" && abs($at - $previous - $period) > 1e-15} {
+            lappend misses "[format %.4g $at]: [format %.4g [expr {$at - $previous}]] after the one before"
+        }
+        set previous $at
+        if {$pattern eq "toggle"} {
+            lassign [pc_at $text $at] level
+            if {abs($level - $place) > 1e-6 * $::vdd} {
+                lappend misses "[format %.4g $at]: PC at [format %.6f $level] V"
+            }
+        } else {
+            lassign [pc_at $text [expr {$at - $bench::late_delay}]] level sense
+            if {abs($level - $::vdd / 2) > 1e-4 || $sense ne $place} {
+                lappend misses "[format %.4g $at]: PC at [format %.4f $level] V, $sense, late_delay before"
+            }
+        }
+    }
+    return [list [llength $changes] $misses]
+}
+
+# Toggling D at the PC troughs for pterf_1 and at the peaks for nterf_1,
+# each a quarter period before the capturing midpoint; late D after the
+# rising midpoints for pterf_1 and after the falling ones for nterf_1.
+foreach {name                cell     pattern  source  place} {
+    pterf-sine-toggle        pterf_1  toggle   sine    0.0
+    pterf-tank-toggle        pterf_1  toggle   tank    0.0
+    pterf-sine-late          pterf_1  late     sine    rise
+    pterf-tank-late          pterf_1  late     tank    rise
+    nterf-sine-toggle        nterf_1  toggle   sine    $vdd
+    nterf-tank-toggle        nterf_1  toggle   tank    $vdd
+    nterf-sine-late          nterf_1  late     sine    fall
+    nterf-tank-late          nterf_1  late     tank    fall
+} {
+    test energy-deck-place-$name "every D change of $cell, $pattern on the $source" -body {
+        d_misses [deck_text $pattern $source $cell] $pattern [subst $place]
+    } -result [list $bench::cycles {}]
+}
+
+# The same decks read against the other cell's place must miss in every
+# cycle, so that the check above would show a swapped edge.
+foreach {name                cell     pattern  source  place} {
+    nterf-toggle-as-pterf    nterf_1  toggle   sine    0.0
+    pterf-toggle-as-nterf    pterf_1  toggle   tank    $vdd
+    nterf-late-as-pterf      nterf_1  late     tank    rise
+    pterf-late-as-nterf      pterf_1  late     sine    fall
+} {
+    test energy-deck-swapped-$name "D changes of $cell, $pattern on the $source, the other edge" -body {
+        lassign [d_misses [deck_text $pattern $source $cell] $pattern [subst $place]] count misses
+        list $count [llength $misses]
+    } -result [list $bench::cycles $bench::cycles]
+}
 set bench::late_delay [lindex $saved_bench 1]
+
+# A sine run ends as long after its last capturing midpoint for either cell,
+# three quarters of a period and 20 ps, so that Tq of the last cycle can be
+# measured; nterf_1 runs half a period longer.
+foreach {name         cell            edge} {
+    pterf             pterf_1         0.25
+    nterf             nterf_1         0.75
+} {
+    test energy-deck-stop-$name "end of the $cell sine run after its last edge" -body {
+        regexp -line {^tran 2p (\S+)n 0 2p$} [deck_text toggle sine $cell] -> stop
+        set last [expr {($bench::cycles - 1 + $edge) * $bench_period}]
+        near [expr {$stop * 1e-9 - $last}] [expr {0.75 * $bench_period + 20e-12}] 1e-5
+    } -result ok
+}
+
+foreach {name          cell            pattern} {
+    other-cell         pterf_2         toggle
+    other-cell-idle    pterf_2         0
+    upper-case         NTERF_1         late
+} {
+    test energy-deck-cell-$name "no deck of cell $cell" -body {
+        deck_text $pattern sine $cell
+    } -returnCodes error -result "unknown cell '$cell'"
+}
+
+test energy-deck-instance "the cell under test is instantiated by name" -body {
+    lmap cell {pterf_1 nterf_1} {
+        lindex [regexp -line -inline {^xdut .*$} [deck_text 0 sine $cell]] 0
+    }
+} -result {{xdut d pc q q_n vddc vss pterf_1} {xdut d pc q q_n vddc vss nterf_1}}
 
 test energy-deck-tank-coil "tank deck holds the loaded coil" -body {
     regexp -line {^lpc coil pc (\S+) ic=0$} [deck_text toggle tank] -> coil
@@ -756,6 +906,48 @@ foreach {name      value} {
 }
 
 # ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+# Exit status and standard error of the bench run with the given words
+proc bench_command {words} {
+    set status [catch {exec tclsh [file join $::repo bench energy_flop.tcl] {*}$words} message options]
+    set code [lindex [dict get $options -errorcode] 0]
+    if {$code eq "CHILDSTATUS"} {
+        return [list [lindex [dict get $options -errorcode] 2] $message]
+    }
+    return [list $status $code $message]
+}
+
+set usage "energy_flop: usage: energy_flop.tcl CELL, CELL one of pterf_1, nterf_1"
+foreach {name          words                  message} {
+    no-cell            {}                     $usage
+    two-cells          {pterf_1 nterf_1}      $usage
+    other-cell         pterf_2                "energy_flop: unknown cell 'pterf_2', not one of pterf_1, nterf_1"
+    kit-cell           sg13g2_dfrbp_1         "energy_flop: unknown cell 'sg13g2_dfrbp_1', not one of pterf_1, nterf_1"
+    upper-case         PTERF_1                "energy_flop: unknown cell 'PTERF_1', not one of pterf_1, nterf_1"
+    empty              {{}}                   "energy_flop: unknown cell '', not one of pterf_1, nterf_1"
+} {
+    test energy-command-$name "bench refuses: $name" -body {
+        bench_command $words
+    } -result [list 1 [subst $message]]
+}
+
+foreach {name          cell             expected} {
+    pterf              pterf_1          0.25
+    nterf              nterf_1          0.75
+    kit-cell           sg13g2_dfrbp_1   0.25
+} {
+    test energy-capture-$name "capturing midpoint of $cell" -body {
+        near [bench::capture_edge $cell $bench_period] [expr {$expected * $bench_period}] 1e-12
+    } -result ok
+}
+
+test energy-capture-unknown "no capturing midpoint of an unknown cell" -body {
+    bench::capture_edge pterf_2 $bench_period
+} -returnCodes error -result "unknown cell 'pterf_2'"
+
+# ------------------------------------------------------------------------------
 # Tq of the bench against the Liberty
 # ------------------------------------------------------------------------------
 
@@ -803,6 +995,79 @@ test energy-tq-liberty "the active run's Tq against the typical Liberty" -body {
                        + [libread::interpolate $timing cell_fall 0.886 $load]) / 2 * 1e-9}]
     near $tq $stated 0.05
 } -result ok
+
+# ------------------------------------------------------------------------------
+# nterf_1 capture and Tq in a simulation
+# ------------------------------------------------------------------------------
+
+# The active run of nterf_1 at the typical corner, twelve cycles, on its
+# schematic netlist, since the cell has no layout yet. After each measured
+# falling PC crossing of VDD/2 in the simulated wave, Q must reach the D
+# that the cell's pin held at that crossing before the next rising one, and
+# the bench's Tq must lie within 1% of the mean delay to the first Q
+# crossing after those simulated crossings. Timing from the rising edge is
+# off by half a period.
+test energy-tq-nterf-simulated "nterf_1 capture and Tq on the falling PC crossings" -body {
+    set folder [file join $repo build scratch energy_tq_nterf]
+    file delete -force $folder
+    file mkdir $folder
+    set saved [list $bench::cycles $bench::settle $bench::probes [array get env SIGNOFF_*]]
+    bench::outside_signoff typ_1p20V_25C [file join $repo cells nterf_1 nterf_1.spice] $folder
+    set bench::cycles 12
+    set bench::settle 4
+    set bench::probes {v(q)}
+    try {
+        set channel [open [file join $folder deck.sp] w]
+        puts -nonewline $channel [bench::deck tq nterf_1 toggle sine]
+        close $channel
+        file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+        set env(PDK) ihp-sg13g2
+        exec sh -c "cd '$folder' && ngspice -b deck.sp > run.txt 2>&1"
+        set wave [energy::read_wave [file join $folder wave.txt]]
+        set tq [bench::output_delay $wave $vdd nterf_1]
+
+        set times [energy::column $wave time]
+        set q [energy::column $wave v(q)]
+        set d [energy::column $wave v(d)]
+        set pc_crossings [energy::crossings $times [energy::column $wave v(pc)] [expr {$vdd / 2}]]
+        set q_crossings [energy::crossings $times $q [expr {$vdd / 2}]]
+        set falls [lmap {at sense} $pc_crossings {expr {$sense eq "fall" ? $at : [continue]}}]
+        set misses {}
+        set total 0.0
+        foreach edge [lrange $falls $bench::settle [expr {$bench::cycles - 1}]] {
+            set stored [expr {[energy::value_at $times $d $edge] > $vdd / 2}]
+            set read [expr {[energy::value_at $times $q [expr {$edge + $bench_period / 2}]] > $vdd / 2}]
+            if {$stored != $read} {
+                lappend misses [format "%.3f ns: D %d, Q %d" [expr {$edge * 1e9}] $stored $read]
+            }
+            set after ""
+            foreach {at sense} $q_crossings {
+                if {$at > $edge} {
+                    set after $at
+                    break
+                }
+            }
+            if {$after eq ""} {
+                lappend misses [format "%.3f ns: no Q crossing after it" [expr {$edge * 1e9}]]
+                continue
+            }
+            set total [expr {$total + $after - $edge}]
+        }
+        set simulated [expr {$total / ($bench::cycles - $bench::settle)}]
+    } finally {
+        lassign $saved bench::cycles bench::settle bench::probes signoff
+        foreach name [array names env SIGNOFF_*] {
+            unset env($name)
+        }
+        array set env $signoff
+        if {$saved_pdk eq ""} {
+            unset -nocomplain env(PDK)
+        } else {
+            set env(PDK) $saved_pdk
+        }
+    }
+    list [llength $falls] $misses [near $tq $simulated 0.01]
+} -result {12 {} ok}
 
 # ------------------------------------------------------------------------------
 # Cleanup
