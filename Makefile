@@ -14,7 +14,7 @@ MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp
 TCLSH  := tclsh
 
 # Cells that have a layout generator, and the locked corners
-CELLS   := pterf_1
+CELLS   := pterf_1 nterf_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 MAGS      := $(CELLS:%=build/mag/%.mag)
@@ -75,10 +75,10 @@ doc: extracted
 	tclsh doc/datasheet.tcl doc/datasheet.rst
 	tclsh bench/energy_sweep.tcl build/doc/energy_frequency.svg
 
-# Sense-device sweep of pterf_1 on its extracted netlist, about 20 minutes
-# on 8 cores; the report is committed and read by the datasheet
-sizing: build/extracted/pterf_1.spice
-	tclsh bench/sizing.tcl doc/sizing/pterf_1.txt
+# Sense-device sweeps on the extracted netlists, about 25 minutes a cell on
+# 8 cores; the reports are committed and read by the datasheet
+sizing: $(EXTRACTED)
+	for cell in $(CELLS); do tclsh bench/sizing.tcl $$cell doc/sizing/$$cell.txt || exit 1; done
 
 # Copy rebuilt views over the committed ones after a change
 update: all

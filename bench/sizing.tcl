@@ -10,15 +10,26 @@ set root [file dirname $here]
 source [file join $root char engine.tcl]
 source [file join $root char flipflop.tcl]
 source [file join $here energy.tcl]
-source [file join $here energy_pterf_1.tcl]
+source [file join $here energy_flop.tcl]
 
 namespace eval sizing {
     variable corners  {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
     variable selected typ_1p20V_25C
 
-    # widths in um: cross-coupled PMOS, then sense pull-downs
-    variable pair_widths     {0.15 0.22 0.30}
-    variable pulldown_widths {0.15 0.22 0.30 0.42}
+    # cell under sweep, set by main
+    variable cell pterf_1
+
+    # Devices and widths in um of each cell: the cross-coupled pair on PC,
+    # then the sense devices gated by D_b and D_p. The nTERF pull-ups are
+    # PMOS, so their range starts where they outdrive the narrowest pair.
+    variable devices {
+        pterf_1 {pair sg13_lv_pmos sense sg13_lv_nmos sense_name pull-downs}
+        nterf_1 {pair sg13_lv_nmos sense sg13_lv_pmos sense_name pull-ups}
+    }
+    variable widths {
+        pterf_1 {pair {0.15 0.22 0.30} sense {0.15 0.22 0.30 0.42}}
+        nterf_1 {pair {0.15 0.22 0.30} sense {0.30 0.42 0.60 0.80}}
+    }
 
     # limits at every corner
     variable late_limit_fj  10.0
@@ -29,8 +40,15 @@ namespace eval sizing {
     variable transition  0.886
     variable data_slew   0.2
 
+    # Capture scan: D changes at each of scan_steps equal steps over the
+    # period before the capture edge, at each PC transition (300, 333 and
+    # 500 MHz), and must be stored at that edge and the next
+    variable scan_transitions {0.984 0.886 0.590}
+    variable scan_steps       12
+    variable scan_slew        0.1
+
     # runs of one point at one corner stay under this count
-    variable run_limit   80
+    variable run_limit   120
 }
 
 # ------------------------------------------------------------------------------
@@ -49,17 +67,22 @@ proc sizing::value {text} {
     return [expr {$number * [dict get $scales [string tolower $suffix]]}]
 }
 
-# Role of a device line: pair (PMOS with a terminal on PC), pulldown (NMOS
-# gated by D_b or D_p on a sense node), or "".
+# Role of a device line in the cell under sweep: pair (the cell's pair model
+# with a terminal on PC), sense (the sense model gated by D_b or D_p on a
+# sense node), or "".
 proc sizing::role {fields} {
+    variable cell
+    variable devices
     lassign $fields name drain gate source bulk model
+    set models [dict get $devices $cell]
     set sense {x y}
-    if {$model eq "sg13_lv_pmos" && "pc" in [string tolower [list $drain $source]]} {
+    set ends [string tolower [list $drain $source]]
+    if {$model eq [dict get $models pair] && "pc" in $ends} {
         return pair
     }
-    if {$model eq "sg13_lv_nmos" && [string tolower $gate] in {d_b d_p}
-            && ([string tolower $drain] in $sense || [string tolower $source] in $sense)} {
-        return pulldown
+    if {$model eq [dict get $models sense] && [string tolower $gate] in {d_b d_p}
+            && ([lindex $ends 0] in $sense || [lindex $ends 1] in $sense)} {
+        return sense
     }
     return ""
 }
@@ -68,7 +91,7 @@ proc sizing::role {fields} {
 # um). Diffusion areas scale with the width and perimeters grow by twice the
 # change, so the drawn wiring capacitance is kept as extracted.
 proc sizing::resize {text widths} {
-    set found [dict create pair 0 pulldown 0]
+    set found [dict create pair 0 sense 0]
     set lines {}
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
@@ -115,7 +138,9 @@ proc sizing::resize {text widths} {
 
 # Widths of the sense devices as drawn, from the extracted netlist
 proc sizing::drawn_widths {} {
-    set path [file join $::root build extracted pterf_1.spice]
+    variable cell
+    variable devices
+    set path [file join $::root build extracted $cell.spice]
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -127,40 +152,45 @@ proc sizing::drawn_widths {} {
             dict set widths $role [format %.2f [expr {[value $width] * 1e6}]]
         }
     }
-    foreach role {pair pulldown} {
+    foreach role {pair sense} {
         if {![dict exists $widths $role]} {
             return -code error "$path has no $role device"
         }
     }
-    return "pair [dict get $widths pair] um, pull-downs [dict get $widths pulldown] um"
+    return "pair [dict get $widths pair] um, [dict get $devices $cell sense_name] [dict get $widths sense] um"
 }
 
 # ------------------------------------------------------------------------------
 # Held node
 # ------------------------------------------------------------------------------
 
-# Highest level of the held sense node during the captures of the measured
-# cycles, from PC's 10% point to its peak: Y while D is high, X while D is
-# low, D read at the rising midpoint. A node that swung in the cycle before
-# still rests near the PMOS threshold at the trough, where D changes, and is
-# discharged before PC reaches 10%.
+# Largest departure of the held sense node from its rail during the
+# captures of the measured cycles, from PC's 10% point to the end of the
+# capture edge: Y while D is high, X while D is low, D read at the edge's
+# midpoint. pTERF captures on the rising half (the node must stay near 0 V),
+# nTERF on the falling half (near VDD). A node that swung in the cycle
+# before still rests near the pair's threshold where D changes, and is
+# brought back before PC reaches 10%.
 proc sizing::held_peak {wave vdd} {
+    variable cell
     set period [expr {1.0 / $bench::frequency}]
     set pi [expr {acos(-1)}]
     set tenth [expr {$period * acos(0.8) / (2 * $pi)}]
+    set falling [expr {[dict get $char::capture_edges $cell] eq "falling"}]
     set times [energy::column $wave time]
     set d [energy::column $wave v(d)]
     set nodes [dict create 0 [energy::column $wave v(xdut.x)] 1 [energy::column $wave v(xdut.y)]]
     set peak ""
     for {set cycle $bench::settle} {$cycle < $bench::cycles} {incr cycle} {
-        set trough [expr {$cycle * $period}]
-        set start [expr {$trough + $tenth}]
-        set stop [expr {$trough + $period / 2}]
-        set level [energy::value_at $times $d [expr {$trough + $period / 4}]]
+        set base [expr {$cycle * $period + ($falling ? $period / 2 : 0)}]
+        set start [expr {$base + $tenth}]
+        set stop [expr {$base + $period / 2}]
+        set level [energy::value_at $times $d [expr {$base + $period / 4}]]
         set node [dict get $nodes [expr {$level > $vdd / 2}]]
         foreach time $times value $node {
-            if {$time >= $start && $time <= $stop && ($peak eq "" || $value > $peak)} {
-                set peak $value
+            set departure [expr {$falling ? $vdd - $value : $value}]
+            if {$time >= $start && $time <= $stop && ($peak eq "" || $departure > $peak)} {
+                set peak $departure
             }
         }
     }
@@ -171,28 +201,112 @@ proc sizing::held_peak {wave vdd} {
 }
 
 # ------------------------------------------------------------------------------
+# Capture scan
+# ------------------------------------------------------------------------------
+
+# Eight PC cycles without gaps. D is old through the first capture edges,
+# changes to new step/steps of a period before the midpoint of edge 3 and
+# back to old as long before edge 6. Q is read three quarters of a period
+# after edges 3, 4, 6 and 7. A change a whole period early lands on the
+# midpoint of the edge before, whose capture is not judged.
+proc sizing::scan_deck {name transition step old} {
+    variable scan_steps
+    variable scan_slew
+    set vdd [char::vdd]
+    set period [char::period $transition]
+    set start 0.2
+    set quarter [char::sine_time $transition 0.5]
+    set new [expr {!$old}]
+
+    set pc [list 0 0]
+    for {set cycle 0} {$cycle < 8} {incr cycle} {
+        lappend pc {*}[char::cycle_points [expr {$start + $cycle * $period}] $transition]
+    }
+    set early [expr {$step * $period / $scan_steps}]
+    set d [list 0 [char::level $old]]
+    foreach {edge from to} [list 3 $old $new 6 $new $old] {
+        set middle [expr {$start + $edge * $period + $quarter}]
+        lappend d {*}[char::ramp_points [expr {$middle - $early}] $scan_slew [char::level $from] [char::level $to]]
+    }
+
+    set text [char::header "$name capture scan"]
+    append text [char::circuit {Q 0.001 Q_N 0.001}]
+    append text "[char::pc_source $pc]vd d 0 [char::pwl $d]\n"
+    set measures {}
+    foreach edge {3 4 6 7} {
+        set at [expr {$start + $edge * $period + $quarter + 0.75 * $period}]
+        lappend measures "q$edge find v(q) at=[format %.6gn $at]"
+    }
+    set stop [expr {$start + 8 * $period + 0.1}]
+    append text [char::control [expr {$transition / 40.0}] $stop $measures]
+    return $text
+}
+
+# Wrong captures of one scan deck: Q must read new after edges 3 and 4 and
+# old after edges 6 and 7, within 10% of its rail.
+proc sizing::scan_errors {figures old vdd} {
+    set errors 0
+    foreach {edge value} [list 3 [expr {!$old}] 4 [expr {!$old}] 6 $old 7 $old] {
+        set q [dict get $figures q$edge]
+        if {$value ? $q < 0.9 * $vdd : $q > 0.1 * $vdd} {
+            incr errors
+        }
+    }
+    return $errors
+}
+
+# Tasks of the scan at the set corner. Each adds its wrong captures to
+# ::sizing::scan_failed as "MHz step" once for every wrong capture.
+proc sizing::scan_tasks {} {
+    variable scan_transitions
+    variable scan_steps
+    set tasks {}
+    foreach transition $scan_transitions {
+        for {set step 1} {$step <= $scan_steps} {incr step} {
+            foreach old {0 1} {
+                lappend tasks [list apply {{transition step old} {
+                    set name [format "scan_%s_%02d_%d" $transition $step $old]
+                    set figures [char::run $name [sizing::scan_deck $name $transition $step $old] {q3 q4 q6 q7}]
+                    set errors [sizing::scan_errors $figures $old [char::vdd]]
+                    set megahertz [format %.0f [expr {1000.0 / [char::period $transition]}]]
+                    for {set i 0} {$i < $errors} {incr i} {
+                        lappend ::sizing::scan_failed "$megahertz $step"
+                    }
+                }} $transition $step $old]
+            }
+        }
+    }
+    return $tasks
+}
+
+# ------------------------------------------------------------------------------
 # One point at one corner
 # ------------------------------------------------------------------------------
 
 # Writes the resized netlist and a model header into folder, runs the
-# energy, late-change, held-node and setup cases, and returns their figures.
-proc sizing::measure {corner pair pulldown folder} {
+# energy, late-change, held-node, setup and scan cases, and returns their
+# figures. The late figure is what the late run spends per cycle over the
+# active one, whose D makes as many changes at the legal time: the fight of
+# a late pull-down against the pTERF pair draws on PC, that of a late
+# pull-up against the nTERF pair on VDD, and the difference holds both.
+proc sizing::measure {corner pair sense folder} {
+    variable cell
     variable transition
     variable data_slew
     variable run_limit
     file delete -force $folder
     file mkdir $folder
 
-    set source [file join $::root build extracted pterf_1.spice]
+    set source [file join $::root build extracted $cell.spice]
     if {![file readable $source]} {
         return -code error "no extracted netlist $source (make extracted)"
     }
     set channel [open $source r]
     set text [read $channel]
     close $channel
-    set netlist [file join $folder pterf_1.spice]
+    set netlist [file join $folder $cell.spice]
     set channel [open $netlist w]
-    puts $channel [resize $text [dict create pair $pair pulldown $pulldown]]
+    puts $channel [resize $text [dict create pair $pair sense $sense]]
     close $channel
 
     set vdd [bench::outside_signoff $corner $netlist $folder]
@@ -203,45 +317,39 @@ proc sizing::measure {corner pair pulldown folder} {
     set bench::cycles 12
     set bench::settle 4
     set bench::probes {v(xdut.x) v(xdut.y)}
-    char::cell pterf_1
+    char::cell $cell
 
     set tasks {}
     foreach {name pattern} {idle_0 0 idle_1 1 active toggle late late} {
-        lappend tasks [list apply {{name pattern} {
-            char::run $name [bench::deck $name pterf_1 $pattern sine] done
-        }} $name $pattern]
+        lappend tasks [list apply {{name cell pattern} {
+            char::run $name [bench::deck $name $cell $pattern sine] done
+        }} $name $cell $pattern]
     }
     foreach new {1 0} {
         lappend tasks [list apply {{new data_slew transition} {
             dict set ::sizing::setup $new [char::setup_time $data_slew $transition $new 0.0]
         }} $new $data_slew $transition]
     }
+    lappend tasks {*}[scan_tasks]
     variable setup [dict create]
+    variable scan_failed {}
     char::run_all $tasks
 
-    set waves [dict create]
-    foreach name {idle_0 idle_1 active late} {
-        dict set waves $name [energy::read_wave [file join $folder $name wave.txt]]
-    }
     set figures [dict create]
-    foreach name {idle_0 idle_1} {
-        dict set figures $name [lindex [bench::supply_account [dict get $waves $name]] 0]
+    foreach name {idle_0 idle_1 active late} {
+        set wave [energy::read_wave [file join $folder $name wave.txt]]
+        dict set figures $name [lindex [bench::supply_account $wave] 0]
+        if {$name ne "late"} {
+            lappend held [held_peak $wave $vdd]
+        }
     }
-    set late_wave [dict get $waves late]
-    set times [energy::column $late_wave time]
-    set period [expr {1.0 / $bench::frequency}]
-    set late_pc [energy::integral $times [energy::source_power $late_wave v(pc) i(vpc)] \
-        [expr {$bench::settle * $period}] [expr {$bench::cycles * $period}]]
-
-    set held {}
-    foreach name {idle_0 idle_1 active} {
-        lappend held [held_peak [dict get $waves $name] $vdd]
-    }
+    set late [expr {[dict get $figures late] - [dict get $figures active]}]
     return [dict create \
         idle_fj  [expr {[energy::larger [dict get $figures idle_0] [dict get $figures idle_1]] * 1e15}] \
-        late_fj  [expr {$late_pc / ($bench::cycles - $bench::settle) * 1e15}] \
+        late_fj  [expr {$late * 1e15}] \
         held_v   [tcl::mathfunc::max {*}$held] \
         setup_ps [expr {[energy::larger [dict get $setup 1] [dict get $setup 0]] * 1000}] \
+        scan     [llength $scan_failed] \
         runs     $char::runs]
 }
 
@@ -254,7 +362,7 @@ proc sizing::failures {figures period_ns} {
     variable late_limit_fj
     variable held_limit_v
     variable setup_share
-    foreach key {late_fj held_v setup_ps} {
+    foreach key {late_fj held_v setup_ps scan} {
         if {![dict exists $figures $key] || ![char::number [dict get $figures $key]]} {
             return -code error "no figure $key"
         }
@@ -269,11 +377,14 @@ proc sizing::failures {figures period_ns} {
     if {[dict get $figures setup_ps] > $setup_share * $period_ns * 1000} {
         lappend reasons "setup [format %.0f [dict get $figures setup_ps]] ps"
     }
+    if {[dict get $figures scan] > 0} {
+        lappend reasons "[dict get $figures scan] wrong captures in the scan"
+    }
     return $reasons
 }
 
 # Point with the least idle energy at the selection corner among those that
-# pass at every corner. results maps "pair pulldown" to corner to figures.
+# pass at every corner. results maps "pair sense" to corner to figures.
 proc sizing::choose {results period_ns} {
     variable selected
     set best ""
@@ -308,18 +419,26 @@ proc sizing::choose {results period_ns} {
 # ------------------------------------------------------------------------------
 
 proc sizing::report {results chosen period_ns stamp drawn} {
+    variable cell
     variable corners
     variable selected
+    variable devices
+    variable scan_steps
+    variable scan_transitions
+    set megahertz [lmap transition $scan_transitions {format %.0f [expr {1000.0 / [char::period $transition]}]}]
     set lines [list \
         "# sizing.tcl report: generated by bench/sizing.tcl ($stamp); do not edit" \
-        "# pterf_1 sense devices at 333 MHz, worst of $corners" \
-        "# widths set on the extracted netlist of the layout with $drawn"]
-    lappend lines [format "%-6s %-8s %9s %9s %8s %8s  %s" pair pulldown idle_fJ late_fJ held_V setup_ps verdict]
+        "# $cell sense devices at 333 MHz, worst of $corners" \
+        "# widths set on the extracted netlist of the layout with $drawn" \
+        "# late: energy per cycle of the late run over the active run; held: departure from the rail" \
+        "# scan: wrong captures of [expr {2 * 4 * $scan_steps * [llength $scan_transitions]}] at each corner, D changed at $scan_steps steps over the period at [join $megahertz {, }] MHz"]
+    lappend lines [format "%-6s %-6s %9s %9s %8s %8s %5s  %s" pair sense idle_fJ late_fJ held_V setup_ps scan verdict]
     dict for {point by_corner} $results {
-        lassign $point pair pulldown
+        lassign $point pair sense
         set late {}
         set held {}
         set setup {}
+        set scan {}
         set reasons {}
         foreach corner $corners {
             if {![dict exists $by_corner $corner]} {
@@ -329,6 +448,7 @@ proc sizing::report {results chosen period_ns stamp drawn} {
             lappend late [dict get $figures late_fj]
             lappend held [dict get $figures held_v]
             lappend setup [dict get $figures setup_ps]
+            lappend scan [dict get $figures scan]
             foreach reason [failures $figures $period_ns] {
                 lappend reasons "$reason at $corner"
             }
@@ -337,9 +457,10 @@ proc sizing::report {results chosen period_ns stamp drawn} {
         if {$point eq $chosen} {
             set verdict "chosen"
         }
-        lappend lines [format "%-6s %-8s %9.4f %9.3f %8.4f %8.1f  %s" $pair $pulldown \
+        lappend lines [format "%-6s %-6s %9.4f %9.3f %8.4f %8.1f %5d  %s" $pair $sense \
             [dict get $by_corner $selected idle_fj] [tcl::mathfunc::max {*}$late] \
-            [tcl::mathfunc::max {*}$held] [tcl::mathfunc::max {*}$setup] $verdict]
+            [tcl::mathfunc::max {*}$held] [tcl::mathfunc::max {*}$setup] \
+            [tcl::mathfunc::max {*}$scan] $verdict]
     }
     return [join $lines \n]\n
 }
@@ -351,22 +472,33 @@ proc sizing::report {results chosen period_ns stamp drawn} {
 # A point at one corner runs in a process of its own, since the
 # characteriser's corner and netlist are process-wide.
 proc sizing::point_main {arguments} {
-    lassign $arguments corner pair pulldown folder
+    lassign $arguments cell corner pair sense folder
+    select $cell
     set char::workers 2
-    set figures [measure $corner $pair $pulldown $folder]
+    set figures [measure $corner $pair $sense $folder]
     dict for {key value} $figures {
         puts "$key = $value"
     }
 }
 
+proc sizing::select {name} {
+    variable cell
+    variable devices
+    if {![dict exists $devices $name]} {
+        return -code error "no sweep for cell '$name'"
+    }
+    set cell $name
+}
+
 proc sizing::spawn {job} {
+    variable cell
     variable pending
     variable running
     variable workers
     while {$running < $workers && [llength $pending] > 0} {
         set pending [lassign $pending job]
-        lassign $job corner pair pulldown folder
-        set command [list [info nameofexecutable] [info script] --point $corner $pair $pulldown $folder]
+        lassign $job corner pair sense folder
+        set command [list [info nameofexecutable] [info script] --point $cell $corner $pair $sense $folder]
         set channel [open |[concat $command [list 2>@1]] r]
         fconfigure $channel -blocking 0
         incr running
@@ -385,9 +517,9 @@ proc sizing::collect {channel job} {
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
     incr running -1
-    lassign $job corner pair pulldown folder
+    lassign $job corner pair sense folder
     if {$status} {
-        set ::sizing::failure "$corner $pair $pulldown: $output($channel) $message"
+        set ::sizing::failure "$corner $pair $sense: $output($channel) $message"
         set ::sizing::done 1
         return
     }
@@ -395,8 +527,8 @@ proc sizing::collect {channel job} {
     foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output($channel)] {
         dict set figures $key $value
     }
-    dict set results [list $pair $pulldown] $corner $figures
-    puts [format "sizing: %-16s pair %s pulldown %s: %s" $corner $pair $pulldown $figures]
+    dict set results [list $pair $sense] $corner $figures
+    puts [format "sizing: %-16s pair %s sense %s: %s" $corner $pair $sense $figures]
     if {[incr ::sizing::finished] == $::sizing::total} {
         set ::sizing::done 1
     }
@@ -404,28 +536,29 @@ proc sizing::collect {channel job} {
 }
 
 proc sizing::main {arguments} {
+    variable cell
     variable corners
-    variable pair_widths
-    variable pulldown_widths
+    variable widths
     variable transition
     variable pending
     variable running 0
     variable results [dict create]
     variable workers
-    lassign $arguments output
-    if {$output eq ""} {
-        return -code error "usage: sizing.tcl REPORT"
+    lassign $arguments name output
+    if {[llength $arguments] != 2} {
+        return -code error "usage: sizing.tcl CELL REPORT"
     }
+    select $name
     set workers [bench::workers]
-    set folder [file join $::root build sizing pterf_1]
+    set folder [file join $::root build sizing $cell]
     file delete -force $folder
 
     set pending {}
-    foreach pair $pair_widths {
-        foreach pulldown $pulldown_widths {
-            dict set results [list $pair $pulldown] [dict create]
+    foreach pair [dict get $widths $cell pair] {
+        foreach sense [dict get $widths $cell sense] {
+            dict set results [list $pair $sense] [dict create]
             foreach corner $corners {
-                lappend pending [list $corner $pair $pulldown [file join $folder ${pair}_$pulldown $corner]]
+                lappend pending [list $corner $pair $sense [file join $folder ${pair}_$sense $corner]]
             }
         }
     }
@@ -441,7 +574,7 @@ proc sizing::main {arguments} {
 
     set period_ns [char::period $transition]
     set chosen [choose $results $period_ns]
-    set stamp "run of [clock format $start -format {%Y-%m-%d %H:%M UTC} -gmt 1], build/sizing/pterf_1"
+    set stamp "run of [clock format $start -format {%Y-%m-%d %H:%M UTC} -gmt 1], build/sizing/$cell"
     set text [report $results $chosen $period_ns $stamp [drawn_widths]]
     file mkdir [file dirname $output]
     set channel [open $output w]
