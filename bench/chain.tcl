@@ -12,9 +12,51 @@ namespace eval chain {
         333mhz [dict create period 3.0               pc_transition 0.886 suffix ""] \
         300mhz [dict create period [expr {10.0 / 3}] pc_transition 0.984 suffix _300mhz]]
 
+    # Flip-flops a chain can be built of. The phase of the PC sine, in
+    # degrees, puts the first capturing midpoint a quarter period after time
+    # zero, so that the data input may move at time zero and every period.
+    variable flops [dict create \
+        pterf_1 [dict create phase -90 capture rise hold hold_rising] \
+        nterf_1 [dict create phase 90  capture fall hold hold_falling]]
+
     # logic levels as shares of VDD
     variable low_share   0.2
     variable high_share  0.8
+}
+
+# ------------------------------------------------------------------------------
+# Flip-flops
+# ------------------------------------------------------------------------------
+
+proc chain::flop {cell} {
+    variable flops
+    if {![dict exists $flops $cell]} {
+        return -code error "unknown cell '$cell', not one of [join [dict keys $flops] {, }]"
+    }
+    return [dict get $flops $cell]
+}
+
+proc chain::edge_name {cell} {
+    return [dict get {rise rising fall falling} [dict get [flop $cell] capture]]
+}
+
+# Sine power-clock source of a chain of cell, in ngspice syntax
+proc chain::pc_source {cell vdd period} {
+    set half [expr {$vdd / 2.0}]
+    return [format "vpc pc 0 sin(%g %g %.12g 0 0 %g)" $half $half [expr {1e9 / $period}] \
+        [dict get [flop $cell] phase]]
+}
+
+# Midpoint crossings of PC in the sense on which cell captures
+proc chain::capture_edges {times pc vdd cell} {
+    set sense [dict get [flop $cell] capture]
+    set found {}
+    foreach {at direction} [crossings $times $pc [expr {$vdd / 2.0}]] {
+        if {$direction eq $sense} {
+            lappend found $at
+        }
+    }
+    return $found
 }
 
 # ------------------------------------------------------------------------------
@@ -197,9 +239,10 @@ proc chain::launch {launches time} {
 # ------------------------------------------------------------------------------
 
 # Hold limit of a cell's D at a PC transition for each data slew of the
-# table, in ns. The transition may fall between index points.
+# table, in ns, from the hold tables of its capturing edge. The transition
+# may fall between index points.
 proc chain::hold_limits {library cell pc_transition} {
-    set timing [libread::timing $library $cell D PC hold_rising]
+    set timing [libread::timing $library $cell D PC [dict get [flop $cell] hold]]
     set index [libread::attribute [libread::one $timing rise_constraint] index_1]
     set slews [lsearch -all -inline -not [split [join $index] ", "] {}]
     set limits [dict create]

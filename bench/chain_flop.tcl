@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# chain_pterf_1.tcl        shift test of pterf_1 slice chains
+# chain_flop.tcl           shift test of flip-flop slice chains
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
@@ -12,12 +12,12 @@ source [file join $root bench energy.tcl]
 source [file join $root bench chain.tcl]
 
 namespace eval chain {
-    variable cell      pterf_1
+    variable cell      ""
     variable lengths   {2 8}
     variable cycles    14
     variable stdcells  [file join ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
-    # Tq(min) + sd3 + sd3 + sd1, Liberty at 1.5 fF: typ 0.35 + 0.39 + 0.36 + 0.14 = 1.24 ns over Th(max) 1.07 ns, slow 0.51 + 0.60 + 0.57 + 0.22 = 1.90 over 0.84 ns
+    # pterf_1 Tq(min) + sd3 + sd3 + sd1, Liberty at 1.5 fF: typ 0.35 + 0.39 + 0.36 + 0.14 = 1.24 ns over Th(max) 1.07 ns, slow 0.51 + 0.60 + 0.57 + 0.22 = 1.90 over 0.84 ns
     variable delays    {sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd1_1}
 
     # times in ns
@@ -32,6 +32,16 @@ namespace eval chain {
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
+
+proc chain::arguments {words} {
+    variable flops
+    if {[llength $words] != 1} {
+        return -code error "usage: chain_flop.tcl CELL, where CELL is one of [join [dict keys $flops] {, }]"
+    }
+    set cell [lindex $words 0]
+    flop $cell
+    return $cell
+}
 
 proc chain::environment {} {
     set settings [dict create]
@@ -63,9 +73,34 @@ proc chain::read_text {path} {
 # Deck
 # ------------------------------------------------------------------------------
 
-proc chain::deck {length settings bits period} {
+# Cells of one slice in signal order, each a flip-flop or a delay cell
+proc chain::slice_cells {} {
     variable cell
     variable delays
+    return [list $cell {*}$delays]
+}
+
+# Instances of slice index: the flip-flop from d<index> to q<index>, then
+# its delay cells on to d<index+1>. ports holds the port list of each cell.
+proc chain::slice {index ports} {
+    variable cell
+    variable delays
+    set nets [dict create D d$index PC pc Q q$index Q_N qn$index VDD vdd VSS vss]
+    set text [instance x$index $cell [dict get $ports $cell] $nets]\n
+    set input q$index
+    set j 0
+    foreach delay $delays {
+        incr j
+        set output [expr {$j == [llength $delays] ? "d[expr {$index + 1}]" : "n${index}_$j"}]
+        set nets [dict create A $input X $output VDD vdd VSS vss]
+        append text [instance xdelay${index}_$j $delay [dict get $ports $delay] $nets] \n
+        set input $output
+    }
+    return $text
+}
+
+proc chain::deck {length settings bits period} {
+    variable cell
     variable cycles
     variable data_slew
     variable max_step
@@ -74,8 +109,13 @@ proc chain::deck {length settings bits period} {
     set vdd [dict get $settings SIGNOFF_VDD]
     set library [file join [dict get $settings PDK_ROOT] $stdcells]
     set netlist [file normalize [dict get $settings SIGNOFF_NETLIST]]
-    set cell_ports [ports [read_text $netlist] $cell]
+    set netlist_text [read_text $netlist]
     set library_text [read_text $library]
+    set ports [dict create]
+    foreach member [slice_cells] {
+        set definitions [expr {$member eq $cell ? $netlist_text : $library_text}]
+        dict set ports $member [ports $definitions $member]
+    }
 
     set text "* chain of $length $cell slices at [dict get $settings SIGNOFF_CORNER], PC period [format %.4g $period] ns\n"
     append text ".include [file normalize [dict get $settings SIGNOFF_HEADER]]\n"
@@ -83,12 +123,11 @@ proc chain::deck {length settings bits period} {
     append text ".include $netlist\n"
     append text ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17\n\n"
 
-    # supplies and sine power-clock, trough at time zero
-    set half [expr {$vdd / 2.0}]
+    # supplies and sine power-clock
     append text "vvdd vdd 0 $vdd\nvvss vss 0 0\n"
-    append text [format "vpc pc 0 sin(%g %g %.12g 0 0 -90)\n" $half $half [expr {1e9 / $period}]]
+    append text [pc_source $cell $vdd $period] \n
 
-    # first data input, moved at each PC trough
+    # first data input, moved a quarter period before each capture edge
     set points [list 0 [expr {[lindex $bits 0] * $vdd}]]
     for {set c 1} {$c < [llength $bits]} {incr c} {
         set from [lindex $bits $c-1]
@@ -102,17 +141,7 @@ proc chain::deck {length settings bits period} {
 
     # slices
     for {set s 1} {$s <= $length} {incr s} {
-        set nets [dict create D d$s PC pc Q q$s Q_N qn$s VDD vdd VSS vss]
-        append text [instance x$s $cell $cell_ports $nets] \n
-        set input q$s
-        set j 0
-        foreach delay $delays {
-            incr j
-            set output [expr {$j == [llength $delays] ? "d[expr {$s + 1}]" : "n${s}_$j"}]
-            set nets [dict create A $input X $output VDD vdd VSS vss]
-            append text [instance xdelay${s}_$j $delay [ports $library_text $delay] $nets] \n
-            set input $output
-        }
+        append text [slice $s $ports]
     }
 
     set vectors {v(pc)}
@@ -136,6 +165,7 @@ proc chain::deck {length settings bits period} {
 
 # Shift errors, hold margins (ns) and clock-to-Q delays (ns) of one chain run
 proc chain::analyse {path length bits vdd limits period} {
+    variable cell
     variable cycles
     set waves [energy::read_wave $path]
     set times {}
@@ -147,21 +177,17 @@ proc chain::analyse {path length bits vdd limits period} {
         return -code error "$path ends at [lindex $times end] ns, before $stop ns"
     }
 
-    # capture edges at the rising midpoints of PC
-    set launches {}
-    foreach {at sense} [crossings $times [energy::column $waves v(pc)] [expr {$vdd / 2.0}]] {
-        if {$sense eq "rise"} {
-            lappend launches $at
-        }
-    }
+    # capture edges at the PC midpoints of the cell's edge
+    set launches [capture_edges $times [energy::column $waves v(pc)] $vdd $cell]
+    set edge [edge_name $cell]
     if {[llength $launches] < $cycles} {
-        return -code error "$path has [llength $launches] rising PC edges for $cycles cycles"
+        return -code error "$path has [llength $launches] $edge PC edges for $cycles cycles"
     }
     if {abs([lindex $launches 0] - $period / 4.0) > 0.01} {
-        return -code error "first rising PC midpoint at [lindex $launches 0] ns, not [expr {$period / 4.0}] ns"
+        return -code error "first $edge PC midpoint at [lindex $launches 0] ns, not [expr {$period / 4.0}] ns"
     }
 
-    # Q at each PC trough, after the capture of its cycle
+    # Q three quarters of a period after each capture edge
     set samples {}
     for {set s 1} {$s <= $length} {incr s} {
         set q [energy::column $waves v(q$s)]
@@ -209,12 +235,13 @@ proc chain::simulate {frequency length settings bits limits} {
 # Main
 # ------------------------------------------------------------------------------
 
-proc chain::main {} {
+proc chain::main {words} {
     variable cell
     variable lengths
     variable cycles
     variable frequencies
     variable results
+    set cell [arguments $words]
     set settings [environment]
     set corner [dict get $settings SIGNOFF_CORNER]
     set folder [expr {[info exists ::env(CHAIN_LIBERTY)] ? $::env(CHAIN_LIBERTY) : [file join $::root lib]}]
@@ -257,8 +284,8 @@ proc chain::main {} {
     puts "hold_margin_ps = [figure_text [expr {[least $all_margins] * 1000}]]"
 }
 
-if {[catch {chain::main} message]} {
-    puts stderr "chain_pterf_1: $message"
+if {[catch {chain::main $argv} message]} {
+    puts stderr "chain_flop: $message"
     exit 1
 }
 exit 0

@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
-# chain.test               Tests of the pterf_1 chain bench
+# chain.test               Tests of the flip-flop chain bench
 # ------------------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set repo     [file dirname [file dirname [file normalize [info script]]]]
-set bench    [file join $repo bench chain_pterf_1.tcl]
+set bench    [file join $repo bench chain_flop.tcl]
 set scratch  [file join /tmp chain_test_[pid]]
 set fake_bin [file join $scratch bin]
 
@@ -36,6 +36,46 @@ test chain-pattern-last-stage "judged bits of stage 8 hold every transition" -bo
     }
     list [llength $judged] [chain::transitions $judged]
 } -result {7 {0>0 0>1 1>0 1>1}}
+
+# ------------------------------------------------------------------------------
+# Flip-flops
+# ------------------------------------------------------------------------------
+
+test chain-flop-unknown "a cell that is no TERF flip-flop" -body {
+    chain::flop sg13g2_dfrbp_1
+} -returnCodes error -result {unknown cell 'sg13g2_dfrbp_1', not one of pterf_1, nterf_1}
+
+test chain-pc-source "PC starts at the trough for pterf_1, at the peak for nterf_1" -body {
+    list [chain::pc_source pterf_1 1.2 3.0] [chain::pc_source nterf_1 1.2 3.0]
+} -result {{vpc pc 0 sin(0.6 0.6 333333333.333 0 0 -90)} {vpc pc 0 sin(0.6 0.6 333333333.333 0 0 90)}}
+
+# PC from its peak at time zero, sampled every 10 ps over two periods of 3 ns
+proc peak_first_pc {} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set volts {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set time [expr {$i * 0.01}]
+        lappend times $time
+        lappend volts [expr {0.6 + 0.6 * cos(2 * $pi * $time / 3.0)}]
+    }
+    return [list $times $volts]
+}
+
+foreach {cell edges} {
+    nterf_1  {0.750 3.750}
+    pterf_1  {2.250 5.250}
+} {
+    test chain-capture-edges-$cell "capture edges of $cell on a PC that starts at its peak" -body {
+        lassign [peak_first_pc] times volts
+        lmap at [chain::capture_edges $times $volts 1.2 $cell] {format %.3f $at}
+    } -result $edges
+}
+
+test chain-capture-edges-unknown "capture edges of an unknown cell" -body {
+    lassign [peak_first_pc] times volts
+    chain::capture_edges $times $volts 1.2 sg13g2_dfrbp_1
+} -returnCodes error -result {unknown cell 'sg13g2_dfrbp_1', not one of pterf_1, nterf_1}
 
 # ------------------------------------------------------------------------------
 # Expected bits
@@ -165,6 +205,42 @@ test chain-hold-limits-no-cell "a cell the Liberty lacks" -body {
     chain::hold_limits $case_library nterf_1 0.984
 } -returnCodes error -result {expected one cell (nterf_1), found 0}
 
+# The case with both cells holds pterf_1's hold_rising tables as above and
+# nterf_1's hold_falling tables, whose numbers differ from them, so a swap of
+# cell or edge gives other limits or no table.
+set both_liberty [file join $case_liberty both_cells]
+set both_library [libread::read_corner [file join $both_liberty vires_typ_1p20V_25C.lib] typ_1p20V_25C]
+
+test chain-hold-limits-both-pterf "pterf_1 beside nterf_1 keeps its rising-edge limits" -body {
+    list [rounded_limits [chain::hold_limits $both_library pterf_1 0.886]] \
+         [rounded_limits [chain::hold_limits $both_library pterf_1 0.984]]
+} -result {{0.02000 1.07318 0.20000 1.01443 1.00000 0.87911} {0.02000 1.22446 0.20000 1.16571 1.00000 1.02827}}
+
+# At 333 MHz the fall limit is the larger at slews 0.02 and 0.2 and the rise
+# limit at slew 1.0. At the 300 MHz share of 0.16610: slew 0.02, fall 0.99615
+# + 0.16610 (1.84743 - 0.99615) = 1.13755; slew 0.2, fall 0.94750 + 0.16610
+# (1.80860 - 0.94750) = 1.09053; slew 1.0, rise 0.81420 + 0.16610 (1.66530 -
+# 0.81420) = 0.95557.
+test chain-hold-limits-nterf "nterf_1 limits from its hold_falling tables" -body {
+    list [rounded_limits [chain::hold_limits $both_library nterf_1 0.886]] \
+         [rounded_limits [chain::hold_limits $both_library nterf_1 0.984]]
+} -result {{0.02000 0.99615 0.20000 0.94750 1.00000 0.81420} {0.02000 1.13755 0.20000 1.09053 1.00000 0.95557}}
+
+test chain-hold-limits-no-falling "nterf_1 without hold_falling tables" -body {
+    set cells {}
+    foreach child [lindex $both_library 3] {
+        if {[lindex $child 0] eq "cell" && [lindex $child 1 0] eq "nterf_1"} {
+            set child [string map {hold_falling hold_rising} $child]
+        }
+        lappend cells $child
+    }
+    chain::hold_limits [lreplace $both_library 3 3 $cells] nterf_1 0.886
+} -returnCodes error -result {nterf_1/D has no hold_falling timing on PC}
+
+test chain-hold-limits-unknown "hold limits of an unknown cell" -body {
+    chain::hold_limits $both_library sg13g2_dfrbp_1 0.886
+} -returnCodes error -result {unknown cell 'sg13g2_dfrbp_1', not one of pterf_1, nterf_1}
+
 # ------------------------------------------------------------------------------
 # Printed figures
 # ------------------------------------------------------------------------------
@@ -233,7 +309,8 @@ test chain-instance "instance nets in port order" -body {
 # ------------------------------------------------------------------------------
 
 # The stand-in ngspice writes the waveforms of an ideal chain at the deck's
-# PC period: each stage takes its input at the rising PC midpoint, Q moves
+# PC period and phase: each stage takes its input at the PC midpoint of its
+# cell's edge (rising for pterf_1, falling for nterf_1), Q moves
 # 0.4 ns later and the next D 0.9 ns after Q, in 25 ps ramps (20 ps from 10
 # to 90%). CHAIN_FAKE picks a fault: race lets stage 2 take stage 1's bit in
 # the same cycle through a 0.1 ns delay; cut starts an edge on the last D
@@ -245,8 +322,17 @@ set mode $env(CHAIN_FAKE)
 set channel [open [lindex $argv end] r]
 set deck [read $channel]
 close $channel
-regexp -line {^vpc pc 0 sin\(\S+ \S+ (\S+) } $deck -> frequency
+regexp -line {^vpc pc 0 sin\(\S+ \S+ (\S+) 0 0 (\S+)\)$} $deck -> frequency phase
 set period [expr {1e9 / $frequency}]
+regexp -line {^x1 .* (\S+)$} $deck -> cell
+
+# sine angle in degrees of the cell's capturing midpoint
+set angles {pterf_1 0 nterf_1 180}
+if {![dict exists $angles $cell]} {
+    puts "no capture edge for $cell"
+    exit 1
+}
+set first [expr {fmod(fmod([dict get $angles $cell] - $phase, 360) + 360, 360) / 360 * $period}]
 set here [expr {$period > 3.1 ? "300mhz" : "333mhz"}]
 if {[info exists env(CHAIN_FAKE_AT)] && $env(CHAIN_FAKE_AT) ne $here} {
     set mode good
@@ -300,7 +386,7 @@ foreach {time volts} [string map {n ""} $source] {
     lappend d1 $time $volts
 }
 set launches {}
-for {set time [expr {$period / 4}]} {$time < $stop} {set time [expr {$time + $period}]} {
+for {set time $first} {$time < $stop} {set time [expr {$time + $period}]} {
     lappend launches $time
 }
 
@@ -341,7 +427,7 @@ for {set i 0} {$i <= $steps} {incr i} {
     set row [format " %.8e" [expr {$time * 1e-9}]]
     foreach vector $vectors {
         if {$vector eq "v(pc)"} {
-            set value [expr {$vdd / 2 * (1 - cos(2 * $pi * $time / $period))}]
+            set value [expr {$vdd / 2 * (1 + sin(2 * $pi * $time / $period + $phase * $pi / 180))}]
         } else {
             set value [at [dict get $waves $vector] $time]
         }
@@ -364,11 +450,25 @@ file attributes [file join $fake_bin ngspice] -permissions 0755
 
 write_file [file join $scratch header.sp] ".temp 25\n.param vdd=1.2\n"
 write_file [file join $scratch pterf_1.spice] ".subckt pterf_1 D PC Q Q_N VDD VSS\n.ends\n"
+write_file [file join $scratch nterf_1.spice] ".subckt nterf_1 D PC Q Q_N VDD VSS\n.ends\n"
 
-# Exit status and merged output of one bench run; settings override the
-# environment of a typical run with the stand-in first on PATH.
+# Exit status and merged output of one run of the pterf_1 chain bench
 proc run_bench {mode args} {
-    set folder [file join $::scratch run_$mode]
+    run_script $::bench pterf_1 run_$mode $mode {*}$args
+}
+
+proc run_nterf {mode args} {
+    run_script $::bench nterf_1 nterf_$mode $mode \
+        SIGNOFF_NETLIST [file join $::scratch nterf_1.spice] \
+        CHAIN_LIBERTY $::both_liberty {*}$args
+}
+
+# Exit status and merged output of one run of a bench script with the
+# argument list words, in a new scratch folder of the given name unless
+# SIGNOFF_DIR is set; settings override the environment of a typical run with
+# the stand-in first on PATH.
+proc run_script {script words name mode args} {
+    set folder [file join $::scratch $name]
     file delete -force $folder
     set settings [dict create \
         SIGNOFF_CORNER   typ_1p20V_25C \
@@ -390,7 +490,7 @@ proc run_bench {mode args} {
         set ::env($name) $value
     }
     set status 0
-    if {[catch {exec [info nameofexecutable] $::bench 2>@1} output options]} {
+    if {[catch {exec [info nameofexecutable] $script {*}$words 2>@1} output options]} {
         lassign [dict get $options -errorcode] kind pid code
         set status [expr {$kind eq "CHILDSTATUS" ? $code : "crash: $output"}]
     }
@@ -553,6 +653,137 @@ test chain-bench-fast-liberty "fast corner reads the fast Liberty" -body {
     list $status [figure $output hold_margin_ps_2] [figure $output hold_margin_ps_2_300mhz] \
         [figure $output hold_margin_ps]
 } -result {0 69.3 -90.4 -90.4}
+
+# ------------------------------------------------------------------------------
+# Cell argument and nterf_1 chains
+# ------------------------------------------------------------------------------
+
+foreach {name words pattern} {
+    no-cell       {}                 {usage: chain_flop.tcl CELL}
+    two-cells     {pterf_1 nterf_1}  {usage: chain_flop.tcl CELL}
+    unknown-cell  {sg13g2_dfrbp_1}   {unknown cell 'sg13g2_dfrbp_1'}
+} {
+    test chain-bench-$name "cell argument $name stops the bench" -body {
+        lassign [run_script $bench $words run_$name good] status output
+        list $status [regexp -- $pattern $output] [figure $output shift_errors]
+    } -result {1 1 missing}
+}
+
+test chain-bench-nterf-no-liberty "nterf_1 against a Liberty without it" -body {
+    lassign [run_nterf good CHAIN_LIBERTY $case_liberty] status output
+    list $status [regexp {expected one cell \(nterf_1\), found 0} $output] [figure $output shift_errors]
+} -result {1 1 missing}
+
+# Hand margins of the stand-in's 1.3 ns path against the nterf_1 fall limits
+# at slew 0.02: 1.3 - 0.99615 = 0.30385 ns at 333 MHz and 1.3 - 1.13755 =
+# 0.16245 ns at 300 MHz.
+test chain-bench-nterf-ideal "ideal nterf_1 chains shift without error" -body {
+    lassign [run_nterf good] status output
+    set found $status
+    foreach name {shift_errors shift_errors_2 shift_errors_8 shift_errors_300mhz
+                  shift_errors_2_300mhz shift_errors_8_300mhz hold_margin_ps_2
+                  hold_margin_ps_8 hold_margin_ps_2_300mhz hold_margin_ps_8_300mhz
+                  hold_margin_ps} {
+        lappend found [figure $output $name]
+    }
+    set found
+} -result {0 0 0 0 0 0 0 303.8 303.8 162.4 162.4 162.4}
+
+# Q moves 400 ps after each falling midpoint.
+test chain-bench-nterf-tq "clock-to-Q of nterf_1 from the falling midpoints" -body {
+    lassign [run_nterf good] status output
+    set found $status
+    foreach name {tq_min_ps tq_max_ps tq_min_ps_300mhz tq_max_ps_300mhz} {
+        lappend found [expr {abs([figure $output $name] - 400.0) < 0.15}]
+    }
+    set found
+} -result {0 1 1 1 1}
+
+test chain-bench-pterf-both-cells "pterf_1 chains beside nterf_1 in the Liberty" -body {
+    lassign [run_bench good CHAIN_LIBERTY $both_liberty] status output
+    list $status [figure $output hold_margin_ps_2] [figure $output hold_margin_ps_2_300mhz] \
+        [figure $output hold_margin_ps]
+} -result {0 226.8 75.5 75.5}
+
+proc read_deck {path} {
+    set channel [open $path r]
+    set deck [read $channel]
+    close $channel
+    return $deck
+}
+
+# PC in volts at the 50% time of each edge of the first data input, from the
+# deck's own sine source
+proc pc_at_data_edges {deck} {
+    regexp -line {^vpc pc 0 sin\((\S+) (\S+) (\S+) 0 0 (\S+)\)$} $deck -> offset amplitude frequency phase
+    regexp -line {^vd d1 0 pwl\((.*)\)$} $deck -> source
+    set pi [expr {acos(-1)}]
+    set found {}
+    foreach {start - end -} [lrange [string map {n ""} $source] 2 end] {
+        set time [expr {($start + $end) / 2 * 1e-9}]
+        set volts [expr {$offset + $amplitude * sin(2 * $pi * $frequency * $time + $phase * $pi / 180)}]
+        lappend found [format %.3f [expr {abs($volts)}]]
+    }
+    return $found
+}
+
+# The pattern changes in cycles 1, 3, 5, 6, 8, 10, 12 and 13, each time at a
+# PC peak for nterf_1 and at a trough for pterf_1.
+foreach {cell folder volts} {
+    nterf_1  nterf_good  1.200
+    pterf_1  run_good    0.000
+} {
+    foreach run {chain_2 chain_8_300mhz} {
+        test chain-bench-data-edges-$cell-$run "data edges of the $cell deck $run against PC" -body {
+            set deck [read_deck [file join $scratch $folder $run deck.sp]]
+            set levels [pc_at_data_edges $deck]
+            list [llength $levels] [lsort -unique $levels]
+        } -result [list 8 $volts]
+    }
+}
+
+test chain-bench-nterf-deck "deck of the two-slice nterf_1 chain" -body {
+    set deck [read_deck [file join $scratch nterf_good chain_2 deck.sp]]
+    list [regexp -line {^\* chain of 2 nterf_1 slices} $deck] \
+        [regexp -line {^vpc pc 0 sin\(0.6 0.6 333333333.333 0 0 90\)$} $deck] \
+        [regexp -line {^x1 d1 pc q1 qn1 vdd vss nterf_1$} $deck] \
+        [regexp -line {^xdelay1_1 n1_1 q1 vdd vss sg13g2_dlygate4sd3_1$} $deck] \
+        [regexp -line {^xdelay1_3 d2 n1_2 vdd vss sg13g2_dlygate4sd1_1$} $deck] \
+        [regexp -line {^x2 d2 pc q2 qn2 vdd vss nterf_1$} $deck] \
+        [regexp -line {pterf_1} $deck]
+} -result {1 1 1 1 1 1 0}
+
+test chain-bench-nterf-deck-300mhz "nterf_1 deck at 300 MHz" -body {
+    set deck [read_deck [file join $scratch nterf_good chain_8_300mhz deck.sp]]
+    list [regexp -line {^vpc pc 0 sin\(0.6 0.6 300000000 0 0 90\)$} $deck] \
+        [regexp -line {^x8 d8 pc q8 qn8 vdd vss nterf_1$} $deck] \
+        [regexp -line {^tran 0.005n 47.1667n 0 0.01n$} $deck]
+} -result {1 1 1}
+
+test chain-bench-nterf-race "a bit through two nterf_1 stages is counted" -body {
+    lassign [run_nterf race] status output
+    list $status [expr {[figure $output shift_errors] > 0}] \
+        [expr {[figure $output hold_margin_ps] < 0}]
+} -result {0 1 1}
+
+test chain-bench-nterf-short "an nterf_1 waveform that ends early" -body {
+    lassign [run_nterf short] status output
+    list $status [regexp {ends at .* before} $output] [figure $output shift_errors]
+} -result {1 1 missing}
+
+# A copy of the bench with the planted bug of the case patch takes the rising
+# PC midpoints for nterf_1, three quarters of a period late, and must stop.
+test chain-bench-nterf-rising-capture "nterf_1 chains judged on rising edges" -body {
+    set copy [file join $scratch planted]
+    file mkdir [file join $copy bench] [file join $copy char]
+    foreach path {bench/chain_flop.tcl bench/chain.tcl bench/energy.tcl char/engine.tcl char/libread.tcl} {
+        file copy [file join $repo $path] [file join $copy $path]
+    }
+    exec patch -s -p1 -d $copy -i [file join $repo tests cases chain nterf_rising_capture.patch]
+    lassign [run_script [file join $copy bench chain_flop.tcl] nterf_1 nterf_planted good \
+        SIGNOFF_NETLIST [file join $scratch nterf_1.spice] CHAIN_LIBERTY $both_liberty] status output
+    list $status [regexp {first rising PC midpoint at (2\.25|2\.5) ns} $output] [figure $output shift_errors]
+} -result {1 1 missing}
 
 # ------------------------------------------------------------------------------
 # Hand check of the hold margin
