@@ -7,17 +7,25 @@
 
 source [file join [file dirname [info script]] .. .. layout row.tcl]
 
-# Sense device widths. Only diffusion edges follow them, and the poly around
-# them leaves room for pull-ups up to 0.42 and for the pair up to 0.30.
+# Sense device widths. The diffusion, the n-well step below the pull-ups and
+# the foot of the D_b gate follow them. The poly around them leaves room for
+# pull-ups up to 0.80 and for the pair up to 0.30.
 set pull_up_x  0.30
 set pull_up_y  0.30
 set pair_x     0.15
 set pair_y     0.15
 
-set pull_up_x_top [format %.3f [expr {2.06 + $pull_up_x}]]
-set pull_up_y_top [format %.3f [expr {2.06 + $pull_up_y}]]
-set pair_x_top    [format %.3f [expr {0.48 + $pair_x}]]
-set pair_y_top    [format %.3f [expr {0.48 + $pair_y}]]
+# A pull-up grows upwards to 2.48, where its gate end cap reaches the D_b
+# lane, and then downwards over a step in the n-well towards the D_p lane.
+set pull_up_x_bottom [format %.3f [expr {min(2.06, 2.48 - $pull_up_x)}]]
+set pull_up_y_bottom [format %.3f [expr {min(2.06, 2.48 - $pull_up_y)}]]
+set pull_up_x_top    [format %.3f [expr {$pull_up_x_bottom + $pull_up_x}]]
+set pull_up_y_top    [format %.3f [expr {$pull_up_y_bottom + $pull_up_y}]]
+set pull_up_bottom   [format %.3f [expr {min($pull_up_x_bottom, $pull_up_y_bottom)}]]
+set well_bottom      [format %.3f [expr {$pull_up_bottom - 0.31}]]
+set gate_y_bottom    [format %.3f [expr {$pull_up_y_bottom - 0.18}]]
+set pair_x_top       [format %.3f [expr {0.48 + $pair_x}]]
+set pair_y_top       [format %.3f [expr {0.48 + $pair_y}]]
 
 # A pull-up wider than its contact heads takes them along, because the
 # diffusion must reach 0.23 past the gate over the whole width (Act.c).
@@ -32,6 +40,9 @@ row::start nterf_1 14
 # ------------------------------------------------------------------------------
 
 row::frame
+
+# The step keeps 0.31 of n-well around the pull-ups (NW.c)
+row::rect nwell  1.56 $well_bottom 3.62 1.80
 
 # ------------------------------------------------------------------------------
 # Diffusion
@@ -50,11 +61,11 @@ row::rect ndiff  4.00 0.48 6.34 0.78
 # PMOS strips: inverters, the pull-ups between their contact heads, and the
 # NAND pull-ups; the VDD head is taller so that its contact clears the PC via
 row::rect pdiff  0.12 2.06 1.66 2.36
-row::rect pdiff  1.87 2.06 2.17 $head_x_top
-row::rect pdiff  2.17 2.06 2.44 $pull_up_x_top
-row::rect pdiff  2.44 2.06 2.74 $head_vdd_top
-row::rect pdiff  2.74 2.06 3.01 $pull_up_y_top
-row::rect pdiff  3.01 2.06 3.31 $head_y_top
+row::rect pdiff  1.87 $pull_up_x_bottom 2.17 $head_x_top
+row::rect pdiff  2.17 $pull_up_x_bottom 2.44 $pull_up_x_top
+row::rect pdiff  2.44 $pull_up_bottom 2.74 $head_vdd_top
+row::rect pdiff  2.74 $pull_up_y_bottom 3.01 $pull_up_y_top
+row::rect pdiff  3.01 $pull_up_y_bottom 3.31 $head_y_top
 row::rect pdiff  4.00 2.06 6.60 2.36
 
 # ------------------------------------------------------------------------------
@@ -69,7 +80,7 @@ row::rect poly   1.19 0.30 1.32 2.97
 # D_p gate
 row::rect poly   2.24 1.47 2.37 2.66
 row::rect poly   1.50 1.47 2.37 1.60
-row::rect poly   2.81 1.88 2.94 2.97
+row::rect poly   2.81 $gate_y_bottom 2.94 2.97
 row::rect poly   1.19 2.84 2.94 2.97
 
 # cross-coupled pair: Y on the left device, on a lane that runs on to the
@@ -110,8 +121,8 @@ row::polycontact 0.55 2.87
 row::polycontact 1.06 0.99
 # D_p onto its lane
 row::polycontact 1.57 1.47
-# Y onto the pair's lane
-row::polycontact 3.08 1.23
+# Y onto the pair's lane, offset to clear the foot of the D_b gate
+row::polycontact 3.19 1.23
 # X: over-the-top lane at both ends of the X riser, and the pair's lane
 row::polycontact 1.94 3.22
 row::polycontact 3.57 3.17
@@ -152,6 +163,7 @@ row::rect m1     3.57 0.70 3.73 3.38
 
 # Y
 row::rect m1     3.08 0.50 3.24 2.34
+row::rect m1     3.08 1.18 3.35 1.44
 
 # PC up to its via
 row::rect m1     2.485 0.50 2.695 2.005

@@ -2,7 +2,7 @@
 # pterf_1.tcl              pterf_1 layout, placed shape by shape
 # ------------------------------------------------------------------------------
 #
-# Run by layout/build.tcl inside magic -dnull -noconsole; writes pterf_1.mag.
+# Run by layout/mag.tcl inside magic -dnull -noconsole; writes pterf_1.mag.
 # Every coordinate is in um on the 5 nm grid, cell origin at the lower left.
 
 source [file join [file dirname [info script]] .. .. layout row.tcl]
