@@ -80,11 +80,13 @@ doc: extracted
 sizing: $(EXTRACTED)
 	for cell in $(CELLS); do tclsh bench/sizing.tcl $$cell doc/sizing/$$cell.txt || exit 1; done
 
-# Copy rebuilt views over the committed ones after a change
+# Copy rebuilt views over the committed ones after a change. Unchanged
+# files keep their time, because a fresh LEF would date the Liberty files,
+# which read the cell area from it.
 update: all
 	for cell in $(CELLS); do \
-	    cp build/mag/$$cell.mag cells/$$cell/$$cell.mag; \
-	    cp build/lef/$$cell.lef lef/$$cell.lef; \
+	    cmp -s build/mag/$$cell.mag cells/$$cell/$$cell.mag || cp build/mag/$$cell.mag cells/$$cell/$$cell.mag; \
+	    cmp -s build/lef/$$cell.lef lef/$$cell.lef || cp build/lef/$$cell.lef lef/$$cell.lef; \
 	done
 	cp $(LIBS) lib/
 	tclsh char/verilog.tcl lib/vires_typ_1p20V_25C.lib verilog/vires.v $(CELLS)

@@ -25,7 +25,7 @@ namespace eval char {
     variable running 0
     variable queue   {}
     variable runs    0
-    variable limit   500
+    variable limit   650
     variable failure ""
     variable rundir  ""
     variable netlist ""

@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------------------
 
 namespace eval char {
-    # table indexes, ns and pF
+    # Table indexes, ns and pF. The constraint tables hold 300 MHz (PC
+    # transition 0.984 ns), the slowest PC at which chains must shift, as a
+    # point of its own: near zero, setup bends too much between 333 and
+    # 200 MHz for an interpolated figure to land within 2 ps.
     variable pc_transitions {0.30 0.590 0.886 1.476 2.0}
     variable loads          {0.001 0.005 0.015 0.030 0.060}
     variable data_slews     {0.02 0.2 1.0}
-    variable constraint_pc  {0.590 0.886 1.476}
+    variable constraint_pc  {0.590 0.886 0.984 1.476}
 
     # PC edge on which each TERF cell captures
     variable capture_edges {pterf_1 rising nterf_1 falling}
@@ -94,6 +97,12 @@ proc char::pc_source {points} {
         set points $mirrored
     }
     return "vpc pc 0 [pwl $points]\n"
+}
+
+# PC level, 0 or 1, at which the cell holds its state
+proc char::holding_level {} {
+    variable edge
+    return [expr {$edge eq "falling"}]
 }
 
 proc char::level {value} {
@@ -403,13 +412,16 @@ proc char::larger {first second} {
     return [expr {$first >= $second ? $first : $second}]
 }
 
-# Leakage (pW) of every source at the DC operating point with PC low, D at
-# data and the latch held at stored by nodesets.
+# Leakage (pW) of every source at the DC operating point with PC at its
+# holding level, D at data and the latch held at stored by nodesets. A cell
+# holds while PC is low before its rising edge or high before its falling
+# one; at the other level it follows D, and a stored value against D has no
+# operating point.
 proc char::leakage {name data stored} {
     set vdd [vdd]
     set text [header "$name leakage"]
     append text [circuit {Q 0.001 Q_N 0.001}]
-    append text "vpc pc 0 0\nvd d 0 [level $data]\n"
+    append text "vpc pc 0 [level [holding_level]]\nvd d 0 [level $data]\n"
     append text ".nodeset v(q)=[level $stored] v(q_n)=[level [expr {!$stored}]]\n"
     append text ".control\nset num_threads=1\nop\n"
     append text "let power = -(v(vdd) * i(vvdd) + v(d) * i(vd) + v(pc) * i(vpc))\n"

@@ -145,12 +145,13 @@ proc char::cell_text {cell figures vdd} {
         }
     }
     set mean_leakage [expr {$total / 4.0}]
+    set holding [expr {[dict get $capture_edges $cell] eq "rising" ? "!PC" : "PC"}]
 
     set text "  cell ($cell) {\n    area : [lef_area $cell];\n"
     append text "    cell_leakage_power : [format %.5g $mean_leakage];\n"
     foreach {data stored value} $states {
         set when [format "%sD&%sQ" [expr {$data ? "" : "!"}] [expr {$stored ? "" : "!"}]]
-        append text "    leakage_power () {\n      when : \"!PC&$when\";\n      value : [format %.5g $value];\n    }\n"
+        append text "    leakage_power () {\n      when : \"$holding&$when\";\n      value : [format %.5g $value];\n    }\n"
     }
     set edge [dict get $capture_edges $cell]
     set clock [expr {$edge eq "rising" ? "PC" : "!PC"}]

@@ -8,8 +8,9 @@ package require Tcl 8.6
 namespace eval constraint {
     variable repo [file dirname [file dirname [file normalize [info script]]]]
 
-    # Data ramp, ns, and PC transition of each frequency, ns: 333 MHz is a
-    # grid point, 300 MHz lies between two and is read as OpenSTA would
+    # Data ramp, ns, and PC transition of each frequency, ns: 333 MHz is
+    # read by exact lookup, 300 MHz as OpenSTA would, bilinearly, which
+    # gives the table value where the grid holds that point
     variable data_slew      0.2
     variable frequencies    {333 0.886 300 0.984}
 
@@ -70,8 +71,8 @@ proc constraint::offset {mode figure} {
 # Liberty figures
 # ------------------------------------------------------------------------------
 
-# Table values keyed by mode, edge and frequency: at the grid point by
-# exact lookup, between grid points bilinearly. Every lookup runs before any
+# Table values keyed by mode, edge and frequency: at 333 MHz by exact
+# lookup, at 300 MHz bilinearly. Every lookup runs before any
 # deck, so a bad Liberty stops the check without simulating.
 proc constraint::figures {path corner cell} {
     variable checks

@@ -306,6 +306,33 @@ proc typical_library {} {
     return $::typical_library
 }
 
+# Timing types of each pin of a cell in the committed typical Liberty
+proc timing_types {cell} {
+    set found {}
+    set group [libread::one [typical_library] cell $cell]
+    foreach pin [libread::children $group pin] {
+        foreach timing [libread::children $pin timing] {
+            lappend found [lindex $pin 1 0] [dict get [lindex $timing 2] timing_type]
+        }
+    }
+    return $found
+}
+
+foreach {cell edge types} {
+    pterf_1  rising   {D setup_rising D hold_rising Q rising_edge Q_N rising_edge}
+    nterf_1  falling  {D setup_falling D hold_falling Q falling_edge Q_N falling_edge}
+} {
+    test liberty-edge-$cell "$cell is clocked and timed on the $edge PC edge" -body {
+        list [libread::capture_edge [typical_library] $cell] [timing_types $cell]
+    } -result [list $edge $types]
+}
+
+# The model of each cell waits on its own edge
+test verilog-edge "specify blocks of both cells" -body {
+    set text [verilog::specify [typical_library] pterf_1][verilog::specify [typical_library] nterf_1]
+    list [regexp -all {posedge PC} $text] [regexp -all {negedge PC} $text]
+} -result {3 3}
+
 # First rising crossing of level in column after time; rows of time, value
 proc rising_cross {rows column level after} {
     set previous ""

@@ -173,9 +173,10 @@ test constraint-ngspice-fails "failing ngspice stops the check" -setup {
 # Simulated checks
 # ------------------------------------------------------------------------------
 
-# A copy of the committed typical Liberty whose setup rise at the checked grid
-# point (second row, second column) is made 0.3 ns too optimistic.
-proc setup_late_copy {path} {
+# A copy of the committed typical Liberty whose pterf_1 setup rise at a data
+# ramp of 0.2 ns (second row) is made 0.3 ns too optimistic in one column:
+# 2 for 333 MHz, 3 for 300 MHz.
+proc setup_late_copy {path column} {
     set channel [open [file join $::repo lib vires_typ_1p20V_25C.lib] r]
     set text [read $channel]
     close $channel
@@ -187,8 +188,9 @@ proc setup_late_copy {path} {
     set row_start [string first "\"" $text [expr {$first_end + 1}]]
     set row_end [string first "\"" $text [expr {$row_start + 1}]]
     set row [split [string range $text [expr {$row_start + 1}] [expr {$row_end - 1}]] ","]
-    set late [format %.5f [expr {[string trim [lindex $row 1]] - 0.3}]]
-    lset row 1 " $late"
+    set index [expr {$column - 1}]
+    set late [format %.5f [expr {[string trim [lindex $row $index]] - 0.3}]]
+    lset row $index " $late"
     set text [string replace $text [expr {$row_start + 1}] [expr {$row_end - 1}] [join $row ","]]
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -196,16 +198,48 @@ proc setup_late_copy {path} {
     return $late
 }
 
-test constraint-setup-late "setup rise 0.3 ns too optimistic" -setup {
+test constraint-setup-late "setup rise 0.3 ns too optimistic at 333 MHz" -setup {
     set late_lib [file join $scratch setup_late.lib]
-    set late [setup_late_copy $late_lib]
+    set late [setup_late_copy $late_lib 2]
 } -body {
     set pattern [format {^pterf_1 typ_1p20V_25C 333 MHz setup rise +%.4f ns +stores at %.4f: no .* FAIL$} $late $late]
     constraint_result $typical $late_lib pterf_1 [list $pattern \
-        {^pterf_1 typ_1p20V_25C 300 MHz setup rise .* FAIL$} \
-        {^pterf_1 typ_1p20V_25C 300 MHz hold  rise .* pass$} \
-        {^constraint_test: 8 checks, 2 failed$}]
+        {^pterf_1 typ_1p20V_25C 300 MHz setup rise .* pass$} \
+        {^pterf_1 typ_1p20V_25C 333 MHz hold  rise .* pass$} \
+        {^constraint_test: 8 checks, 1 failed$}]
 } -result {1 1 1 1 1}
+
+test constraint-setup-late-300 "setup rise 0.3 ns too optimistic at 300 MHz" -setup {
+    set late_lib [file join $scratch setup_late_300.lib]
+    set late [setup_late_copy $late_lib 3]
+} -body {
+    set pattern [format {^pterf_1 typ_1p20V_25C 300 MHz setup rise +%.4f ns +stores at %.4f: no .* FAIL$} $late $late]
+    constraint_result $typical $late_lib pterf_1 [list $pattern \
+        {^pterf_1 typ_1p20V_25C 333 MHz setup rise .* pass$} \
+        {^constraint_test: 8 checks, 1 failed$}]
+} -result {1 1 1 1}
+
+# A copy of the committed typical Liberty in which nterf_1 is clocked and
+# timed on the rising edge, against the characteriser's falling edge
+proc rising_nterf_copy {path} {
+    set channel [open [file join $::repo lib vires_typ_1p20V_25C.lib] r]
+    set text [read $channel]
+    close $channel
+    set start [string first "cell (nterf_1)" $text]
+    set cell [string range $text $start end]
+    set cell [string map {{"!PC"} {"PC"} setup_falling setup_rising hold_falling hold_rising} $cell]
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 [expr {$start - 1}]]$cell
+    close $channel
+}
+
+test constraint-edge-mismatch "an nterf_1 Liberty on the rising edge stops the check" -setup {
+    set rising_lib [file join $scratch rising_nterf.lib]
+    rising_nterf_copy $rising_lib
+} -body {
+    constraint_result $typical $rising_lib nterf_1 \
+        {{the Liberty clocks nterf_1 on the rising edge, the characteriser on the falling$}}
+} -result {2 1}
 
 test constraint-typical "committed typical Liberty" -body {
     constraint_result $typical [file join $repo lib vires_typ_1p20V_25C.lib] pterf_1 {
@@ -220,5 +254,15 @@ test constraint-typical "committed typical Liberty" -body {
         {^constraint_test: 8 checks, 0 failed$}
     }
 } -result {0 1 1 1 1 1 1 1 1 1}
+
+test constraint-typical-nterf "committed typical Liberty, nterf_1 on the falling edge" -body {
+    constraint_result $typical [file join $repo lib vires_typ_1p20V_25C.lib] nterf_1 {
+        {^nterf_1 typ_1p20V_25C 333 MHz setup rise .* pass$}
+        {^nterf_1 typ_1p20V_25C 333 MHz hold  fall .* pass$}
+        {^nterf_1 typ_1p20V_25C 300 MHz setup fall .* pass$}
+        {^nterf_1 typ_1p20V_25C 300 MHz hold  rise .* pass$}
+        {^constraint_test: 8 checks, 0 failed$}
+    }
+} -result {0 1 1 1 1 1}
 
 cleanupTests

@@ -24,3 +24,23 @@ module pterf_1 (D, PC, Q, Q_N);
         $setuphold(posedge PC, D, 0.002, 1.001);
     endspecify
 endmodule
+
+module nterf_1 (D, PC, Q, Q_N);
+    input  D;
+    input  PC;
+    output Q;
+    output Q_N;
+
+    reg state;
+
+    always @(negedge PC)
+        state <= D;
+
+    assign Q   = state;
+    assign Q_N = ~state;
+    specify
+        (negedge PC => (Q +: D)) = (0.412, 0.535);
+        (negedge PC => (Q_N -: D)) = (0.379, 0.564);
+        $setuphold(negedge PC, D, 0.031, 1.091);
+    endspecify
+endmodule

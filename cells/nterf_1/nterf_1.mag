@@ -7,6 +7,7 @@ rect -2048 -1650 3392 2834
 rect -2000 -2044 3344 -1650
 << nwell >>
 rect -48 350 1392 834
+rect 312 274 724 350
 << nmos >>
 rect 136 96 162 156
 rect 238 96 264 156
@@ -19,8 +20,8 @@ rect 1174 96 1200 156
 << pmos >>
 rect 136 412 162 472
 rect 238 412 264 472
-rect 448 412 474 472
-rect 562 412 588 472
+rect 448 336 474 496
+rect 562 336 588 496
 rect 868 412 894 472
 rect 970 412 996 472
 rect 1072 412 1098 472
@@ -69,8 +70,6 @@ rect 1200 110 1222 142
 rect 1254 110 1268 142
 rect 1200 96 1268 110
 << pdiff >>
-rect 488 478 548 492
-rect 488 472 502 478
 rect 24 458 136 472
 rect 24 426 82 458
 rect 114 426 136 458
@@ -83,18 +82,18 @@ rect 264 458 332 472
 rect 264 426 286 458
 rect 318 426 332 458
 rect 264 412 332 426
-rect 374 458 448 472
+rect 374 458 448 496
 rect 374 426 388 458
 rect 420 426 448 458
-rect 374 412 448 426
-rect 474 446 502 472
-rect 534 472 548 478
-rect 534 446 562 472
-rect 474 412 562 446
-rect 588 458 662 472
+rect 374 336 448 426
+rect 474 478 562 496
+rect 474 446 502 478
+rect 534 446 562 478
+rect 474 336 562 446
+rect 588 458 662 496
 rect 588 426 616 458
 rect 648 426 662 458
-rect 588 412 662 426
+rect 588 336 662 426
 rect 800 458 868 472
 rect 800 426 814 458
 rect 846 426 868 458
@@ -222,32 +221,32 @@ rect 96 560 162 574
 rect 136 472 162 560
 rect 238 568 588 594
 rect 238 472 264 568
-rect 448 472 474 532
-rect 562 472 588 568
+rect 448 496 474 532
+rect 562 496 588 568
+rect 136 156 162 412
+rect 238 244 264 412
+rect 300 326 360 340
 rect 868 472 894 508
 rect 970 472 996 508
 rect 1072 472 1098 508
 rect 1174 472 1200 630
-rect 136 156 162 412
-rect 238 244 264 412
-rect 300 326 360 340
 rect 300 294 314 326
 rect 346 320 360 326
-rect 448 320 474 412
-rect 562 376 588 412
+rect 448 320 474 336
 rect 346 294 474 320
+rect 562 300 588 336
 rect 300 280 360 294
-rect 602 278 662 292
-rect 602 258 616 278
+rect 624 278 684 292
+rect 624 258 638 278
 rect 198 230 264 244
 rect 198 198 212 230
 rect 244 198 264 230
 rect 198 184 264 198
 rect 238 156 264 184
-rect 448 246 616 258
-rect 648 258 662 278
+rect 448 246 638 258
+rect 670 258 684 278
 rect 868 258 894 412
-rect 648 246 894 258
+rect 670 246 894 258
 rect 448 232 894 246
 rect 448 126 474 232
 rect 562 182 760 196
@@ -284,7 +283,7 @@ rect 714 634 746 666
 rect 110 574 142 606
 rect 314 294 346 326
 rect 212 198 244 230
-rect 616 246 648 278
+rect 638 246 670 278
 rect 714 150 746 182
 rect 1046 304 1078 336
 rect 990 198 1022 230
@@ -344,8 +343,11 @@ rect 497 142 539 352
 rect 497 110 502 142
 rect 534 110 539 142
 rect 497 100 539 110
-rect 616 278 648 426
-rect 616 142 648 246
+rect 616 288 648 426
+rect 616 278 670 288
+rect 616 246 638 278
+rect 616 236 670 246
+rect 616 142 648 236
 rect 714 182 746 634
 rect 814 458 846 712
 rect 814 416 846 426

@@ -11,8 +11,8 @@ XMN2 D_p D_b VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMP2 D_p D_b VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 
 * sense pull-ups
-XMPX X D_p VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-XMPY Y D_b VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+XMPX X D_p VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
+XMPY Y D_b VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
 
 * cross-coupled pair on PC, bulk on the substrate
 XMNX X Y PC VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1

@@ -10,8 +10,8 @@ source [file join [file dirname [info script]] .. .. layout row.tcl]
 # Sense device widths. The diffusion, the n-well step below the pull-ups and
 # the foot of the D_b gate follow them. The poly around them leaves room for
 # pull-ups up to 0.80 and for the pair up to 0.30.
-set pull_up_x  0.30
-set pull_up_y  0.30
+set pull_up_x  0.80
+set pull_up_y  0.80
 set pair_x     0.15
 set pair_y     0.15
 

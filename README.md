@@ -14,7 +14,7 @@ listed in signoff/pending together with every check that is still open.
 | Cell         | Kind  | Function                                   | State   |
 |--------------|-------|--------------------------------------------|---------|
 | pterf_1      | row   | D flip-flop, captures on rising PC         | built   |
-| nterf_1      | row   | D flip-flop, captures on falling PC        | planned |
+| nterf_1      | row   | D flip-flop, captures on falling PC        | built   |
 | pterfr_1     | row   | pterf_1 with synchronous reset RESET_B     | planned |
 | pterf_2      | row   | pterf_1 with buffered outputs              | planned |
 | pterf_and2_1 | row   | flip-flop on a dual-rail AND               | planned |
@@ -44,8 +44,8 @@ the block's static timing at the three corners, the constraint
 re-simulation at each corner and at 300 MHz, and signoff. A negative slack
 of the block that signoff/pending lists as block:sta:CHECK_CORNER is printed
 as a listed miss and does not stop the run. `make sizing` reruns the
-sense-device sweep of pterf_1 and rewrites doc/sizing/pterf_1.txt, which is
-committed. `make doc` writes doc/datasheet.rst from the Liberty files and the benches of
+sense-device sweeps of pterf_1 and nterf_1 and rewrites doc/sizing/CELL.txt,
+which are committed. `make doc` writes doc/datasheet.rst from the Liberty files and the benches of
 the last signoff run, and a plot of energy per cycle against PC frequency into
 build/doc/.
 
