@@ -127,7 +127,7 @@ foreach {name corner file cell pattern} {
     garbled          typ_1p20V_25C    garbled.lib        pterf_1  {Liberty ends inside group}
     no-grid-point    typ_1p20V_25C    no_grid_point.lib  pterf_1  {no index point 0.886}
     no-hold-table    typ_1p20V_25C    no_hold_table.lib  pterf_1  {expected one fall_constraint}
-    missing-netlist  typ_1p20V_25C    nocell.lib         nocell   {no netlist .*nocell.spice$}
+    unknown-cell     typ_1p20V_25C    nocell.lib         nocell   {nocell is not a TERF cell of the characteriser$}
     unknown-corner   nokit            nocell.lib         pterf_1  {unknown corner nokit$}
     narrow-range     typ_1p20V_25C    narrow_range.lib   pterf_1  {point 0.984 outside 0.59000 to 0.95000}
 } {
