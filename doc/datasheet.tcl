@@ -6,6 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] .. char libread.tcl]
 
 set corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
+set cells   {pterf_1 nterf_1}
 set pc_transition 0.886
 set data_slew     0.2
 set load          0.005
@@ -60,20 +61,33 @@ proc kit_liberty {corner} {
 # Timing rows
 # ------------------------------------------------------------------------------
 
+# Timing of a cell at the datasheet's point, from the arcs of its own edge:
+# Tq rise and fall, Ts rise and fall, Th rise and fall, in ps
+proc cell_timing {library cell} {
+    global pc_transition data_slew load
+    set edge [libread::capture_edge $library $cell]
+    set values {}
+    foreach table {cell_rise cell_fall} {
+        lappend values [ps [figure $library $cell Q ${edge}_edge $table $pc_transition $load]]
+    }
+    foreach mode {setup hold} {
+        foreach table {rise_constraint fall_constraint} {
+            lappend values [ps [figure $library $cell D ${mode}_$edge $table $data_slew $pc_transition]]
+        }
+    }
+    return $values
+}
+
 set rows {}
-foreach corner $corners {
-    set path [file join lib vires_$corner.lib]
-    set library [libread::read_file $path]
-    set cell [libread::one $library cell pterf_1]
-    set area [libread::attribute $cell area]
-    lappend rows [list $corner \
-        [ps [figure $library pterf_1 Q rising_edge cell_rise $pc_transition $load]] \
-        [ps [figure $library pterf_1 Q rising_edge cell_fall $pc_transition $load]] \
-        [ps [figure $library pterf_1 D setup_rising rise_constraint $data_slew $pc_transition]] \
-        [ps [figure $library pterf_1 D setup_rising fall_constraint $data_slew $pc_transition]] \
-        [ps [figure $library pterf_1 D hold_rising rise_constraint $data_slew $pc_transition]] \
-        [ps [figure $library pterf_1 D hold_rising fall_constraint $data_slew $pc_transition]] \
-        [format %.0f [expr {[libread::attribute [libread::one $cell pin Q] max_capacitance] * 1000}]]]
+set areas [dict create]
+foreach cell $cells {
+    foreach corner $corners {
+        set library [libread::read_file [file join lib vires_$corner.lib]]
+        set group [libread::one $library cell $cell]
+        dict set areas $cell [libread::attribute $group area]
+        lappend rows [list $cell $corner {*}[cell_timing $library $cell] \
+            [format %.0f [expr {[libread::attribute [libread::one $group pin Q] max_capacitance] * 1000}]]]
+    }
 }
 
 proc table_lines {header rows} {
@@ -99,7 +113,7 @@ proc table_lines {header rows} {
     return [join [lmap line $lines {string trimright $line}] \n]
 }
 
-set timing [table_lines {Corner "Tq rise (ps)" "Tq fall (ps)" "Ts rise (ps)" "Ts fall (ps)" \
+set timing [table_lines {Cell Corner "Tq rise (ps)" "Tq fall (ps)" "Ts rise (ps)" "Ts fall (ps)" \
                          "Th rise (ps)" "Th fall (ps)" "Max load (fF)"} $rows]
 
 # ------------------------------------------------------------------------------
@@ -114,7 +128,8 @@ proc short_verdict {verdict} {
     }
     set found [dict create]
     foreach reason [split [string range $verdict 7 end] ,] {
-        if {![regexp {^\s*(\D+?) [-0-9.]+ \S+ at (typ|slow|fast)_} $reason -> kind corner]} {
+        if {[regexp {^\s*[0-9]+ (wrong captures) in the scan at (typ|slow|fast)_} $reason -> kind corner]} {
+        } elseif {![regexp {^\s*(\D+?) [-0-9.]+ \S+ at (typ|slow|fast)_} $reason -> kind corner]} {
             return -code error "unreadable sizing verdict '$reason'"
         }
         dict lappend found $kind [dict get {typ tt slow ss fast ff} $corner]
@@ -127,7 +142,7 @@ proc short_verdict {verdict} {
     return "fails: [join $parts {; }]"
 }
 
-# Rows of the committed sweep report and the run it names
+# Rows of a committed sweep report and the run it names
 proc sizing_table {path} {
     if {![file readable $path]} {
         return -code error "no sizing report $path (run make sizing)"
@@ -144,18 +159,18 @@ proc sizing_table {path} {
         if {[string match "#*" $line] || [string match "pair *" $line]} {
             continue
         }
-        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.+)$} $line -> pair pulldown idle late held setup verdict]} {
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.+)$} $line -> pair sense idle late held setup scan verdict]} {
             return -code error "$path: unreadable line '$line'"
         }
-        foreach value [list $pair $pulldown $idle $late $held $setup] {
+        foreach value [list $pair $sense $idle $late $held $setup $scan] {
             if {![libread::number $value]} {
                 return -code error "$path: '$value' is not a number"
             }
         }
         if {$verdict eq "chosen"} {
-            set chosen [list $pair $pulldown $idle]
+            set chosen [list $pair $sense $idle]
         }
-        lappend rows [list $pair $pulldown $idle $late $held [format %.0f $setup] [short_verdict $verdict]]
+        lappend rows [list $pair $sense $idle $late $held [format %.0f $setup] $scan [short_verdict $verdict]]
     }
     if {$chosen eq "" || [llength $rows] < 2} {
         return -code error "$path holds no choice among its sizes"
@@ -163,10 +178,17 @@ proc sizing_table {path} {
     return [list $rows $chosen $run $folder]
 }
 
-lassign [sizing_table [file join doc sizing pterf_1.txt]] sizing_rows chosen sizing_run sizing_folder
-set sizing [table_lines {"PMOS (um)" "Pull-down (um)" "Idle at tt (fJ)" "Late change (fJ)" \
-                         "Held node (V)" "Setup (ps)" Verdict} $sizing_rows]
-lassign $chosen chosen_pair chosen_pulldown chosen_idle
+set sizing [dict create]
+foreach {cell pair_name sense_name} {pterf_1 "PMOS (um)" "Pull-down (um)" nterf_1 "NMOS (um)" "Pull-up (um)"} {
+    lassign [sizing_table [file join doc sizing $cell.txt]] sizing_rows chosen sizing_run sizing_folder
+    dict set sizing $cell table [table_lines [list $pair_name $sense_name "Idle at tt (fJ)" "Late change (fJ)" \
+                                     "Held node (V)" "Setup (ps)" "Wrong captures" Verdict] $sizing_rows]
+    dict set sizing $cell run $sizing_run
+    dict set sizing $cell folder $sizing_folder
+    lassign $chosen pair sense
+    dict set sizing $cell pair $pair
+    dict set sizing $cell sense $sense
+}
 
 # ------------------------------------------------------------------------------
 # Energy rows
@@ -179,21 +201,28 @@ set clock_rows {}
 set ratio_rows {}
 set chain_rows {}
 foreach corner $corners {
-    set figures [bench_figures energy_pterf_1 $corner]
-    set chain [bench_figures chain_pterf_1 $corner]
     set library [libread::read_file [file join lib vires_$corner.lib]]
     set kit [libread::read_file [kit_liberty $corner]]
     set kit_cell [libread::one $kit cell sg13g2_dfrbp_1]
 
-    set tq [ps [energy_larger [figure $library pterf_1 Q rising_edge cell_rise $pc_transition $load] \
-                              [figure $library pterf_1 Q rising_edge cell_fall $pc_transition $load]]]
-    set ts [ps [energy_larger [figure $library pterf_1 D setup_rising rise_constraint $data_slew $pc_transition] \
-                              [figure $library pterf_1 D setup_rising fall_constraint $data_slew $pc_transition]]]
-    set th [ps [energy_larger [figure $library pterf_1 D hold_rising rise_constraint $data_slew $pc_transition] \
-                              [figure $library pterf_1 D hold_rising fall_constraint $data_slew $pc_transition]]]
-    lappend energy_rows [list pterf_1 $corner [bench_figure $figures idle_fj] [bench_figure $figures active_fj] \
-        [bench_figure $figures active_late_fj] [bench_figure $figures recovery] $tq $ts $th $area]
+    foreach cell $cells {
+        set figures [bench_figures energy_$cell $corner]
+        set chain [bench_figures chain_$cell $corner]
+        lassign [cell_timing $library $cell] tq_rise tq_fall ts_rise ts_fall th_rise th_fall
+        lappend energy_rows [list $cell $corner [bench_figure $figures idle_fj] [bench_figure $figures active_fj] \
+            [bench_figure $figures active_late_fj] [bench_figure $figures recovery] \
+            [energy_larger $tq_rise $tq_fall] [energy_larger $ts_rise $ts_fall] [energy_larger $th_rise $th_fall] \
+            [dict get $areas $cell]]
+        lappend ratio_rows [list $cell $corner [bench_figure $figures idle_ratio] [bench_figure $figures active_ratio] \
+            [bench_figure $figures active_late_ratio] [bench_figure $figures tq_ps] [bench_figure $figures agreement_pct] \
+            [bench_figure $figures active_agreement_pct] [bench_figure $figures active_late_agreement_pct]]
+        lappend chain_rows [list $cell $corner [bench_figure $chain shift_errors] [bench_figure $chain shift_errors_300mhz] \
+            [bench_figure $chain hold_margin_ps]]
+    }
 
+    # the kit cell runs in both energy benches with the same decks; the
+    # table gives the run of the pterf_1 bench
+    set figures [bench_figures energy_pterf_1 $corner]
     set kit_tq [ps [energy_larger [kit_figure $kit Q CLK rising_edge cell_rise 0.0966 0.001] \
                                   [kit_figure $kit Q CLK rising_edge cell_fall 0.0966 0.001]]]
     set kit_ts [ps [energy_larger [kit_figure $kit D CLK setup_rising rise_constraint 0.0186 0.0186] \
@@ -211,12 +240,6 @@ foreach corner $corners {
     set kit_vdd [libread::attribute $kit nom_voltage]
     lappend clock_rows [list $corner [format %.3f [expr {$clock_pin * 1000}]] [format %.2f $kit_vdd] \
         [format %.2f [expr {$clock_pin * 1000 * $kit_vdd * $kit_vdd}]]]
-
-    lappend ratio_rows [list $corner [bench_figure $figures idle_ratio] [bench_figure $figures active_ratio] \
-        [bench_figure $figures active_late_ratio] [bench_figure $figures tq_ps] [bench_figure $figures agreement_pct] \
-        [bench_figure $figures active_agreement_pct] [bench_figure $figures active_late_agreement_pct]]
-    lappend chain_rows [list $corner [bench_figure $chain shift_errors] [bench_figure $chain shift_errors_300mhz] \
-        [bench_figure $chain hold_margin_ps]]
 }
 set report [file join build signoff vires report.json]
 if {![file readable $report]} {
@@ -226,17 +249,22 @@ set run_time [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gm
 set energy [table_lines {Cell Corner "Idle (fJ)" "Active (fJ)" "Late active (fJ)" Recovery "Tq (ps)" "Ts (ps)" "Th (ps)" \
                          "Area (um2)"} $energy_rows]
 set clock [table_lines {Corner "CLK capacitance (fF)" "VDD (V)" "CV^2 (fJ)"} $clock_rows]
-set ratios [table_lines {Corner "Idle ratio" "Active ratio" "Late ratio" "Late D delay (ps)" "Idle differ (%)" \
+set ratios [table_lines {Cell Corner "Idle ratio" "Active ratio" "Late ratio" "Late D delay (ps)" "Idle differ (%)" \
                          "Active differ (%)" "Late differ (%)"} $ratio_rows]
-set chains [table_lines {Corner "Shift errors, 333 MHz" "Shift errors, 300 MHz" "Hold margin (ps)"} $chain_rows]
+set chains [table_lines {Cell Corner "Shift errors, 333 MHz" "Shift errors, 300 MHz" "Hold margin (ps)"} $chain_rows]
 
 # ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
 
-set text [string map [list @TIMING@ $timing @AREA@ $area @ENERGY@ $energy @CLOCK@ $clock @RATIOS@ $ratios \
-                          @CHAINS@ $chains @RUN@ $run_time @SIZING@ $sizing @SIZING_RUN@ $sizing_run \
-                          @SIZING_FOLDER@ $sizing_folder @PAIR@ $chosen_pair @PULLDOWN@ $chosen_pulldown] {.. datasheet.rst: generated by doc/datasheet.tcl from lib/*.lib and the last signoff run; do not edit.
+set text [string map [list @TIMING@ $timing @AREA@ [dict get $areas pterf_1] @NAREA@ [dict get $areas nterf_1] \
+                          @ENERGY@ $energy @CLOCK@ $clock @RATIOS@ $ratios @CHAINS@ $chains @RUN@ $run_time \
+                          @SIZING@ [dict get $sizing pterf_1 table] @SIZING_RUN@ [dict get $sizing pterf_1 run] \
+                          @SIZING_FOLDER@ [dict get $sizing pterf_1 folder] @PAIR@ [dict get $sizing pterf_1 pair] \
+                          @PULLDOWN@ [dict get $sizing pterf_1 sense] \
+                          @NSIZING@ [dict get $sizing nterf_1 table] @NSIZING_RUN@ [dict get $sizing nterf_1 run] \
+                          @NSIZING_FOLDER@ [dict get $sizing nterf_1 folder] @NPAIR@ [dict get $sizing nterf_1 pair] \
+                          @PULLUP@ [dict get $sizing nterf_1 sense]] {.. datasheet.rst: generated by doc/datasheet.tcl from lib/*.lib and the last signoff run; do not edit.
 
 ==================
 VIRES Cell Library
@@ -270,67 +298,91 @@ Q    output     stored value
 Q_N  output     inverse of the stored value
 ===  =========  ==========================================================
 
-2. Timing
+2. nterf_1
+==========
+
+nterf_1 is the complement of pterf_1. It captures D on the falling edge of
+PC and drives Q and Q_N straight from a NAND latch. D_b and D_p gate PMOS
+pull-ups on VDD, and two cross-coupled NMOS with their sources on PC pull
+down the sense node whose pull-up is off as PC falls, while the other node
+stays at VDD. The NMOS sit on the substrate, which is allowed because PC
+never goes below 0 V. The pull-ups (@PULLUP@ um) are stronger than the
+cross-coupled NMOS (@NPAIR@ um) at every corner, so a pull-up that turns on
+while PC is low flips the pair without a standing current.
+
+The cell is 14 sites wide (@NAREA@ um2), with the same row, rails, PC track
+and pins as pterf_1. D may change only while PC is high. A pterf_1 stage
+feeding nterf_1, or the reverse, therefore changes its output in the half
+of PC in which the next stage may see new data.
+
+3. Timing
 =========
 
-The cell is transparent while PC is high, so its hold time is long, about a
-third of the PC period, and its setup time lies within a few tens of ps of
-the edge. D must change only while PC is low. A design meets that by
-feeding pterf_1 from nTERF stages, whose outputs change while PC is low. A
-pterf_1 fed from another pterf_1 needs Tq plus the path delay above Th at
+Both cells are transparent in the half of PC that follows their edge, so
+their hold times are long and their setup times lie within a few tens of ps
+of the edge. pterf_1's D must change only while PC is low and nterf_1's only
+while PC is high. A design meets that by alternating the two cells. A cell
+fed from a cell of its own kind needs Tq plus the path delay above Th at
 every corner, which delay cells cannot give at ff and ss together.
 
 The figures below are read from the committed Liberty files at 333 MHz (PC
 transition 886 ps), a data ramp of 200 ps and a load of 5 fF on both
-outputs. Ts and Th count from the midpoint of the rising PC edge, and rise
-and fall name the edge of D. The largest load is the one at which a capture
-still completes under a full sine at 333 MHz.
+outputs. Ts, Th and Tq count from the midpoint of the capturing PC edge,
+rising for pterf_1 and falling for nterf_1, and rise and fall name the edge
+of D (of Q for Tq). The largest load is the one at which a capture still
+completes under a full sine at 333 MHz.
 
 @TIMING@
 
 The Liberty files were written by char/char.tcl on the netlists that
 ``signoff extract`` writes. Every ngspice run uses one thread. Delay and slew
-are measured on a rising half-sine PC edge after which PC stays high. Setup
-and hold come from runs with a full sine, bisected to 2 ps, and each is the
-worse of two histories: D constant in the cycle before, and D changed in the
-cycle before. The sense node that swung last rests near the PMOS threshold
-while PC is low, so the two start the edge from different levels.
+are measured on a half-sine PC edge after which PC stays at its new level.
+Setup and hold come from runs with a full sine, bisected to 2 ps, and each is
+the worse of two histories: D constant in the cycle before, and D changed in
+the cycle before. The sense node that swung last rests near the threshold of
+its cross-coupled device between edges, so the two start the edge from
+different levels. nterf_1 is characterised with the mirror image of each PC
+waveform, so that its falling edge is the falling half of the same sine, and
+its Liberty states its arcs as falling_edge, setup_falling and hold_falling.
 
-3. Sign-off coverage
+4. Sign-off coverage
 ====================
 
 signoff re-simulates the delay and slew tables at one grid point and at sharp
 bends, the pin capacitances, the leakage states and the pin energies of the
-Liberty, and it runs the cell's logic through its own vectors. D moves in
-those vectors only while PC is low, because the cell follows D while PC is
-high. With its own vectors, signoff does not simulate setup or hold.
+Liberty, and it runs each cell's logic through its own vectors. D moves in
+those vectors only while PC is low for pterf_1 and only while PC is high for
+nterf_1, because each cell follows D in the other half. With its own vectors,
+signoff does not simulate setup or hold.
 
 The project's own constraint test (checks/constraint_test.tcl) stands in for
 that. At a data ramp of 200 ps it re-simulates each setup and hold table of
-the three Liberty files on the extracted netlist, at the grid point of
-333 MHz (PC transition 886 ps) and at 300 MHz (984 ps, between grid points,
-interpolated as OpenSTA does). The cell must store the right value at the
-stated time from both histories, and must be disturbed 30% short of it in at
-least one. No other point of the setup and hold tables is re-simulated.
+both cells in the three Liberty files on the extracted netlists, at the grid
+points of 333 MHz (PC transition 886 ps) and 300 MHz (984 ps, read as
+OpenSTA reads it). The cell must store the right value at
+the stated time from both histories, and must be disturbed 30% short of it in
+at least one. No other point of the setup and hold tables is re-simulated.
 
 Energy drawn from PC is not part of the Liberty files. The energy bench
 reports it, and signoff judges its figures against the specification's rows.
 
-4. Energy
+5. Energy
 =========
 
 Energy per cycle is measured at 333 MHz on the extracted netlists, over 16
-cycles after 4 settling cycles. The cell sits on its own VDD source, D is
+cycles after 4 settling cycles, by one bench (bench/energy_flop.tcl) that
+signoff runs once for each cell. The cell sits on its own VDD source, D is
 driven through one sg13g2_inv_1, and each output drives one sg13g2_inv_1.
 The energy that the D driver delivers into the D pin is subtracted. The
 supply integral drives PC from an ideal sine and integrates the cell's VDD
 source and the power into the PC pin. Idle is the larger of D held at 0 and
-at 1. Active toggles D every cycle while PC is low, the input of the D
-driver changing at each PC trough. Late active toggles D every cycle while
-PC is high, as in a chain of bare cells: the input of the D driver changes
-a Tq after each rising PC midpoint. That Tq is measured in the active run,
-as the mean time from the rising PC midpoint to the 50% crossing of Q over
-both edges of Q.
+at 1. Active toggles D every cycle in the cell's legal half of PC, the input
+of the D driver changing a quarter period before each capturing midpoint (at
+the PC troughs for pterf_1, at the peaks for nterf_1). Late active toggles D
+every cycle in the other half, as in a chain of bare cells: the input of the
+D driver changes a Tq after each capturing midpoint. That Tq is measured in
+the active run, as the mean time from the capturing midpoint to the 50%
+crossing of Q over both edges of Q.
 
 sg13g2_dfrbp_1 runs in the same bench with a square CLK of 100 ps
 transition, driven through 1 ohm. Its clock power is integrated at the CLK
@@ -340,13 +392,15 @@ hold only what the cell itself takes from its clock and its VDD. A square
 driver also spends CV^2 on the CLK pin every cycle, which these figures
 leave out.
 
-The table below gives the figures of bench energy_pterf_1 (bench/energy_pterf_1.tcl)
-as printed by ``signoff run signoff/vires.toml`` in its run of @RUN@
-(build/signoff/vires). Tq, Ts and Th are the larger of rise and fall, read from the
-VIRES Liberty (PC transition 886 ps, data ramp 200 ps, 5 fF) and, for the kit
-cell, from the kit's Liberty at its own index points nearest to the bench
-(CLK 96.6 ps, D 18.6 ps, 1 fF). Recovery is the PC energy returned on falling
-halves over that delivered on rising halves, idle.
+The table below gives the figures of benches energy_pterf_1 and
+energy_nterf_1 as printed in the spec check of ``signoff run
+signoff/vires.toml`` in its run of @RUN@ (build/signoff/vires). The kit cell runs in both with the same decks,
+and its rows are those of energy_pterf_1. Tq, Ts and Th are the larger of
+rise and fall, read from the VIRES Liberty (PC transition 886 ps, data ramp
+200 ps, 5 fF) and, for the kit cell, from the kit's Liberty at its own index
+points nearest to the bench (CLK 96.6 ps, D 18.6 ps, 1 fF). Recovery is the
+PC energy returned on falling halves over that delivered on rising halves,
+idle.
 
 @ENERGY@
 
@@ -361,45 +415,60 @@ A second account drives PC from an ideal inductor and a tank capacitor of
 is sized so that the tank, loaded by the PC pin capacitance of the VIRES
 Liberty, rings at 333 MHz, and each D pattern is placed on the tank's own
 cycles. The bench stops if a tank peak moves more than 2% of a period from
-that pattern. The table below lists the ratios to sg13g2_dfrbp_1, the time
-after the rising PC midpoint at which the late D changes, and the
-difference of the two accounts for idle, active and late active. The idle
-ratio is taken over the kit cell's idle figure and both active ratios over
-its active figure.
+that pattern. The table below lists the ratios to sg13g2_dfrbp_1 of the
+same run, the time after the capturing PC midpoint at which the late D
+changes, and the difference of the two accounts for idle, active and late
+active. The idle ratio is taken over the kit cell's idle figure and both
+active ratios over its active figure.
 
 @RATIOS@
 
-The figures of bench chain_pterf_1 (chains of 2 and 8 slices, each slice
-pterf_1 followed by two sg13g2_dlygate4sd3_1 and one sg13g2_dlygate4sd1_1)
-are listed below.
+The chain bench (bench/chain_flop.tcl) shifts a pattern through chains of 2
+and 8 slices of each cell, each slice the cell followed by two
+sg13g2_dlygate4sd3_1 and one sg13g2_dlygate4sd1_1. Its figures, as benches
+chain_pterf_1 and chain_nterf_1, are listed below.
 
 @CHAINS@
 
-5. Sizing
+6. Sizing
 =========
 
-The cross-coupled PMOS and the sense pull-downs were chosen by the sweep of
-bench/sizing.tcl (``make sizing``). It sets their widths on the extracted
-netlist of the layout, keeping the drawn wiring, and runs each size at the
-three corners at 333 MHz. A size is kept only where, at every corner, a
-change of D while PC is high (350 ps after the rising midpoint) costs less
-than 10 fJ from PC, the held sense node stays below 0.25 V from PC's 10%
-point to its peak, and setup is at most 10% of the period. Among the sizes
-kept, the one with the least idle energy at the typical corner is chosen.
-The table below gives the worst figure of each size over the corners, from
-the run of @SIZING_RUN@ (@SIZING_FOLDER@), as committed in
+The cross-coupled pair and the sense devices of each cell were chosen by the
+sweep of bench/sizing.tcl (``make sizing``). It sets their widths on the
+extracted netlist of the layout, keeping the drawn wiring, and runs each
+size at the three corners at 333 MHz. A size is kept only where, at every
+corner:
+
+* a change of D in the half of PC after the capturing edge (350 ps after
+  its midpoint) costs less than 10 fJ per cycle over a change at the legal
+  time, counted over VDD, PC and the D pin,
+* the held sense node stays within 0.25 V of its rail from PC's 10% point
+  to the end of the capturing edge,
+* setup is at most 10% of the period, and
+* a capture scan stores the right value at every step. D changes at 12
+  equal steps over the whole period before the capturing edge, at 300, 333
+  and 500 MHz, from 0 to 1 and from 1 to 0 in both orders, and Q is read at
+  the edge and the one after.
+
+Among the sizes kept, the one with the least idle energy at the typical
+corner is chosen. The tables below give the worst figure of each size over
+the corners, with the largest count of wrong captures at one corner (of 288).
+
+The sweep of pterf_1 ran on @SIZING_RUN@ (@SIZING_FOLDER@), as committed in
 doc/sizing/pterf_1.txt.
 
 @SIZING@
 
-In this sweep the idle energy grows with the pull-down width at every PMOS
-width, and a wider PMOS raises the late-change energy past the limit at ff.
-The chosen size, the narrowest devices of the sweep, has the least idle
-energy. Its late change at ff lies close to the 10 fJ limit.
+The sweep of nterf_1 ran on @NSIZING_RUN@ (@NSIZING_FOLDER@), as committed in
+doc/sizing/nterf_1.txt. Its widths are not mirrored from pterf_1. A PMOS
+pull-up drives less than an NMOS of its width, so the pull-ups start where
+they can outdrive the narrowest pair.
+
+@NSIZING@
 
 ``make doc`` also writes build/doc/energy_frequency.svg, the energy per cycle
-of both cells against PC frequency (200, 333 and 500 MHz) at the typical
-corner, from the supply integral of bench/energy_sweep.tcl.
+of pterf_1 and sg13g2_dfrbp_1 against PC frequency (200, 333 and 500 MHz) at
+the typical corner, from the supply integral of bench/energy_sweep.tcl.
 }]
 
 set output [expr {[llength $argv] ? [lindex $argv 0] : [file join doc datasheet.rst]}]

@@ -188,9 +188,11 @@ alternate. The findings are listed in the table below.
      - high
      - The flipping ratio is kept for every pTERF cell. The energy bench
        adds an active figure with D changing a Tq after the edge.
-     - The sizing sweep (bench/sizing.tcl) keeps only sizes whose PC energy
-       per late change is under 10 fJ at every corner. The energy bench
-       prints the late active figure.
+     - The sizing sweep (bench/sizing.tcl) keeps only sizes whose late
+       change costs under 10 fJ per cycle over a change at the legal time,
+       at every corner, for pterf_1 and for nterf_1 (whose late pull-up
+       fights the pair from VDD). The energy bench prints the late active
+       figure of both cells.
    * - S4
      - nterf_1 with mirrored holding widths fails to capture at tt, because
        the floating node is bootstrapped above VDD and overpowers the weak
@@ -198,8 +200,11 @@ alternate. The findings are listed in the table below.
      - high
      - nterf_1 is sized by its own sweep with a capture scan over the whole
        period at every corner and at 300 and 500 MHz.
-     - nterf_1 is not built; its checks are pending
-       (``vires:lvs:nterf_1`` and the rows beside it).
+     - The nterf_1 sweep (bench/sizing.tcl, doc/sizing/nterf_1.txt) runs
+       the capture scan at every size and corner at 300, 333 and 500 MHz,
+       and its table is in the datasheet's Sizing section. A test
+       (tests/sizing.test) runs the scan on the mirrored holding widths,
+       which fail at nine twelfths of a period and store at three.
    * - S5
      - pterfr_1 with weak pull-downs and a reset PMOS that holds D_b at 85 to
        91% of VDD resets one or two edges late at ss.

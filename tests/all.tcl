@@ -7,47 +7,138 @@ package require Tcl 8.6
 package require tcltest 2.5
 
 set test_dir [file dirname [file normalize [info script]]]
-tcltest::configure -testdir $test_dir -singleproc 1 {*}$argv
 
-array set totals {Total 0 Passed 0 Skipped 0 Failed 0}
+# Files run side by side, each in a child process of its own; every file
+# keeps its own scratch folder.
+set parallel 4
 
-# Each file's counts are cleared by its own cleanupTests, so they are
-# added up in the hook, which runs just before the clear.
-proc tcltest::cleanupTestsHook {} {
-    variable numTests
+# ------------------------------------------------------------------------------
+# Child: the files it is given, in one interpreter
+# ------------------------------------------------------------------------------
+
+proc run_files {arguments} {
+    global test_dir
+    tcltest::configure -testdir $test_dir -singleproc 1 {*}$arguments
+    array set ::totals {Total 0 Passed 0 Skipped 0 Failed 0}
+
+    # Each file's counts are cleared by its own cleanupTests, so they are
+    # added up in the hook, which runs just before the clear.
+    proc tcltest::cleanupTestsHook {} {
+        variable numTests
+        foreach index [array names ::totals] {
+            incr ::totals($index) $numTests($index)
+        }
+    }
+
+    set files {}
+    foreach pattern [tcltest::matchFiles] {
+        lappend files {*}[glob -nocomplain -directory $test_dir $pattern]
+    }
+
+    set file_errors 0
+    foreach file [lsort -unique $files] {
+        puts [file tail $file]
+        if {[catch {uplevel #0 [list source -encoding utf-8 $file]} message]} {
+            puts "[file tail $file]: stopped with an error: $message"
+            incr file_errors
+        }
+    }
+
+    # Counts of a file that stopped before its cleanupTests
     foreach index [array names ::totals] {
-        incr ::totals($index) $numTests($index)
+        incr ::totals($index) $tcltest::numTests($index)
+    }
+
+    # A file that stops with an error counts as one failure, so a crash
+    # never leaves a clean total.
+    set passed  $::totals(Passed)
+    set failed  [expr {$::totals(Failed) + $file_errors}]
+    set skipped $::totals(Skipped)
+    if {$passed + $::totals(Failed) == 0} {
+        puts "no test ran in $test_dir"
+    }
+    puts "$passed passed, $failed failed, $skipped skipped"
+    return [expr {$failed > 0 || $passed + $::totals(Failed) == 0}]
+}
+
+# ------------------------------------------------------------------------------
+# Parent: one child a file, outputs in file order
+# ------------------------------------------------------------------------------
+
+proc start_child {file} {
+    global test_dir
+    set command [list [info nameofexecutable] [file join $test_dir all.tcl] --child -file [file tail $file]]
+    set channel [open |[concat $command [list 2>@1]] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list child_output $channel $file]
+    incr ::running
+}
+
+proc child_output {channel file} {
+    append ::output($file) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set ::status($file) [catch {close $channel}]
+    incr ::running -1
+    next_child
+}
+
+proc next_child {} {
+    while {$::running < $::parallel && [llength $::waiting] > 0} {
+        set ::waiting [lassign $::waiting file]
+        start_child $file
+    }
+    if {$::running == 0 && [llength $::waiting] == 0} {
+        set ::done 1
     }
 }
 
-# Test files
-set files {}
-foreach pattern [tcltest::matchFiles] {
-    lappend files {*}[glob -nocomplain -directory $test_dir $pattern]
-}
-
-set file_errors 0
-foreach file [lsort -unique $files] {
-    puts [file tail $file]
-    if {[catch {uplevel #0 [list source -encoding utf-8 $file]} message]} {
-        puts "[file tail $file]: stopped with an error: $message"
-        incr file_errors
+proc run_parallel {arguments} {
+    global test_dir
+    tcltest::configure -testdir $test_dir {*}$arguments
+    set files {}
+    foreach pattern [tcltest::matchFiles] {
+        lappend files {*}[glob -nocomplain -directory $test_dir $pattern]
     }
+    set files [lsort -unique $files]
+    if {[llength $files] == 0} {
+        puts "no test ran in $test_dir"
+        return 1
+    }
+
+    set ::waiting $files
+    set ::running 0
+    next_child
+    vwait ::done
+
+    # A child without its count line, or with a status its count does not
+    # explain, counts as one failure.
+    set passed 0
+    set failed 0
+    set skipped 0
+    foreach file $files {
+        set text $::output($file)
+        puts -nonewline $text
+        if {![regexp -line {^(\d+) passed, (\d+) failed, (\d+) skipped$} $text -> p f s]} {
+            puts "[file tail $file]: ended without a count"
+            incr failed
+            continue
+        }
+        incr passed $p
+        incr skipped $s
+        incr failed $f
+        if {$::status($file) && $f == 0} {
+            puts "[file tail $file]: ended with an error status"
+            incr failed
+        }
+    }
+    puts "all files: $passed passed, $failed failed, $skipped skipped"
+    return [expr {$failed > 0 || $passed == 0}]
 }
 
-# Counts of a file that stopped before its cleanupTests
-foreach index [array names totals] {
-    incr totals($index) $tcltest::numTests($index)
+if {[lindex $argv 0] eq "--child"} {
+    exit [run_files [lrange $argv 1 end]]
 }
-
-# A file that stops with an error counts as one failure, so a crash never
-# leaves a clean total.
-set passed  $totals(Passed)
-set failed  [expr {$totals(Failed) + $file_errors}]
-set skipped $totals(Skipped)
-
-if {$passed + $totals(Failed) == 0} {
-    puts "no test ran in $test_dir"
-}
-puts "$passed passed, $failed failed, $skipped skipped"
-exit [expr {$failed > 0 || $passed + $totals(Failed) == 0}]
+exit [run_parallel $argv]
