@@ -461,8 +461,9 @@ doc/sizing/pterf_1.txt.
 
 The sweep of nterf_1 ran on @NSIZING_RUN@ (@NSIZING_FOLDER@), as committed in
 doc/sizing/nterf_1.txt. Its widths are not mirrored from pterf_1. A PMOS
-pull-up drives less than an NMOS of its width, so the pull-ups start where
-they can outdrive the narrowest pair.
+pull-up drives less than an NMOS of its width, so the pull-ups are swept
+from 0.30 to 0.80 um, and only the widest flips the narrowest pair within
+the late-change limit at every corner.
 
 @NSIZING@
 
