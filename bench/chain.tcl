@@ -2,6 +2,8 @@
 # chain.tcl                patterns, bookkeeping and margins of shift chains
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] .. char flipflop.tcl]
+
 namespace eval chain {
     # repeated data pattern; its first five bits hold 0>1, 1>1, 1>0 and 0>0
     variable base {0 1 1 0 0 1 0}
@@ -12,12 +14,13 @@ namespace eval chain {
         333mhz [dict create period 3.0               pc_transition 0.886 suffix ""] \
         300mhz [dict create period [expr {10.0 / 3}] pc_transition 0.984 suffix _300mhz]]
 
-    # Flip-flops a chain can be built of. The phase of the PC sine, in
-    # degrees, puts the first capturing midpoint a quarter period after time
-    # zero, so that the data input may move at time zero and every period.
-    variable flops [dict create \
-        pterf_1 [dict create phase -90 capture rise hold hold_rising] \
-        nterf_1 [dict create phase 90  capture fall hold hold_falling]]
+    # Settings of each capture edge of a flip-flop. The phase of the PC
+    # sine, in degrees, puts the first capturing midpoint a quarter period
+    # after time zero, so that the data input may move at time zero and
+    # every period.
+    variable edges [dict create \
+        rising  [dict create phase -90 capture rise hold hold_rising] \
+        falling [dict create phase 90  capture fall hold hold_falling]]
 
     # logic levels as shares of VDD
     variable low_share   0.2
@@ -28,12 +31,15 @@ namespace eval chain {
 # Flip-flops
 # ------------------------------------------------------------------------------
 
+# Settings of a flip-flop a chain can be built of, from the characteriser's
+# capture edge of the cell
 proc chain::flop {cell} {
-    variable flops
+    variable edges
+    set flops $char::capture_edges
     if {![dict exists $flops $cell]} {
         return -code error "unknown cell '$cell', not one of [join [dict keys $flops] {, }]"
     }
-    return [dict get $flops $cell]
+    return [dict get $edges [dict get $flops $cell]]
 }
 
 proc chain::edge_name {cell} {

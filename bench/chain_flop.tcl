@@ -34,9 +34,8 @@ namespace eval chain {
 # ------------------------------------------------------------------------------
 
 proc chain::arguments {words} {
-    variable flops
     if {[llength $words] != 1} {
-        return -code error "usage: chain_flop.tcl CELL, where CELL is one of [join [dict keys $flops] {, }]"
+        return -code error "usage: chain_flop.tcl CELL, where CELL is one of [join [dict keys $char::capture_edges] {, }]"
     }
     set cell [lindex $words 0]
     flop $cell

@@ -5,6 +5,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. char engine.tcl]
+source [file join $here .. char flipflop.tcl]
 source [file join $here .. char libread.tcl]
 source [file join $here energy.tcl]
 
@@ -41,24 +42,25 @@ namespace eval bench {
     variable late_delay 0.35e-9
     variable probes     {}
 
-    # capturing PC midpoint, in periods after the sine's trough
-    variable capture {
-        pterf_1         0.25
-        nterf_1         0.75
-        sg13g2_dfrbp_1  0.25
-    }
+    # capturing PC midpoint of each edge, in periods after the sine's trough
+    variable capture {rising 0.25 falling 0.75}
 
-    # cells the bench measures
-    variable flops {pterf_1 nterf_1}
+    # cells the bench measures, with the characteriser's capture edges
+    variable flops [dict keys $char::capture_edges]
 }
 
-# Time of a cell's capturing PC midpoint after the sine's trough (s)
+# Time of a cell's capturing PC midpoint after the sine's trough (s); the
+# kit cell captures on the rising edge of its clock
 proc bench::capture_edge {cell period} {
     variable capture
-    if {![dict exists $capture $cell]} {
+    if {$cell eq "sg13g2_dfrbp_1"} {
+        set edge rising
+    } elseif {[dict exists $char::capture_edges $cell]} {
+        set edge [dict get $char::capture_edges $cell]
+    } else {
         return -code error "unknown cell '$cell'"
     }
-    return [expr {[dict get $capture $cell] * $period}]
+    return [expr {[dict get $capture $edge] * $period}]
 }
 
 # ------------------------------------------------------------------------------

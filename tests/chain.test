@@ -776,7 +776,7 @@ test chain-bench-nterf-short "an nterf_1 waveform that ends early" -body {
 test chain-bench-nterf-rising-capture "nterf_1 chains judged on rising edges" -body {
     set copy [file join $scratch planted]
     file mkdir [file join $copy bench] [file join $copy char]
-    foreach path {bench/chain_flop.tcl bench/chain.tcl bench/energy.tcl char/engine.tcl char/libread.tcl} {
+    foreach path {bench/chain_flop.tcl bench/chain.tcl bench/energy.tcl char/engine.tcl char/flipflop.tcl char/libread.tcl} {
         file copy [file join $repo $path] [file join $copy $path]
     }
     exec patch -s -p1 -d $copy -i [file join $repo tests cases chain nterf_rising_capture.patch]
