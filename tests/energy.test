@@ -1001,7 +1001,8 @@ test energy-tq-liberty "the active run's Tq against the typical Liberty" -body {
 # ------------------------------------------------------------------------------
 
 # The active run of nterf_1 at the typical corner, twelve cycles, on its
-# schematic netlist, since the cell has no layout yet. After each measured
+# schematic netlist, which holds no wiring, so that the check stands apart
+# from the extraction. After each measured
 # falling PC crossing of VDD/2 in the simulated wave, Q must reach the D
 # that the cell's pin held at that crossing before the next rising one, and
 # the bench's Tq must lie within 1% of the mean delay to the first Q
