@@ -104,7 +104,8 @@ BLOCK_FLOW    := block/config.mk block/constraint.sdc block/rtl/lfsr_selftest.v 
 block: build/block/6_final.odb
 
 # The flow starts from an empty work folder, so the block is built from source
-build/block/6_final.odb: $(BLOCK_FLOW) lef/pterf_1.lef $(CORNERS:%=lib/vires_%.lib) build/gds/pterf_1.gds
+build/block/6_final.odb: $(BLOCK_FLOW) lef/pterf_1.lef lef/nterf_1.lef $(CORNERS:%=lib/vires_%.lib) \
+                         build/gds/pterf_1.gds build/gds/nterf_1.gds
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME names no OpenROAD flow scripts"; exit 1; }
 	@mkdir -p build/log build/block
 	@start=$$(date +%s); \
@@ -118,10 +119,11 @@ build/block/6_final.odb: $(BLOCK_FLOW) lef/pterf_1.lef $(CORNERS:%=lib/vires_%.l
 	    cp $(BLOCK_RESULTS)/6_final.$$ext build/block/ || exit 1; \
 	done
 
-block-check: block build/extracted/pterf_1.spice
+block-check: block build/extracted/pterf_1.spice build/extracted/nterf_1.spice
 	@start=$$(date +%s); status=0; \
 	sta -no_init -no_splash -exit block/sta.tcl || status=1; \
 	sta -no_init -no_splash -exit block/stage.tcl || status=1; \
+	$(TCLSH) block/function.tcl || status=1; \
 	openroad -no_init -no_splash -exit block/figures.tcl 2>&1 | grep '^figures:'; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	echo "step block-check: $$(( $$(date +%s) - start )) s"; exit $$status

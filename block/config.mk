@@ -21,11 +21,11 @@ export SDC_FILE      = $(BLOCK_HOME)/constraint.sdc
 export TECH_LEF = $(KIT_HOME)/lef/sg13g2_tech.lef
 export SC_LEF   = $(KIT_HOME)/lef/sg13g2_stdcell.lef
 
-export ADDITIONAL_LEFS      = $(REPO_HOME)/lef/pterf_1.lef
+export ADDITIONAL_LEFS      = $(REPO_HOME)/lef/pterf_1.lef $(REPO_HOME)/lef/nterf_1.lef
 export ADDITIONAL_TYP_LIBS  = $(REPO_HOME)/lib/vires_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(REPO_HOME)/lib/vires_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(REPO_HOME)/lib/vires_fast_1p32V_m40C.lib
-export ADDITIONAL_GDS       = $(REPO_HOME)/build/gds/pterf_1.gds
+export ADDITIONAL_GDS       = $(REPO_HOME)/build/gds/pterf_1.gds $(REPO_HOME)/build/gds/nterf_1.gds
 
 export TYP_LIB_FILES  = $(KIT_HOME)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)
 export SLOW_LIB_FILES = $(KIT_HOME)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)

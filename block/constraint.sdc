@@ -17,9 +17,9 @@ set_clock_transition 0.886 [get_clocks PC]
 set_input_transition [expr {0.886 * 0.6 / 0.8}] [get_ports PC]
 
 # Seed inputs
-# The tester moves seed_load and seed_in at the falling PC midpoint, while every
-# pTERF flip-flop is opaque.
-set_input_delay [expr {$clk_period / 2.0}] -clock PC [get_ports {seed_load seed_in}]
+# The tester moves seed_load and seed_in at the falling PC midpoint. They feed
+# pterf_1 stages only, which are opaque while PC is low.
+set_input_delay 0.0 -clock PC -clock_fall [get_ports {seed_load seed_in}]
 set_driving_cell -lib_cell sg13g2_buf_1 [get_ports {seed_load seed_in}]
 
 # Signature outputs

@@ -30,11 +30,13 @@ foreach kind $kinds {
     set count($kind) 0
     set area($kind) 0.0
 }
+set flop_cells {}
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
     set name [$master getName]
     if {[regexp {^[pn]terf} $name]} {
         set kind flip-flop
+        dict incr flop_cells $name
     } elseif {[string match sg13g2_fill_* $name]} {
         set kind fill
     } elseif {[string match hold* [$inst getName]]} {
@@ -66,6 +68,9 @@ puts [format "figures: %-28s %.2f x %.2f um, %d rows" core \
     [microns [$core dx]] [microns [$core dy]] [llength [$block getRows]]]
 puts [format "figures: %-28s %d" "cells without fill" $cells]
 puts [format "figures: %-28s %d" flip-flops $count(flip-flop)]
+foreach cell [lsort [dict keys $flop_cells]] {
+    puts [format "figures: %-28s %d" "flip-flop $cell" [dict get $flop_cells $cell]]
+}
 puts [format "figures: %-28s %d" "hold buffers" $count(hold)]
 puts [format "figures: %-28s %d" "port buffers" $count(port)]
 puts [format "figures: %-28s %d" "repair buffers" $count(repair)]

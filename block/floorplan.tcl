@@ -1,14 +1,17 @@
 # ------------------------------------------------------------------------------
-# floorplan.tcl            pterf_1 bands in PC rows
+# floorplan.tcl            Flip-flop bands in PC rows
 # ------------------------------------------------------------------------------
 
 set block [ord::get_db_block]
 set units [$block getDbUnitsPerMicron]
 
-# Row index, counted from the bottom of the core, and its flip-flops
+# Row index, counted from the bottom of the core, and its flip-flops. Each
+# pterf_1 sits beside the nterf_1 that it feeds.
 set bands {
-    4 {lfsr_0 lfsr_1 lfsr_2 lfsr_3 lfsr_4 lfsr_5 lfsr_6 lfsr_7}
-    10 {misr_0 misr_1 misr_2 misr_3 misr_4 misr_5 misr_6 misr_7}
+    2  {lfsr_0 lfsr_hold_0 lfsr_1 lfsr_hold_1 lfsr_2 lfsr_hold_2 lfsr_3 lfsr_hold_3}
+    5  {lfsr_4 lfsr_hold_4 lfsr_5 lfsr_hold_5 lfsr_6 lfsr_hold_6 lfsr_7 lfsr_hold_7}
+    9  {misr_0 misr_hold_0 misr_1 misr_hold_1 misr_2 misr_hold_2 misr_3 misr_hold_3}
+    12 {misr_4 misr_hold_4 misr_5 misr_hold_5 misr_6 misr_hold_6 misr_7 misr_feedback_hold}
 }
 
 set rows [lsort -integer -index 0 [lmap row [$block getRows] {
@@ -18,6 +21,14 @@ set rows [lsort -integer -index 0 [lmap row [$block getRows] {
 # ------------------------------------------------------------------------------
 # Flip-flops
 # ------------------------------------------------------------------------------
+
+# A flip-flop outside every band would be placed among the logic
+set banded [concat {*}[dict values $bands]]
+foreach inst [$block getInsts] {
+    if {[regexp {^[pn]terf} [[$inst getMaster] getName]] && [$inst getName] ni $banded} {
+        error "floorplan: flip-flop [$inst getName] is in no PC row"
+    }
+}
 
 foreach {index names} $bands {
     set row [lindex $rows $index 1]

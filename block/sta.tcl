@@ -51,6 +51,78 @@ dict for {check found} $worst {
 }
 
 # ------------------------------------------------------------------------------
+# Slack by capturing cell
+# ------------------------------------------------------------------------------
+
+# VIRES flip-flops and their data inputs
+set flops [get_cells -quiet -filter "ref_name =~ *terf_*" *]
+if {[llength $flops] == 0} {
+    block_fail "$top has no VIRES flip-flop"
+}
+set flop_cells [lsort -unique [lmap inst $flops {get_property $inst ref_name}]]
+
+puts [format "sta: %-8s %-8s %12s %12s  %s" capture corner "setup (ns)" "hold (ns)" "setup path, hold path"]
+foreach cell $flop_cells {
+    set data_pins [get_pins -of_objects [get_cells -filter "ref_name == $cell" *] \
+        -filter "direction == input && is_register_clock == 0"]
+    foreach corner $corner_names {
+        set row {}
+        set named {}
+        foreach kind {max min} {
+            set ends [find_timing_paths -corner $corner -path_delay $kind -to $data_pins \
+                -group_path_count 1 -sort_by_slack]
+            if {[llength $ends] == 0} {
+                block_fail "no [dict get {max setup min hold} $kind] path into $cell is timed at $corner"
+            }
+            set path [lindex $ends 0]
+            lappend row [format %.6f [get_property $path slack]]
+            lappend named "[get_full_name [get_property $path startpoint]] to\
+                [get_full_name [get_property $path endpoint]]"
+        }
+        puts [format "sta: %-8s %-8s %12s %12s  %s" $cell $corner {*}$row [join $named {, }]]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Two-phase rule
+# ------------------------------------------------------------------------------
+
+# Each flip-flop input must be launched on the PC edge opposite to the one
+# that captures it, so that it is still while its flip-flop is transparent.
+# Hold slack alone does not show this, because a long enough path on the same
+# edge also meets hold.
+proc clock_edges {from to} {
+    sta::redirect_string_begin
+    report_checks -from $from -to $to -path_delay max -format json
+    set report [sta::redirect_string_end]
+    if {![regexp {"source_clock_edge": "(rise|fall)"} $report -> launch]
+        || ![regexp {"target_clock_edge": "(rise|fall)"} $report -> capture]} {
+        block_fail "two-phase: no timed path from [get_full_name $from] to [get_full_name $to]"
+    }
+    return [list $launch $capture]
+}
+
+set data_pins [get_pins -of_objects $flops -filter "direction == input && is_register_clock == 0"]
+set launches 0
+set same_edge {}
+foreach pin $data_pins {
+    foreach start [get_fanin -to $pin -startpoints_only -flat] {
+        lassign [clock_edges $start $pin] launch capture
+        incr launches
+        if {$launch eq $capture} {
+            lappend same_edge "[get_full_name $start] to [get_full_name $pin] on the $launch edge"
+        }
+    }
+}
+if {[llength $same_edge] > 0} {
+    foreach path $same_edge {
+        puts "sta: launched and captured on one edge: $path"
+    }
+    block_fail "two-phase: [llength $same_edge] of $launches launch points share the capturing PC edge"
+}
+puts "sta: two-phase: [llength $data_pins] flip-flop inputs, $launches launch points, each on the other PC edge"
+
+# ------------------------------------------------------------------------------
 # Listed misses
 # ------------------------------------------------------------------------------
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# stage.tcl                Kit stage into pterf_1 D against ngspice
+# stage.tcl                Kit stage into a flip-flop input against ngspice
 # ------------------------------------------------------------------------------
 
 set block_tool stage
@@ -13,8 +13,8 @@ set ::env(PDK) ihp-sg13g2
 set tolerance 0.20
 
 set rundir    [block_setting BLOCK_STAGE_DIR [file join $repo build block stage]]
+set extracted [block_setting BLOCK_EXTRACTED [file join $repo build extracted]]
 set kit_spice [file join $::env(PDK_ROOT) $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-set load_cell [file join $repo build extracted pterf_1.spice]
 set models    [file join $::env(PDK_ROOT) $kit libs.tech ngspice models cornerMOSlv.lib]
 set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
 
@@ -25,7 +25,7 @@ set conditions {
     fast  ff  1.32  -40
 }
 
-foreach path [list $kit_spice $load_cell $models $spiceinit] {
+foreach path [list $kit_spice $models $spiceinit] {
     if {![file readable $path]} {
         block_fail "cannot read $path"
     }
@@ -35,11 +35,11 @@ foreach path [list $kit_spice $load_cell $models $spiceinit] {
 # Stage
 # ------------------------------------------------------------------------------
 
-# The pterf_1 D pin with the least hold slack among those that are the only
+# The flip-flop input with the least hold slack among those that are the only
 # load of a kit cell with one input, so that no side input needs a state.
 set chosen ""
-foreach inst [get_cells -filter "ref_name == pterf_1" *] {
-    set pin [get_pins [get_full_name $inst]/D]
+set flops [get_cells -quiet -filter "ref_name =~ *terf_*" *]
+foreach pin [get_pins -quiet -of_objects $flops -filter "direction == input && is_register_clock == 0"] {
     set net [get_nets -of_objects $pin]
     set driver [get_pins -quiet -of_objects $net -filter "direction == output"]
     set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
@@ -60,13 +60,38 @@ foreach inst [get_cells -filter "ref_name == pterf_1" *] {
     }
 }
 if {$chosen eq ""} {
-    block_fail "no pterf_1 D pin is the only load of a one-input kit cell"
+    block_fail "no flip-flop input is the only load of a one-input kit cell"
 }
 lassign $chosen hold_slack d_pin out_pin in_pin net_name
-set d_name   [get_full_name $d_pin]
-set out_name [get_full_name $out_pin]
-set in_name  [get_full_name $in_pin]
-set cell     [get_property [get_cells -of_objects $out_pin] ref_name]
+set d_name    [get_full_name $d_pin]
+set out_name  [get_full_name $out_pin]
+set in_name   [get_full_name $in_pin]
+set cell      [get_property [get_cells -of_objects $out_pin] ref_name]
+set load_cell [get_property [get_cells -of_objects $d_pin] ref_name]
+set load_port [lindex [split $d_name /] end]
+
+# The load's PC rests at the level that keeps it opaque, low for a cell that
+# captures on the rising edge and high for one that captures on the falling
+# edge, as the Liberty states it.
+sta::redirect_string_begin
+report_checks -path_delay min -to $d_name -format json
+set report [sta::redirect_string_end]
+if {![regexp {"startpoint": "([^"]+)"} $report -> launch_point]
+    || ![regexp {"source_clock_edge": "(rise|fall)"} $report -> launch_edge]
+    || ![regexp {"target_clock_edge": "(rise|fall)"} $report -> capture_edge]} {
+    block_fail "no timed path into $d_name"
+}
+
+set load_spice [file join $extracted $load_cell.spice]
+if {![file readable $load_spice]} {
+    block_fail "cannot read $load_spice"
+}
+set channel [open $load_spice r]
+set text [read $channel]
+close $channel
+if {![regexp -line -nocase "^\\.subckt $load_cell (.*)$" $text -> load_ports]} {
+    block_fail "$load_spice has no subcircuit $load_cell"
+}
 
 # Ports of the kit cell's subcircuit, in order
 set channel [open $kit_spice r]
@@ -78,8 +103,12 @@ if {![regexp -line -nocase "^\\.subckt $cell (.*)$" $text -> ports]} {
 set in_port  [lindex [split $in_name /] end]
 set out_port [lindex [split $out_name /] end]
 
-puts [format "stage: %s (%s) %s to %s, into %s, hold slack %.3f ns" \
-    [get_full_name [get_cells -of_objects $out_pin]] $cell $in_port $out_port $d_name $hold_slack]
+set edge_names {rise rising fall falling}
+puts [format "stage: %s (%s) %s to %s, into %s (%s), hold slack %.3f ns" \
+    [get_full_name [get_cells -of_objects $out_pin]] $cell $in_port $out_port $d_name \
+    $load_cell $hold_slack]
+puts [format "stage: min path from %s on the %s PC edge, captured on the %s edge" \
+    $launch_point [dict get $edge_names $launch_edge] [dict get $edge_names $capture_edge]]
 
 # ------------------------------------------------------------------------------
 # OpenSTA figures
@@ -137,7 +166,7 @@ proc wire_cap {spef net_name} {
 
 proc stage_deck {corner vdd process temperature cell ports in_port out_port
                  in_edge slew_in out_edge wire} {
-    global models kit_spice load_cell
+    global models kit_spice load_cell load_spice load_ports load_port capture_edge
     set connections {}
     foreach port $ports {
         switch -- [string toupper $port] [list \
@@ -156,18 +185,30 @@ proc stage_deck {corner vdd process temperature cell ports in_port out_port
     set in_cross [expr {$in_edge eq "rise" ? "rise=1" : "fall=1"}]
     set out_cross [expr {$out_edge eq "rise" ? "rise=1" : "fall=1"}]
 
-    set text "* $cell $in_port to $out_port into pterf_1 D at $corner\n"
+    # The load's other outputs float on nodes of their own
+    set load_connections {}
+    foreach port $load_ports {
+        switch -- [string toupper $port] [list \
+            [string toupper $load_port] {lappend load_connections out} \
+            PC  {lappend load_connections pc} \
+            VDD {lappend load_connections vdd} \
+            VSS {lappend load_connections 0} \
+            default {lappend load_connections load_[string tolower $port]}]
+    }
+    set pc_level [expr {$capture_edge eq "rise" ? 0 : $vdd}]
+
+    set text "* $cell $in_port to $out_port into $load_cell $load_port at $corner\n"
     append text ".lib $models mos_$process\n"
     append text ".include $kit_spice\n"
-    append text ".include $load_cell\n"
+    append text ".include $load_spice\n"
     append text ".temp $temperature\n"
     append text ".option method=gear reltol=1e-4\n"
     append text "vdd vdd 0 $vdd\n"
-    append text "vpc pc 0 0\n"
+    append text "vpc pc 0 $pc_level\n"
     append text [format "vin in 0 pwl(0 %g %.6gn %g %.6gn %g)\n" \
         $from $start $from [expr {$start + $full}] $to]
     append text "xstage [join $connections] $cell\n"
-    append text "xload out pc q q_n vdd 0 pterf_1\n"
+    append text "xload [join $load_connections] $load_cell\n"
     append text [format "cwire out 0 %.6gp\n" $wire]
     append text ".control\nset num_threads=1\n"
     append text [format "tran 1p %.6gn\n" [expr {$start + $full + 5.0}]]
