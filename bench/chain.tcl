@@ -91,28 +91,31 @@ proc chain::transitions {bits} {
 # Expected bits
 # ------------------------------------------------------------------------------
 
-# Bit that stage holds after capture edge cycle (both from 1): stage 1 takes
-# the pattern bit of its own cycle, and each later stage lags by one cycle.
-# Empty until the stage holds a bit of the pattern.
-proc chain::expected {bits stage cycle} {
-    set index [expr {$cycle - $stage}]
+# Bit that a stage holds after its capture edge cycle (both from 1), where
+# lag is the stage's slice: slice 1 takes the pattern bit of its own cycle,
+# and each later slice lags by one cycle. Empty until the stage holds a bit
+# of the pattern.
+proc chain::expected {bits lag cycle} {
+    set index [expr {$cycle - $lag}]
     if {$index < 0 || $index >= [llength $bits]} {
         return ""
     }
     return [lindex $bits $index]
 }
 
-# samples holds one list a stage, one level a cycle (0, 1 or x). A level
-# that is neither 0 nor 1 counts as an error wherever it is judged.
-proc chain::shift_errors {bits samples} {
+# samples holds one list a stage, one level a cycle (0, 1 or x), and lags
+# the number of cycles that each stage lags the pattern by (its slice). A
+# level that is neither 0 nor 1 counts as an error wherever it is judged.
+proc chain::shift_errors {bits lags samples} {
+    if {[llength $lags] != [llength $samples]} {
+        return -code error "[llength $samples] stages sampled for [llength $lags] lags"
+    }
     set errors 0
-    set stage 0
-    foreach levels $samples {
-        incr stage
+    foreach lag $lags levels $samples {
         set cycle 0
         foreach level $levels {
             incr cycle
-            set bit [expected $bits $stage $cycle]
+            set bit [expected $bits $lag $cycle]
             if {$bit ne "" && $level ne $bit} {
                 incr errors
             }
@@ -179,17 +182,20 @@ proc chain::crossings {times values level} {
     return $found
 }
 
-# Edges of a logic waveform as {t50 slew sense ...}, those that cross 50% up
-# to time until if it is given. The slew is the 10 to 90% time around each
-# 50% crossing: the last crossing of the start level before it and the first
-# crossing of the end level after it.
-proc chain::edges {times values vdd {until ""}} {
+# Edges of a logic waveform as {t50 slew sense ...}, those that cross 50%
+# from time from up to time until where they are given. The slew is the 10
+# to 90% time around each 50% crossing: the last crossing of the start level
+# before it and the first crossing of the end level after it.
+proc chain::edges {times values vdd {until ""} {from ""}} {
     set low_crossings [crossings $times $values [expr {0.1 * $vdd}]]
     set high_crossings [crossings $times $values [expr {0.9 * $vdd}]]
     set found {}
     foreach {middle sense} [crossings $times $values [expr {0.5 * $vdd}]] {
         if {$until ne "" && $middle > $until} {
             break
+        }
+        if {$from ne "" && $middle < $from} {
+            continue
         }
         if {$sense eq "rise"} {
             set before [last_before $low_crossings $middle rise]

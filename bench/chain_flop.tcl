@@ -15,10 +15,10 @@ namespace eval chain {
     variable cell      ""
     variable lengths   {2 8}
     variable cycles    14
-    variable stdcells  [file join ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
-    # pterf_1 Tq(min) + sd3 + sd3 + sd1, Liberty at 1.5 fF: typ 0.35 + 0.39 + 0.36 + 0.14 = 1.24 ns over Th(max) 1.07 ns, slow 0.51 + 0.60 + 0.57 + 0.22 = 1.90 over 0.84 ns
-    variable delays    {sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd1_1}
+    # Second stage of a slice, which captures on the other PC edge and so
+    # holds the first stage's data for half a period
+    variable partners  {pterf_1 nterf_1 nterf_1 pterf_1}
 
     # times in ns
     variable data_slew      0.1
@@ -44,7 +44,7 @@ proc chain::arguments {words} {
 
 proc chain::environment {} {
     set settings [dict create]
-    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             return -code error "$name is not set"
         }
@@ -72,28 +72,38 @@ proc chain::read_text {path} {
 # Deck
 # ------------------------------------------------------------------------------
 
-# Cells of one slice in signal order, each a flip-flop or a delay cell
+# Cells of one slice in signal order
 proc chain::slice_cells {} {
     variable cell
-    variable delays
-    return [list $cell {*}$delays]
+    variable partners
+    return [list $cell [dict get $partners $cell]]
 }
 
-# Instances of slice index: the flip-flop from d<index> to q<index>, then
-# its delay cells on to d<index+1>. ports holds the port list of each cell.
+# Flip-flop stages of a chain, as {cell slice} pairs in signal order
+proc chain::stages {length} {
+    set found {}
+    for {set s 1} {$s <= $length} {incr s} {
+        foreach member [slice_cells] {
+            lappend found [list $member $s]
+        }
+    }
+    return $found
+}
+
+# Data input net of stage k (from 1): the chain's input d1, then the Q of
+# the stage before
+proc chain::data_net {k} {
+    return [expr {$k == 1 ? "d1" : "q[expr {$k - 1}]"}]
+}
+
+# Instances of slice index, whose first stage is number 2 index - 1
 proc chain::slice {index ports} {
-    variable cell
-    variable delays
-    set nets [dict create D d$index PC pc Q q$index Q_N qn$index VDD vdd VSS vss]
-    set text [instance x$index $cell [dict get $ports $cell] $nets]\n
-    set input q$index
-    set j 0
-    foreach delay $delays {
-        incr j
-        set output [expr {$j == [llength $delays] ? "d[expr {$index + 1}]" : "n${index}_$j"}]
-        set nets [dict create A $input X $output VDD vdd VSS vss]
-        append text [instance xdelay${index}_$j $delay [dict get $ports $delay] $nets] \n
-        set input $output
+    set text ""
+    set k [expr {2 * $index - 1}]
+    foreach member [slice_cells] {
+        set nets [dict create D [data_net $k] PC pc Q q$k Q_N qn$k VDD vdd VSS vss]
+        append text [instance x$k $member [dict get $ports $member] $nets] \n
+        incr k
     }
     return $text
 }
@@ -104,21 +114,16 @@ proc chain::deck {length settings bits period} {
     variable data_slew
     variable max_step
     variable tail
-    variable stdcells
     set vdd [dict get $settings SIGNOFF_VDD]
-    set library [file join [dict get $settings PDK_ROOT] $stdcells]
     set netlist [file normalize [dict get $settings SIGNOFF_NETLIST]]
     set netlist_text [read_text $netlist]
-    set library_text [read_text $library]
     set ports [dict create]
     foreach member [slice_cells] {
-        set definitions [expr {$member eq $cell ? $netlist_text : $library_text}]
-        dict set ports $member [ports $definitions $member]
+        dict set ports $member [ports $netlist_text $member]
     }
 
-    set text "* chain of $length $cell slices at [dict get $settings SIGNOFF_CORNER], PC period [format %.4g $period] ns\n"
+    set text "* chain of $length [join [slice_cells] +] slices at [dict get $settings SIGNOFF_CORNER], PC period [format %.4g $period] ns\n"
     append text ".include [file normalize [dict get $settings SIGNOFF_HEADER]]\n"
-    append text ".include $library\n"
     append text ".include $netlist\n"
     append text ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17\n\n"
 
@@ -143,11 +148,20 @@ proc chain::deck {length settings bits period} {
         append text [slice $s $ports]
     }
 
-    set vectors {v(pc)}
-    for {set s 1} {$s <= $length} {incr s} {
-        lappend vectors v(d$s) v(q$s)
+    # Every latch starts at 0. Left alone, the operating point may put a
+    # latch midway between its states, and at ss it resolves only after the
+    # first capture edge.
+    set levels {}
+    for {set k 1} {$k <= 2 * $length} {incr k} {
+        lappend levels "v(q$k)=0" "v(qn$k)=$vdd"
     }
-    set stop [expr {$cycles * $period + $tail}]
+    append text "\n.ic [join $levels]\n"
+
+    set vectors {v(pc) v(d1)}
+    for {set k 1} {$k <= 2 * $length} {incr k} {
+        lappend vectors v(q$k)
+    }
+    set stop [expr {[last_sample $period] + $tail}]
     append text "\n.control\nset num_threads=1\n"
     append text [format "tran %gn %gn 0 %gn\n" [expr {$max_step / 2}] $stop $max_step]
     append text "set wr_singlescale\nset wr_vecnames\n"
@@ -162,56 +176,83 @@ proc chain::deck {length settings bits period} {
 # Analysis
 # ------------------------------------------------------------------------------
 
-# Shift errors, hold margins (ns) and clock-to-Q delays (ns) of one chain run
+# First capturing PC midpoint of the stage at position (0 or 1) of a slice;
+# the second stage captures half a period after the first
+proc chain::first_capture {position period} {
+    return [expr {$period * (0.25 + 0.5 * $position)}]
+}
+
+# Time of the last judged sample, on the second stage of each slice
+proc chain::last_sample {period} {
+    variable cycles
+    return [expr {[first_capture 1 $period] + ($cycles - 0.25) * $period}]
+}
+
+# Shift errors, hold margins (ns) and clock-to-Q delays (ns) of one chain
+# run. limits holds the hold limits of each cell of the slice.
 proc chain::analyse {path length bits vdd limits period} {
-    variable cell
     variable cycles
     set waves [energy::read_wave $path]
     set times {}
     foreach time [energy::column $waves time] {
         lappend times [expr {$time * 1e9}]
     }
-    set stop [expr {$cycles * $period}]
+    set stop [last_sample $period]
     if {[lindex $times end] < $stop} {
         return -code error "$path ends at [lindex $times end] ns, before $stop ns"
     }
 
-    # capture edges at the PC midpoints of the cell's edge
-    set launches [capture_edges $times [energy::column $waves v(pc)] $vdd $cell]
-    set edge [edge_name $cell]
-    if {[llength $launches] < $cycles} {
-        return -code error "$path has [llength $launches] $edge PC edges for $cycles cycles"
-    }
-    if {abs([lindex $launches 0] - $period / 4.0) > 0.01} {
-        return -code error "first $edge PC midpoint at [lindex $launches 0] ns, not [expr {$period / 4.0}] ns"
+    # capture edges of each cell at the PC midpoints of its own edge
+    set pc [energy::column $waves v(pc)]
+    set captures [dict create]
+    set position 0
+    foreach member [slice_cells] {
+        set launches [capture_edges $times $pc $vdd $member]
+        set edge [edge_name $member]
+        set first [first_capture $position $period]
+        if {[llength $launches] < $cycles} {
+            return -code error "$path has [llength $launches] $edge PC edges for $cycles cycles"
+        }
+        if {abs([lindex $launches 0] - $first) > 0.01} {
+            return -code error "first $edge PC midpoint at [lindex $launches 0] ns, not $first ns"
+        }
+        dict set captures $member $launches
+        incr position
     }
 
-    # Q three quarters of a period after each capture edge
+    # Q of every stage three quarters of a period after each of its capture
+    # edges, hold margins at its D and clock-to-Q at its Q from its first
+    # capture edge to its last sample
+    set lags {}
     set samples {}
-    for {set s 1} {$s <= $length} {incr s} {
-        set q [energy::column $waves v(q$s)]
+    set margins {}
+    set tq {}
+    set k 0
+    foreach stage [stages $length] {
+        lassign $stage member slice
+        incr k
+        set launches [dict get $captures $member]
+        set q [energy::column $waves v(q$k)]
         set levels {}
         for {set c 0} {$c < $cycles} {incr c} {
             set at [expr {[lindex $launches $c] + 0.75 * $period}]
             lappend levels [level [value_at $times $q $at] $vdd]
         }
+        lappend lags $slice
         lappend samples $levels
-    }
 
-    # hold margins at every D, clock-to-Q at every Q, up to the last sample
-    set margins {}
-    set tq {}
-    for {set s 1} {$s <= $length} {incr s} {
-        set edges [edges $times [energy::column $waves v(d$s)] $vdd $stop]
-        lappend margins {*}[margins $edges $launches $limits]
-        foreach {middle slew sense} [edges $times [energy::column $waves v(q$s)] $vdd $stop] {
+        set from [lindex $launches 0]
+        set until [expr {[lindex $launches $cycles-1] + 0.75 * $period}]
+        set edges [edges $times [energy::column $waves v([data_net $k])] $vdd $until $from]
+        lappend margins {*}[margins $edges $launches [dict get $limits $member]]
+        foreach {middle slew sense} [edges $times $q $vdd $until $from] {
             set launched [launch $launches $middle]
             if {$launched ne ""} {
                 lappend tq [expr {$middle - $launched}]
             }
         }
     }
-    return [dict create errors [shift_errors $bits $samples] \
+    return [dict create errors [shift_errors $bits $lags $samples] \
         margin [least $margins] tq_min [least $tq] tq_max [tcl::mathfunc::max {*}$tq]]
 }
 
@@ -253,7 +294,10 @@ proc chain::main {words} {
     set results [dict create]
     set tasks {}
     dict for {frequency spec} $frequencies {
-        set limits [hold_limits $library $cell [dict get $spec pc_transition]]
+        set limits [dict create]
+        foreach member [slice_cells] {
+            dict set limits $member [hold_limits $library $member [dict get $spec pc_transition]]
+        }
         foreach length $lengths {
             lappend tasks [list chain::simulate $frequency $length $settings $bits $limits]
         }

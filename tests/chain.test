@@ -81,27 +81,33 @@ test chain-capture-edges-unknown "capture edges of an unknown cell" -body {
 # Expected bits
 # ------------------------------------------------------------------------------
 
-test chain-expected-first-stage "stage 1 holds the bit of its cycle" -body {
+test chain-expected-first-stage "slice 1 holds the bit of its cycle" -body {
     chain::expected {0 1 0 0} 1 2
 } -result 1
 
-test chain-expected-unjudged "stage 2 holds no known bit in cycle 1" -body {
+test chain-expected-unjudged "slice 2 holds no known bit in cycle 1" -body {
     chain::expected {0 1 0 0} 2 1
 } -result {}
 
+# Both stages of a slice lag the pattern by the slice's number.
 foreach {name samples errors} {
-    correct-shift   {{0 1 0 0} {x 0 1 0}}  0
-    two-stages      {{0 1 0 0} {x 1 1 0}}  1
-    missed-bit      {{0 1 0 0} {x 0 0 0}}  1
+    correct-shift   {{0 1 0 0} {0 1 0 0} {x 0 1 0}}  0
+    two-slices      {{0 1 0 0} {0 1 0 0} {x 1 1 0}}  1
+    missed-bit      {{0 1 0 0} {0 1 0 0} {x 0 0 0}}  1
+    second-stage    {{0 1 0 0} {x 0 1 0} {x 0 1 0}}  3
 } {
-    test chain-errors-$name "two stages: $name" -body {
-        chain::shift_errors {0 1 0 0} $samples
+    test chain-errors-$name "stages of slices 1, 1 and 2: $name" -body {
+        chain::shift_errors {0 1 0 0} {1 1 2} $samples
     } -result $errors
 }
 
 test chain-errors-unknown-level "an unknown level where a bit is judged" -body {
-    chain::shift_errors {0 1 0 0} {{0 1 x 0} {x 0 1 0}}
+    chain::shift_errors {0 1 0 0} {1 2} {{0 1 x 0} {x 0 1 0}}
 } -result 1
+
+test chain-errors-lags "a lag missing for a sampled stage" -body {
+    chain::shift_errors {0 1 0 0} {1} {{0 1 0 0} {x 0 1 0}}
+} -returnCodes error -result {2 stages sampled for 1 lags}
 
 foreach {volts level} {0.1 0 1.1 1 0.6 x} {
     test chain-level-$volts "level of $volts V at 1.2 V" -body {
@@ -291,6 +297,17 @@ test chain-edges-until "edges up to a time" -body {
     set found
 } -result {1.500 rise}
 
+# A latch that starts midway between its states crosses 50% with no 10%
+# crossing before it.
+test chain-edges-midway "an edge from midway fails" -body {
+    chain::edges {0 1 2 3} {0.5 0.5 1.2 1.2} 1.2
+} -returnCodes error -match glob -result {edge at 1.14* does not pass 10% and 90%}
+
+test chain-edges-midway-from "an edge from midway before the first judged time" -body {
+    list [chain::edges {0 1 2 3} {0.5 0.5 1.2 1.2} 1.2 "" 1.5] \
+        [catch {chain::edges {0 1 2 3} {0.5 0.5 1.2 1.2} 1.2 "" 1.1}]
+} -result {{} 1}
+
 test chain-value-outside "value after the end of a waveform" -body {
     chain::value_at {0 1 2} {0 1 2} 2.5
 } -returnCodes error -result {time 2.5 outside the waveform (0 to 2)}
@@ -309,14 +326,16 @@ test chain-instance "instance nets in port order" -body {
 # ------------------------------------------------------------------------------
 
 # The stand-in ngspice writes the waveforms of an ideal chain at the deck's
-# PC period and phase: each stage takes its input at the PC midpoint of its
-# cell's edge (rising for pterf_1, falling for nterf_1), Q moves
-# 0.4 ns later and the next D 0.9 ns after Q, in 25 ps ramps (20 ps from 10
-# to 90%). CHAIN_FAKE picks a fault: race lets stage 2 take stage 1's bit in
-# the same cycle through a 0.1 ns delay; cut starts an edge on the last D
-# that the end of the run cuts off; short ends the waveform early; garbled,
-# none, nofigure and fail spoil the output. CHAIN_FAKE_AT, if set, names the
-# one frequency (333mhz or 300mhz) whose runs get the fault.
+# PC period and phase. Each stage takes its D 0.5 ns after the PC midpoint of
+# its cell's edge (rising for pterf_1, falling for nterf_1), and its Q moves
+# after that midpoint by 0.4 ns for pterf_1 and 0.2 ns for nterf_1, in 25 ps
+# ramps (20 ps from 10 to 90%). CHAIN_FAKE picks a fault: race keeps stage 2
+# open until 0.5 ns past its partner's next edge, so that it takes the next
+# bit early; late moves stage 1's Q 0.1 ns after stage 2's edge; cut starts
+# an edge on the last Q that the end of the run cuts off; short ends the
+# waveform early; garbled, none, nofigure and fail spoil the output.
+# CHAIN_FAKE_AT, if set, names the one frequency (333mhz or 300mhz) whose
+# runs get the fault.
 write_file [file join $fake_bin ngspice] {#!/usr/bin/env tclsh
 set mode $env(CHAIN_FAKE)
 set channel [open [lindex $argv end] r]
@@ -324,15 +343,18 @@ set deck [read $channel]
 close $channel
 regexp -line {^vpc pc 0 sin\(\S+ \S+ (\S+) 0 0 (\S+)\)$} $deck -> frequency phase
 set period [expr {1e9 / $frequency}]
-regexp -line {^x1 .* (\S+)$} $deck -> cell
-
-# sine angle in degrees of the cell's capturing midpoint
-set angles {pterf_1 0 nterf_1 180}
-if {![dict exists $angles $cell]} {
-    puts "no capture edge for $cell"
-    exit 1
+set cells {}
+foreach {- index cell} [regexp -all -inline -line {^x(\d+) .* (\S+)$} $deck] {
+    if {$index != [llength $cells] + 1} {
+        puts "stage x$index out of order"
+        exit 1
+    }
+    lappend cells $cell
 }
-set first [expr {fmod(fmod([dict get $angles $cell] - $phase, 360) + 360, 360) / 360 * $period}]
+
+# sine angle in degrees of each cell's capturing midpoint, and its Q delay
+set angles {pterf_1 0 nterf_1 180}
+set delays {pterf_1 0.4 nterf_1 0.2}
 set here [expr {$period > 3.1 ? "300mhz" : "333mhz"}]
 if {[info exists env(CHAIN_FAKE_AT)] && $env(CHAIN_FAKE_AT) ne $here} {
     set mode good
@@ -348,7 +370,6 @@ regexp -line {^wrdata (\S+) (.*)$} $deck -> file vectors
 regexp -line {^vvdd vdd 0 (\S+)$} $deck -> vdd
 regexp -line {^vd d1 0 pwl\((.*)\)$} $deck -> source
 regexp -line {^tran \S+ (\S+)n} $deck -> stop
-set length [llength [regexp -all -inline -line {^x\d+ } $deck]]
 if {$mode eq "short"} {
     set stop [expr {$stop / 2}]
 }
@@ -385,38 +406,40 @@ set d1 {}
 foreach {time volts} [string map {n ""} $source] {
     lappend d1 $time $volts
 }
-set launches {}
-for {set time $first} {$time < $stop} {set time [expr {$time + $period}]} {
-    lappend launches $time
-}
-
-set stage_bits {}
-set bits {}
-foreach time $launches {
-    lappend bits [expr {[at $d1 $time] > $vdd / 2}]
-}
-lappend stage_bits $bits
-for {set s 2} {$s <= $length} {incr s} {
-    if {$mode ne "race" || $s != 2} {
-        set bits [concat 0 [lrange $bits 0 end-1]]
-    }
-    lappend stage_bits $bits
-}
-
 set waves [dict create v(d1) $d1]
-set s 0
-foreach bits $stage_bits {
-    incr s
-    set path [expr {$mode eq "race" && $s == 1 ? 0.5 : 1.3}]
-    dict set waves v(q$s) [ramps $bits $launches 0.4 $vdd]
-    dict set waves v(d[expr {$s + 1}]) [ramps $bits $launches $path $vdd]
+set input $d1
+set k 0
+foreach cell $cells {
+    incr k
+    if {![dict exists $angles $cell]} {
+        puts "no capture edge for $cell"
+        exit 1
+    }
+    set first [expr {fmod(fmod([dict get $angles $cell] - $phase, 360) + 360, 360) / 360 * $period}]
+    set window 0.5
+    set delay [dict get $delays $cell]
+    if {$mode eq "race" && $k == 2} {
+        set window [expr {$period / 2 + 0.5}]
+        set delay [expr {$window + 0.1}]
+    }
+    if {$mode eq "late" && $k == 1} {
+        set delay [expr {$period / 2 + 0.1}]
+    }
+    set launches {}
+    set bits {}
+    for {set time $first} {$time < $stop} {set time [expr {$time + $period}]} {
+        lappend launches $time
+        lappend bits [expr {[at $input [expr {$time + $window}]] > $vdd / 2}]
+    }
+    set input [ramps $bits $launches $delay $vdd]
+    dict set waves v(q$k) $input
 }
 
 if {$mode eq "cut"} {
-    set points [dict get $waves v(d$length)]
+    set points [dict get $waves v(q$k)]
     set last [lindex $points end]
     lappend points [expr {$stop - 0.0175}] $last [expr {$stop + 0.0075}] [expr {$vdd - $last}]
-    dict set waves v(d$length) $points
+    dict set waves v(q$k) $points
 }
 
 set pi [expr {acos(-1)}]
@@ -449,18 +472,57 @@ puts "vires points [incr steps]"
 file attributes [file join $fake_bin ngspice] -permissions 0755
 
 write_file [file join $scratch header.sp] ".temp 25\n.param vdd=1.2\n"
+write_file [file join $scratch cells.spice] \
+    ".subckt pterf_1 D PC Q Q_N VDD VSS\n.ends\n.subckt nterf_1 D PC Q Q_N VDD VSS\n.ends\n"
 write_file [file join $scratch pterf_1.spice] ".subckt pterf_1 D PC Q Q_N VDD VSS\n.ends\n"
-write_file [file join $scratch nterf_1.spice] ".subckt nterf_1 D PC Q Q_N VDD VSS\n.ends\n"
 
-# Exit status and merged output of one run of the pterf_1 chain bench
+# Case Liberty of both cells at every corner: the typical one as it is, and
+# the slow and fast ones from pterf_1's case copies with the typical
+# nterf_1 added, so that the corner's pterf_1 limits show in the figures.
+proc cell_text {path cell} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set start [string first "  cell ($cell) \{" $text]
+    if {$start < 0} {
+        return -code error "no cell $cell in $path"
+    }
+    set depth 0
+    for {set i [string first \{ $text $start]} {$i < [string length $text]} {incr i} {
+        switch -- [string index $text $i] {
+            \{ {incr depth}
+            \} {
+                incr depth -1
+                if {$depth == 0} {
+                    return [string range $text $start $i]
+                }
+            }
+        }
+    }
+    return -code error "cell $cell in $path is not closed"
+}
+
+set two_cell_liberty [file join $scratch liberty]
+file mkdir $two_cell_liberty
+file copy [file join $both_liberty vires_typ_1p20V_25C.lib] $two_cell_liberty
+set nterf_text [cell_text [file join $both_liberty vires_typ_1p20V_25C.lib] nterf_1]
+foreach corner {slow_1p08V_125C fast_1p32V_m40C} {
+    set channel [open [file join $case_liberty vires_$corner.lib] r]
+    set text [read $channel]
+    close $channel
+    set end [string last \} $text]
+    write_file [file join $two_cell_liberty vires_$corner.lib] \
+        "[string range $text 0 [expr {$end - 1}]]$nterf_text\n\}\n"
+}
+
+# Exit status and merged output of one run of the chain bench of pterf_1
+# and nterf_1 slices, or of nterf_1 and pterf_1 slices
 proc run_bench {mode args} {
     run_script $::bench pterf_1 run_$mode $mode {*}$args
 }
 
 proc run_nterf {mode args} {
-    run_script $::bench nterf_1 nterf_$mode $mode \
-        SIGNOFF_NETLIST [file join $::scratch nterf_1.spice] \
-        CHAIN_LIBERTY $::both_liberty {*}$args
+    run_script $::bench nterf_1 nterf_$mode $mode {*}$args
 }
 
 # Exit status and merged output of one run of a bench script with the
@@ -477,9 +539,9 @@ proc run_script {script words name mode args} {
         SIGNOFF_TEMP     25 \
         SIGNOFF_DIR      $folder \
         SIGNOFF_HEADER   [file join $::scratch header.sp] \
-        SIGNOFF_NETLIST  [file join $::scratch pterf_1.spice] \
+        SIGNOFF_NETLIST  [file join $::scratch cells.spice] \
         CHAIN_FAKE       $mode \
-        CHAIN_LIBERTY    $::case_liberty \
+        CHAIN_LIBERTY    $::two_cell_liberty \
         PATH             $::fake_bin:$::env(PATH)]
     set settings [dict merge $settings $args]
     set saved [dict create]
@@ -511,57 +573,91 @@ proc figure {output name} {
     return missing
 }
 
-# Hand margins of the stand-in's 1.3 ns path against the typical hold limits
-# at slew 0.02: 1.3 - 1.07318 = 0.2268 ns at 333 MHz and 1.3 - 1.22446 =
-# 0.0755 ns at 300 MHz.
-test chain-bench-ideal "ideal chains shift without error" -body {
+proc read_deck {path} {
+    set channel [open $path r]
+    set deck [read $channel]
+    close $channel
+    return $deck
+}
+
+set all_figures {shift_errors shift_errors_2 shift_errors_8 shift_errors_300mhz
+                 shift_errors_2_300mhz shift_errors_8_300mhz hold_margin_ps_2
+                 hold_margin_ps_8 hold_margin_ps_2_300mhz hold_margin_ps_8_300mhz
+                 hold_margin_ps}
+
+# Hand margins of the stand-in against the typical limits at slew 0.02, the
+# larger of rise and fall. A pterf_1 stage after an nterf_1 stage sees its D
+# half a period and 0.2 ns after its own edge, an nterf_1 stage after a
+# pterf_1 stage half a period and 0.4 ns after. At 333 MHz: 1.7 - 1.07318 =
+# 0.62682 ns and 1.9 - 0.99615 = 0.90385 ns; at 300 MHz 1.86667 - 1.22446 =
+# 0.64221 ns and 2.06667 - 1.13755 = 0.92912 ns. The first stage of a
+# pterf_1 chain sees D at the trough, 0.75 of a period after its edge, and
+# its least margin lies in the second slice, so the two-slice and
+# eight-slice chains agree.
+test chain-bench-ideal "ideal pterf_1 and nterf_1 slices shift without error" -body {
     lassign [run_bench good] status output
     set found $status
-    foreach name {shift_errors shift_errors_2 shift_errors_8 shift_errors_300mhz
-                  shift_errors_2_300mhz shift_errors_8_300mhz hold_margin_ps_2
-                  hold_margin_ps_8 hold_margin_ps_2_300mhz hold_margin_ps_8_300mhz
-                  hold_margin_ps} {
+    foreach name $all_figures {
         lappend found [figure $output $name]
     }
     set found
-} -result {0 0 0 0 0 0 0 226.8 226.8 75.5 75.5 75.5}
+} -result {0 0 0 0 0 0 0 626.8 626.8 642.2 642.2 626.8}
 
-# The PC midpoint is read between points 10 ps apart, and the figures round
-# down, so 400 ps may print as 399.9.
-test chain-bench-tq "clock-to-Q of the stand-in at both frequencies" -body {
-    lassign [run_bench good] status output
+test chain-bench-nterf-ideal "ideal nterf_1 and pterf_1 slices shift without error" -body {
+    lassign [run_nterf good] status output
     set found $status
-    foreach name {tq_min_ps tq_max_ps tq_min_ps_300mhz tq_max_ps_300mhz} {
-        lappend found [expr {abs([figure $output $name] - 400.0) < 0.15}]
+    foreach name $all_figures {
+        lappend found [figure $output $name]
     }
     set found
-} -result {0 1 1 1 1}
+} -result {0 0 0 0 0 0 0 626.8 626.8 642.2 642.2 626.8}
+
+# Q moves 400 ps after a rising midpoint and 200 ps after a falling one.
+# The PC midpoint is read between points 10 ps apart, and the figures round
+# down, so 400 ps may print as 399.9.
+foreach {name runner} {pterf run_bench nterf run_nterf} {
+    test chain-bench-tq-$name "clock-to-Q of both cells of the $name chain" -body {
+        lassign [$runner good] status output
+        set found $status
+        foreach {figure value} {tq_min_ps 200.0 tq_max_ps 400.0 tq_min_ps_300mhz 200.0
+                                tq_max_ps_300mhz 400.0} {
+            lappend found [expr {abs([figure $output $figure] - $value) < 0.15}]
+        }
+        set found
+    } -result {0 1 1 1 1}
+}
 
 test chain-bench-deck "deck of the two-slice chain" -body {
-    set channel [open [file join $scratch run_good chain_2 deck.sp] r]
-    set deck [read $channel]
-    close $channel
+    set deck [read_deck [file join $scratch run_good chain_2 deck.sp]]
     set lines [split $deck \n]
     list [string match ".include *header.sp" [lindex $lines 1]] \
+        [regexp -line {^\* chain of 2 pterf_1\+nterf_1 slices} $deck] \
         [regexp -line {^set num_threads=1$} $deck] \
         [regexp -line {^vpc pc 0 sin\(0.6 0.6 333333333.333 0 0 -90\)$} $deck] \
         [regexp -line {^x1 d1 pc q1 qn1 vdd vss pterf_1$} $deck] \
-        [regexp -line {^xdelay1_3 d2 n1_2 vdd vss sg13g2_dlygate4sd1_1$} $deck] \
-        [regexp -line {^x2 d2 pc q2 qn2 vdd vss pterf_1$} $deck]
-} -result {1 1 1 1 1 1}
+        [regexp -line {^x2 q1 pc q2 qn2 vdd vss nterf_1$} $deck] \
+        [regexp -line {^x3 q2 pc q3 qn3 vdd vss pterf_1$} $deck] \
+        [regexp -line {^x4 q3 pc q4 qn4 vdd vss nterf_1$} $deck] \
+        [regexp -line {^x5 } $deck] [regexp {sg13g2} $deck] \
+        [regexp -line {^\.ic v\(q1\)=0 v\(qn1\)=1.2 .* v\(q4\)=0 v\(qn4\)=1.2$} $deck] \
+        [regexp -line {^wrdata chain.txt v\(pc\) v\(d1\) v\(q1\) v\(q2\) v\(q3\) v\(q4\)$} $deck]
+} -result {1 1 1 1 1 1 1 1 0 0 1 1}
 
-test chain-bench-cut "an edge after the last sample is not judged" -body {
-    lassign [run_bench cut] status output
-    list $status [figure $output shift_errors] [figure $output shift_errors_300mhz] \
-        [figure $output hold_margin_ps]
-} -result {0 0 0 75.5}
+test chain-bench-nterf-deck "deck of the two-slice nterf_1 chain" -body {
+    set deck [read_deck [file join $scratch nterf_good chain_2 deck.sp]]
+    list [regexp -line {^\* chain of 2 nterf_1\+pterf_1 slices} $deck] \
+        [regexp -line {^vpc pc 0 sin\(0.6 0.6 333333333.333 0 0 90\)$} $deck] \
+        [regexp -line {^x1 d1 pc q1 qn1 vdd vss nterf_1$} $deck] \
+        [regexp -line {^x2 q1 pc q2 qn2 vdd vss pterf_1$} $deck] \
+        [regexp -line {^x4 q3 pc q4 qn4 vdd vss pterf_1$} $deck]
+} -result {1 1 1 1 1}
 
-# Data moves at the PC troughs, every 10/3 ns; the pattern changes in cycles
-# 1, 3, 5, 6, 8, 10, 12 and 13.
+# The second stage of the last slice is judged three quarters of a period
+# after its fourteenth edge, 14.5 periods from the start, and the run goes
+# on 0.5 ns: 14.5 x 10/3 + 0.5 = 48.8333 ns. Data moves at the PC troughs,
+# every 10/3 ns; the pattern changes in cycles 1, 3, 5, 6, 8, 10, 12 and 13.
 test chain-bench-deck-300mhz "deck of the two-slice chain at 300 MHz" -body {
-    set channel [open [file join $scratch run_good chain_2_300mhz deck.sp] r]
-    set deck [read $channel]
-    close $channel
+    set deck [read_deck [file join $scratch run_good chain_2_300mhz deck.sp]]
     regexp -line {^vd d1 0 pwl\((.*)\)$} $deck -> source
     set middles {}
     set points [lrange [string map {n ""} $source] 2 end]
@@ -569,148 +665,15 @@ test chain-bench-deck-300mhz "deck of the two-slice chain at 300 MHz" -body {
         lappend middles [format %.3f [expr {($start + $end) / 2}]]
     }
     list [regexp -line {^vpc pc 0 sin\(0.6 0.6 300000000 0 0 -90\)$} $deck] \
-        [regexp -line {^tran 0.005n 47.1667n 0 0.01n$} $deck] $middles
+        [regexp -line {^tran 0.005n 48.8333n 0 0.01n$} $deck] $middles
 } -result {1 1 {3.333 10.000 16.667 20.000 26.667 33.333 40.000 43.333}}
 
-test chain-bench-stale "waveform of an earlier run is not read" -body {
-    lassign [run_bench none SIGNOFF_DIR [file join $scratch run_good]] status output
-    list $status [regexp {no waveform} $output]
-} -result {1 1}
-
-test chain-bench-race "a bit through two stages is counted" -body {
-    lassign [run_bench race] status output
-    set errors [figure $output shift_errors]
-    set margin [figure $output hold_margin_ps]
-    list $status [expr {$errors > 0}] [expr {$margin < 0}]
-} -result {0 1 1}
-
-# A race at one frequency only: its errors stay in its own figures, and the
-# least margin comes from its runs whichever frequency it is.
-foreach {at clean raced} {
-    333mhz  _300mhz  ""
-    300mhz  ""       _300mhz
-} {
-    test chain-bench-race-$at "a race at $at only" -body {
-        lassign [run_bench race CHAIN_FAKE_AT $at] status output
-        set least [tcl::mathfunc::min [figure $output hold_margin_ps_2$raced] \
-                                      [figure $output hold_margin_ps_8$raced]]
-        list $status [figure $output shift_errors$clean] \
-            [expr {[figure $output shift_errors$raced] > 0}] \
-            [figure $output hold_margin_ps_2$clean] \
-            [expr {[figure $output hold_margin_ps] == $least && $least < 0}]
-    } -result [list 0 0 1 [expr {$at eq "333mhz" ? 75.5 : 226.8}] 1]
-}
-
-foreach {mode pattern} {
-    short     {ends at .* before (42|46\.66)}
-    garbled   {'nan' is not a number}
-    none      {no waveform}
-    nofigure  {points printed no figure}
-    fail      {ngspice failed}
-} {
-    test chain-bench-$mode "simulator output $mode stops the bench" -body {
-        lassign [run_bench $mode] status output
-        list $status [regexp -- $pattern $output] [figure $output shift_errors]
-    } -result {1 1 missing}
-}
-
-# A fault in the 300 MHz runs alone must stop the bench as well.
-foreach {mode pattern} {
-    short     {chain_\d_300mhz.*ends at .* before 46\.66}
-    garbled   {'nan' is not a number}
-    none      {no waveform}
-    nofigure  {chain_\d_300mhz: points printed no figure}
-    fail      {chain_\d_300mhz: ngspice failed}
-} {
-    test chain-bench-$mode-300mhz "simulator output $mode at 300 MHz stops the bench" -body {
-        lassign [run_bench $mode CHAIN_FAKE_AT 300mhz] status output
-        list $status [regexp -- $pattern $output] [figure $output shift_errors] \
-            [figure $output shift_errors_300mhz] [figure $output hold_margin_ps]
-    } -result {1 1 missing missing missing}
-}
-
-test chain-bench-no-netlist "missing netlist stops the bench" -body {
-    lassign [run_bench good SIGNOFF_NETLIST [file join $scratch absent.spice]] status output
-    list $status [regexp {SIGNOFF_NETLIST names no readable file} $output]
-} -result {1 1}
-
-test chain-bench-unknown-corner "corner without a Liberty stops the bench" -body {
-    lassign [run_bench good SIGNOFF_CORNER nokit] status output
-    list $status [regexp {no Liberty file .*vires_nokit.lib} $output]
-} -result {1 1}
-
-# The stand-in's 1.3 ns path against the fall limits at slew 0.02: slow
-# 0.84349 and 0.84349 + 0.16610 (1.70241 - 0.84349) = 0.98616 ns, fast 1.23068
-# and 1.23068 + 0.16610 (2.19178 - 1.23068) = 1.39032 ns.
-test chain-bench-slow-liberty "slow corner reads the slow Liberty" -body {
-    lassign [run_bench good SIGNOFF_CORNER slow_1p08V_125C SIGNOFF_VDD 1.08] status output
-    list $status [figure $output hold_margin_ps_2] [figure $output hold_margin_ps_2_300mhz] \
-        [figure $output hold_margin_ps]
-} -result {0 456.5 313.8 313.8}
-
-test chain-bench-fast-liberty "fast corner reads the fast Liberty" -body {
-    lassign [run_bench good SIGNOFF_CORNER fast_1p32V_m40C SIGNOFF_VDD 1.32] status output
-    list $status [figure $output hold_margin_ps_2] [figure $output hold_margin_ps_2_300mhz] \
-        [figure $output hold_margin_ps]
-} -result {0 69.3 -90.4 -90.4}
-
-# ------------------------------------------------------------------------------
-# Cell argument and nterf_1 chains
-# ------------------------------------------------------------------------------
-
-foreach {name words pattern} {
-    no-cell       {}                 {usage: chain_flop.tcl CELL}
-    two-cells     {pterf_1 nterf_1}  {usage: chain_flop.tcl CELL}
-    unknown-cell  {sg13g2_dfrbp_1}   {unknown cell 'sg13g2_dfrbp_1'}
-} {
-    test chain-bench-$name "cell argument $name stops the bench" -body {
-        lassign [run_script $bench $words run_$name good] status output
-        list $status [regexp -- $pattern $output] [figure $output shift_errors]
-    } -result {1 1 missing}
-}
-
-test chain-bench-nterf-no-liberty "nterf_1 against a Liberty without it" -body {
-    lassign [run_nterf good CHAIN_LIBERTY $case_liberty] status output
-    list $status [regexp {expected one cell \(nterf_1\), found 0} $output] [figure $output shift_errors]
-} -result {1 1 missing}
-
-# Hand margins of the stand-in's 1.3 ns path against the nterf_1 fall limits
-# at slew 0.02: 1.3 - 0.99615 = 0.30385 ns at 333 MHz and 1.3 - 1.13755 =
-# 0.16245 ns at 300 MHz.
-test chain-bench-nterf-ideal "ideal nterf_1 chains shift without error" -body {
-    lassign [run_nterf good] status output
-    set found $status
-    foreach name {shift_errors shift_errors_2 shift_errors_8 shift_errors_300mhz
-                  shift_errors_2_300mhz shift_errors_8_300mhz hold_margin_ps_2
-                  hold_margin_ps_8 hold_margin_ps_2_300mhz hold_margin_ps_8_300mhz
-                  hold_margin_ps} {
-        lappend found [figure $output $name]
-    }
-    set found
-} -result {0 0 0 0 0 0 0 303.8 303.8 162.4 162.4 162.4}
-
-# Q moves 400 ps after each falling midpoint.
-test chain-bench-nterf-tq "clock-to-Q of nterf_1 from the falling midpoints" -body {
-    lassign [run_nterf good] status output
-    set found $status
-    foreach name {tq_min_ps tq_max_ps tq_min_ps_300mhz tq_max_ps_300mhz} {
-        lappend found [expr {abs([figure $output $name] - 400.0) < 0.15}]
-    }
-    set found
-} -result {0 1 1 1 1}
-
-test chain-bench-pterf-both-cells "pterf_1 chains beside nterf_1 in the Liberty" -body {
-    lassign [run_bench good CHAIN_LIBERTY $both_liberty] status output
-    list $status [figure $output hold_margin_ps_2] [figure $output hold_margin_ps_2_300mhz] \
-        [figure $output hold_margin_ps]
-} -result {0 226.8 75.5 75.5}
-
-proc read_deck {path} {
-    set channel [open $path r]
-    set deck [read $channel]
-    close $channel
-    return $deck
-}
+test chain-bench-nterf-deck-300mhz "nterf_1 deck at 300 MHz" -body {
+    set deck [read_deck [file join $scratch nterf_good chain_8_300mhz deck.sp]]
+    list [regexp -line {^vpc pc 0 sin\(0.6 0.6 300000000 0 0 90\)$} $deck] \
+        [regexp -line {^x16 q15 pc q16 qn16 vdd vss pterf_1$} $deck] \
+        [regexp -line {^tran 0.005n 48.8333n 0 0.01n$} $deck]
+} -result {1 1 1}
 
 # PC in volts at the 50% time of each edge of the first data input, from the
 # deck's own sine source
@@ -728,7 +691,7 @@ proc pc_at_data_edges {deck} {
 }
 
 # The pattern changes in cycles 1, 3, 5, 6, 8, 10, 12 and 13, each time at a
-# PC peak for nterf_1 and at a trough for pterf_1.
+# PC peak for an nterf_1 first stage and at a trough for a pterf_1 one.
 foreach {cell folder volts} {
     nterf_1  nterf_good  1.200
     pterf_1  run_good    0.000
@@ -742,46 +705,158 @@ foreach {cell folder volts} {
     }
 }
 
-test chain-bench-nterf-deck "deck of the two-slice nterf_1 chain" -body {
-    set deck [read_deck [file join $scratch nterf_good chain_2 deck.sp]]
-    list [regexp -line {^\* chain of 2 nterf_1 slices} $deck] \
-        [regexp -line {^vpc pc 0 sin\(0.6 0.6 333333333.333 0 0 90\)$} $deck] \
-        [regexp -line {^x1 d1 pc q1 qn1 vdd vss nterf_1$} $deck] \
-        [regexp -line {^xdelay1_1 n1_1 q1 vdd vss sg13g2_dlygate4sd3_1$} $deck] \
-        [regexp -line {^xdelay1_3 d2 n1_2 vdd vss sg13g2_dlygate4sd1_1$} $deck] \
-        [regexp -line {^x2 d2 pc q2 qn2 vdd vss nterf_1$} $deck] \
-        [regexp -line {pterf_1} $deck]
-} -result {1 1 1 1 1 1 0}
+test chain-bench-cut "an edge after the last sample is not judged" -body {
+    lassign [run_bench cut] status output
+    list $status [figure $output shift_errors] [figure $output shift_errors_300mhz] \
+        [figure $output hold_margin_ps]
+} -result {0 0 0 626.8}
 
-test chain-bench-nterf-deck-300mhz "nterf_1 deck at 300 MHz" -body {
-    set deck [read_deck [file join $scratch nterf_good chain_8_300mhz deck.sp]]
-    list [regexp -line {^vpc pc 0 sin\(0.6 0.6 300000000 0 0 90\)$} $deck] \
-        [regexp -line {^x8 d8 pc q8 qn8 vdd vss nterf_1$} $deck] \
-        [regexp -line {^tran 0.005n 47.1667n 0 0.01n$} $deck]
-} -result {1 1 1}
+test chain-bench-stale "waveform of an earlier run is not read" -body {
+    lassign [run_bench none SIGNOFF_DIR [file join $scratch run_good]] status output
+    list $status [regexp {no waveform} $output]
+} -result {1 1}
 
-test chain-bench-nterf-race "a bit through two nterf_1 stages is counted" -body {
-    lassign [run_nterf race] status output
-    list $status [expr {[figure $output shift_errors] > 0}] \
-        [expr {[figure $output hold_margin_ps] < 0}]
-} -result {0 1 1}
+# A second stage that stays open past its partner's next edge passes a bit
+# through two stages in one cycle, and its late Q falls 0.6 ns after the
+# next stage's edge: errors at every frequency and a margin below zero.
+foreach {name runner} {pterf run_bench nterf run_nterf} {
+    test chain-bench-race-$name "a bit through two stages of the $name chain is counted" -body {
+        lassign [$runner race] status output
+        list $status [expr {[figure $output shift_errors] > 0}] \
+            [expr {[figure $output shift_errors_300mhz] > 0}] \
+            [expr {[figure $output hold_margin_ps] < 0}]
+    } -result {0 1 1 1}
+}
+
+# Stage 1's Q 0.1 ns after stage 2's edge: stage 2 still takes the right bit,
+# but its margin is 0.1 ns less its hold limit, -0.89615 ns at 333 MHz and
+# -1.03755 ns at 300 MHz for nterf_1.
+test chain-bench-late "data just after the second stage's edge" -body {
+    lassign [run_bench late] status output
+    list $status [figure $output shift_errors] [figure $output shift_errors_300mhz] \
+        [figure $output hold_margin_ps_2] [figure $output hold_margin_ps_2_300mhz] \
+        [figure $output hold_margin_ps]
+} -result {0 0 0 -896.2 -1037.6 -1037.6}
+
+# A fault at one frequency only: its errors stay in its own figures, and the
+# least margin comes from its runs whichever frequency it is.
+foreach {at clean raced} {
+    333mhz  _300mhz  ""
+    300mhz  ""       _300mhz
+} {
+    test chain-bench-race-$at "a race at $at only" -body {
+        lassign [run_bench race CHAIN_FAKE_AT $at] status output
+        list $status [figure $output shift_errors$clean] \
+            [expr {[figure $output shift_errors$raced] > 0}] \
+            [figure $output hold_margin_ps_2$clean]
+    } -result [list 0 0 1 [expr {$at eq "333mhz" ? 642.2 : 626.8}]]
+
+    test chain-bench-late-$at "late data at $at only" -body {
+        lassign [run_bench late CHAIN_FAKE_AT $at] status output
+        set least [tcl::mathfunc::min [figure $output hold_margin_ps_2$raced] \
+                                      [figure $output hold_margin_ps_8$raced]]
+        list $status [figure $output hold_margin_ps_2$clean] \
+            [expr {[figure $output hold_margin_ps] == $least && $least < 0}]
+    } -result [list 0 [expr {$at eq "333mhz" ? 642.2 : 626.8}] 1]
+}
+
+foreach {mode pattern} {
+    short     {ends at .* before (43\.5|48\.33)}
+    garbled   {'nan' is not a number}
+    none      {no waveform}
+    nofigure  {points printed no figure}
+    fail      {ngspice failed}
+} {
+    test chain-bench-$mode "simulator output $mode stops the bench" -body {
+        lassign [run_bench $mode] status output
+        list $status [regexp -- $pattern $output] [figure $output shift_errors]
+    } -result {1 1 missing}
+}
+
+# A fault in the 300 MHz runs alone must stop the bench as well.
+foreach {mode pattern} {
+    short     {chain_\d_300mhz.*ends at .* before 48\.33}
+    garbled   {'nan' is not a number}
+    none      {no waveform}
+    nofigure  {chain_\d_300mhz: points printed no figure}
+    fail      {chain_\d_300mhz: ngspice failed}
+} {
+    test chain-bench-$mode-300mhz "simulator output $mode at 300 MHz stops the bench" -body {
+        lassign [run_bench $mode CHAIN_FAKE_AT 300mhz] status output
+        list $status [regexp -- $pattern $output] [figure $output shift_errors] \
+            [figure $output shift_errors_300mhz] [figure $output hold_margin_ps]
+    } -result {1 1 missing missing missing}
+}
 
 test chain-bench-nterf-short "an nterf_1 waveform that ends early" -body {
     lassign [run_nterf short] status output
     list $status [regexp {ends at .* before} $output] [figure $output shift_errors]
 } -result {1 1 missing}
 
+test chain-bench-no-netlist "missing netlist stops the bench" -body {
+    lassign [run_bench good SIGNOFF_NETLIST [file join $scratch absent.spice]] status output
+    list $status [regexp {SIGNOFF_NETLIST names no readable file} $output]
+} -result {1 1}
+
+test chain-bench-netlist-one-cell "a netlist without nterf_1 stops the bench" -body {
+    lassign [run_bench good SIGNOFF_NETLIST [file join $scratch pterf_1.spice]] status output
+    list $status [regexp {no .subckt nterf_1} $output] [figure $output shift_errors]
+} -result {1 1 missing}
+
+test chain-bench-unknown-corner "corner without a Liberty stops the bench" -body {
+    lassign [run_bench good SIGNOFF_CORNER nokit] status output
+    list $status [regexp {no Liberty file .*vires_nokit.lib} $output]
+} -result {1 1}
+
+# The stand-in against the slow and fast pterf_1 limits at slew 0.02, where
+# pterf_1 stages hold the least margin: slow 1.7 - 0.84349 = 0.85651 ns and
+# 1.86667 - 0.98616 = 0.88051 ns, fast 1.7 - 1.23068 = 0.46932 ns and
+# 1.86667 - 1.39032 = 0.47635 ns, at 333 and 300 MHz.
+test chain-bench-slow-liberty "slow corner reads the slow Liberty" -body {
+    lassign [run_bench good SIGNOFF_CORNER slow_1p08V_125C SIGNOFF_VDD 1.08] status output
+    list $status [figure $output hold_margin_ps_2] [figure $output hold_margin_ps_2_300mhz] \
+        [figure $output hold_margin_ps]
+} -result {0 856.5 880.5 856.5}
+
+test chain-bench-fast-liberty "fast corner reads the fast Liberty" -body {
+    lassign [run_bench good SIGNOFF_CORNER fast_1p32V_m40C SIGNOFF_VDD 1.32] status output
+    list $status [figure $output hold_margin_ps_2] [figure $output hold_margin_ps_2_300mhz] \
+        [figure $output hold_margin_ps]
+} -result {0 469.3 476.3 469.3}
+
+# ------------------------------------------------------------------------------
+# Cell argument and Liberty
+# ------------------------------------------------------------------------------
+
+foreach {name words pattern} {
+    no-cell       {}                 {usage: chain_flop.tcl CELL}
+    two-cells     {pterf_1 nterf_1}  {usage: chain_flop.tcl CELL}
+    unknown-cell  {sg13g2_dfrbp_1}   {unknown cell 'sg13g2_dfrbp_1'}
+} {
+    test chain-bench-$name "cell argument $name stops the bench" -body {
+        lassign [run_script $bench $words run_$name good] status output
+        list $status [regexp -- $pattern $output] [figure $output shift_errors]
+    } -result {1 1 missing}
+}
+
+foreach {name runner} {pterf run_bench nterf run_nterf} {
+    test chain-bench-$name-no-nterf-liberty "the $name chain against a Liberty without nterf_1" -body {
+        lassign [$runner good CHAIN_LIBERTY $case_liberty] status output
+        list $status [regexp {expected one cell \(nterf_1\), found 0} $output] [figure $output shift_errors]
+    } -result {1 1 missing}
+}
+
 # A copy of the bench with the planted bug of the case patch takes the rising
-# PC midpoints for nterf_1, three quarters of a period late, and must stop.
-test chain-bench-nterf-rising-capture "nterf_1 chains judged on rising edges" -body {
+# PC midpoints for nterf_1, and must stop on the nterf_1 chain, whose PC
+# starts at its peak.
+test chain-bench-nterf-rising-capture "nterf_1 stages judged on rising edges" -body {
     set copy [file join $scratch planted]
     file mkdir [file join $copy bench] [file join $copy char]
     foreach path {bench/chain_flop.tcl bench/chain.tcl bench/energy.tcl char/engine.tcl char/flipflop.tcl char/libread.tcl} {
         file copy [file join $repo $path] [file join $copy $path]
     }
     exec patch -s -p1 -d $copy -i [file join $repo tests cases chain nterf_rising_capture.patch]
-    lassign [run_script [file join $copy bench chain_flop.tcl] nterf_1 nterf_planted good \
-        SIGNOFF_NETLIST [file join $scratch nterf_1.spice] CHAIN_LIBERTY $both_liberty] status output
+    lassign [run_script [file join $copy bench chain_flop.tcl] nterf_1 nterf_planted good] status output
     list $status [regexp {first rising PC midpoint at (2\.25|2\.5) ns} $output] [figure $output shift_errors]
 } -result {1 1 missing}
 
@@ -789,55 +864,60 @@ test chain-bench-nterf-rising-capture "nterf_1 chains judged on rising edges" -b
 # Hand check of the hold margin
 # ------------------------------------------------------------------------------
 
-# The real chains at the typical corner. The shortest launch-to-D path that
-# the two-slice chain's margin implies at each frequency (margin plus Th)
-# must lie between hand sums of the Liberty tables: pterf_1's Tq at 1 fF and
-# the frequency's PC transition, and the slice's delay cells at 1 fF, with
-# the kit's input slews of 18.6 ps (lower) and 96.6 ps (upper), the lesser of
-# a rising and a falling pass, widened by 5%. A factor of two or a margin of
-# the wrong sign falls outside.
-#
-# The check is made on the two-slice chain, whose first stage sees D move at
-# the PC trough. In the eight-slice chain at 300 MHz a stage whose D arrives
-# just past Th clocks out about 100 ps sooner in the next cycle, which the
-# hand sum does not model, so its least margin may lie below the lower sum.
-proc hand_path {slew pc_transition} {
-    set vires [libread::read_file [file join $::repo lib vires_typ_1p20V_25C.lib]]
-    set kit [libread::read_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]]
-    set clock [libread::timing $vires pterf_1 Q PC rising_edge]
-    set sums {}
-    foreach {first table} {cell_rise cell_rise cell_fall cell_fall} {
-        set sum [libread::interpolate $clock $first $pc_transition 0.001]
-        foreach cell {sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd1_1} {
-            set sum [expr {$sum + [libread::lookup [libread::timing $kit $cell X A combinational] $table $slew 0.001]}]
-        }
-        lappend sums $sum
-    }
-    return [tcl::mathfunc::min {*}$sums]
+# The real two-slice chain at the fast corner, where hold is tightest. Its
+# least margin must lie within 30 ps of a hand sum from the fast Liberty:
+# half a period, plus the launching cell's Tq at the next cell's D pin
+# capacitance and the frequency's PC transition (the lesser of rise and
+# fall), less the capturing cell's hold limit at the launching cell's output
+# transition (the larger of rise and fall, as the bench takes it), the least
+# of the pterf_1 to nterf_1 and the nterf_1 to pterf_1 stages. A factor of
+# two, a swapped edge (half a period) or a swapped rise and fall (80 ps)
+# falls outside.
+proc pin_capacitance {library cell pin} {
+    libread::attribute [libread::one [libread::one $library cell $cell] pin $pin] capacitance
 }
 
-test chain-hand-margin "hold margins at the typical corner against hand sums" -body {
-    set header [file join $scratch header_typ.sp]
+proc hand_margin {library period pc_transition} {
+    set margins {}
+    foreach {from edge to hold} {pterf_1 rising_edge nterf_1 hold_falling
+                                 nterf_1 falling_edge pterf_1 hold_rising} {
+        set clock [libread::timing $library $from Q PC $edge]
+        set load [pin_capacitance $library $to D]
+        set limit [libread::timing $library $to D PC $hold]
+        set tq {}
+        set limits {}
+        foreach {delay transition constraint} {cell_rise rise_transition rise_constraint
+                                               cell_fall fall_transition fall_constraint} {
+            lappend tq [libread::interpolate $clock $delay $pc_transition $load]
+            set slew [libread::interpolate $clock $transition $pc_transition $load]
+            lappend limits [libread::interpolate $limit $constraint $slew $pc_transition]
+        }
+        lappend margins [expr {$period / 2 + [tcl::mathfunc::min {*}$tq] - [tcl::mathfunc::max {*}$limits]}]
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+test chain-hand-margin "hold margins at the fast corner against hand sums" -body {
+    set header [file join $scratch header_fast.sp]
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    write_file $header ".lib $models mos_tt\n.temp 25\n.param vdd=1.2\n"
+    write_file $header ".lib $models mos_ff\n.temp -40\n.param vdd=1.32\n"
+    set cells [file join $scratch extracted.spice]
+    set text ""
+    foreach cell {pterf_1 nterf_1} {
+        append text [read_deck [file join $repo build extracted $cell.spice]]
+    }
+    write_file $cells $text
     lassign [run_bench real SIGNOFF_HEADER $header PATH $env(PATH) \
-        CHAIN_LIBERTY [file join $repo lib] \
-        SIGNOFF_NETLIST [file join $repo build extracted pterf_1.spice]] status output
-    set timing [libread::timing $typical_library pterf_1 D PC hold_rising]
+        SIGNOFF_CORNER fast_1p32V_m40C SIGNOFF_VDD 1.32 SIGNOFF_TEMP -40 \
+        CHAIN_LIBERTY [file join $repo lib] SIGNOFF_NETLIST $cells] status output
+    set library [libread::read_corner [file join $repo lib vires_fast_1p32V_m40C.lib] fast_1p32V_m40C]
     set found $status
     dict for {frequency spec} $chain::frequencies {
         set suffix [dict get $spec suffix]
-        set pc_transition [dict get $spec pc_transition]
-        set margin [figure $output hold_margin_ps_2$suffix]
-        set hold [tcl::mathfunc::max \
-            [libread::interpolate $timing rise_constraint 0.02 $pc_transition] \
-            [libread::interpolate $timing fall_constraint 0.02 $pc_transition]]
-        set path [expr {$margin / 1000.0 + $hold}]
-        set lower [expr {0.95 * [hand_path 0.0186 $pc_transition]}]
-        set upper [expr {1.05 * [hand_path 0.0966 $pc_transition]}]
-        puts [format "    %s: shortest path %.3f ns from the margin, hand sums %.3f to %.3f ns" \
-            $frequency $path $lower $upper]
-        lappend found [expr {$path >= $lower && $path <= $upper}]
+        set margin [expr {[figure $output hold_margin_ps_2$suffix] / 1000.0}]
+        set hand [hand_margin $library [dict get $spec period] [dict get $spec pc_transition]]
+        puts [format "    %s: least margin %.3f ns, hand sum %.3f ns" $frequency $margin $hand]
+        lappend found [expr {abs($margin - $hand) <= 0.030}]
     }
     set found
 } -result {0 1 1}
