@@ -21,12 +21,12 @@ MAGS      := $(CELLS:%=build/mag/%.mag)
 GDSS      := $(CELLS:%=build/gds/%.gds)
 LEFS      := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd1_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 LIBS      := $(CORNERS:%=build/lib/vires_%.lib)
 CHAR      := $(wildcard char/*.tcl)
 
-.PHONY: all views extracted libs doc sizing update block block-check test constraint signoff check clean
+.PHONY: all views extracted libs doc sizing study update block block-check test constraint signoff check clean
 .SECONDEXPANSION:
 
 all: views extracted libs build/verilog/vires.v
@@ -53,7 +53,7 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag layout/views.tcl
 
 extracted: $(EXTRACTED) $(KIT_EXTRACTED)
 
-# kit cells that the energy bench drives, loads and compares against
+# kit cells that the energy benches drive, load and compare against
 build/extracted/sg13g2_%.spice: signoff/vires.toml
 	signoff extract signoff/vires.toml sg13g2_$*
 
@@ -79,6 +79,14 @@ doc: extracted
 # 8 cores; the reports are committed and read by the datasheet
 sizing: $(EXTRACTED)
 	for cell in $(CELLS); do tclsh bench/sizing.tcl $$cell doc/sizing/$$cell.txt || exit 1; done
+
+# Energy and area per stored bit of the chain slices at the three corners,
+# about twelve minutes on three ngspice runs at a time; the report is committed
+# and read by the datasheet
+study: $(EXTRACTED) $(KIT_EXTRACTED)
+	@start=$$(date +%s); \
+	VIRES_WORKERS=$${VIRES_WORKERS:-3} $(TCLSH) bench/energy_slice.tcl doc/study/hold_remedies.txt; status=$$?; \
+	echo "step study: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Copy rebuilt views over the committed ones after a change. Unchanged
 # files keep their time, because a fresh LEF would date the Liberty files,

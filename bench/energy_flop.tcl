@@ -73,8 +73,10 @@ proc bench::capture_edge {cell period} {
 # capturing PC midpoint, at the troughs for a rising edge and at the peaks
 # for a falling one. A late D changes late_delay after each capturing
 # midpoint, in the half of PC where the cell must see no change. The tank
-# starts at a PC peak, so its D pattern runs half a period later.
-proc bench::deck {name cell pattern pc_source {setting 0}} {
+# starts at a PC peak, so its D pattern runs half a period later. circuit,
+# when given, replaces the cell and its loads with instances of its own on
+# the same nets, and cell then only sets the capture edge and the run's end.
+proc bench::deck {name cell pattern pc_source {setting 0} {circuit ""}} {
     variable frequency
     variable cycles
     variable clock_edge
@@ -122,14 +124,17 @@ proc bench::deck {name cell pattern pc_source {setting 0}} {
         default {return -code error "unknown pattern $pattern"}
     }
     append text "xdrive dd din vddd vss sg13g2_inv_1\nvsense dd d 0\n"
-    append text "xloadq yq q vddl vss sg13g2_inv_1\nxloadqn yqn q_n vddl vss sg13g2_inv_1\n"
-
-    switch -- $cell {
-        pterf_1 - nterf_1 {
-            append text "xdut d pc q q_n vddc vss $cell\n"
-        }
-        sg13g2_dfrbp_1 {
-            append text "xdut q q_n pc d vddc vddc vss sg13g2_dfrbp_1\n"
+    if {$circuit ne ""} {
+        append text $circuit
+    } else {
+        append text "xloadq yq q vddl vss sg13g2_inv_1\nxloadqn yqn q_n vddl vss sg13g2_inv_1\n"
+        switch -- $cell {
+            pterf_1 - nterf_1 {
+                append text "xdut d pc q q_n vddc vss $cell\n"
+            }
+            sg13g2_dfrbp_1 {
+                append text "xdut q q_n pc d vddc vddc vss sg13g2_dfrbp_1\n"
+            }
         }
     }
 
