@@ -81,8 +81,8 @@ sizing: $(EXTRACTED)
 	for cell in $(CELLS); do tclsh bench/sizing.tcl $$cell doc/sizing/$$cell.txt || exit 1; done
 
 # Energy and area per stored bit of the chain slices at the three corners,
-# about twelve minutes on three ngspice runs at a time; the report is committed
-# and read by the datasheet
+# about fifteen minutes on three ngspice runs at a time; the report is
+# committed and read by the datasheet
 study: $(EXTRACTED) $(KIT_EXTRACTED)
 	@start=$$(date +%s); \
 	VIRES_WORKERS=$${VIRES_WORKERS:-3} $(TCLSH) bench/energy_slice.tcl doc/study/hold_remedies.txt; status=$$?; \
