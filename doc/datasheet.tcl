@@ -217,8 +217,8 @@ foreach corner $corners {
         lappend ratio_rows [list $cell $corner [bench_figure $figures idle_ratio] [bench_figure $figures active_ratio] \
             [bench_figure $figures active_late_ratio] [bench_figure $figures tq_ps] [bench_figure $figures agreement_pct] \
             [bench_figure $figures active_agreement_pct] [bench_figure $figures active_late_agreement_pct]]
-        lappend chain_rows [list $cell $corner [bench_figure $chain shift_errors] [bench_figure $chain shift_errors_300mhz] \
-            [bench_figure $chain hold_margin_ps]]
+        lappend chain_rows [list [dict get {pterf_1 "pterf_1 + nterf_1" nterf_1 "nterf_1 + pterf_1"} $cell] $corner \
+            [bench_figure $chain shift_errors] [bench_figure $chain shift_errors_300mhz] [bench_figure $chain hold_margin_ps]]
     }
 
     # the kit cell runs in both energy benches with the same decks; the
@@ -252,7 +252,7 @@ set energy [table_lines {Cell Corner "Idle (fJ)" "Active (fJ)" "Late active (fJ)
 set clock [table_lines {Corner "CLK capacitance (fF)" "VDD (V)" "CV^2 (fJ)"} $clock_rows]
 set ratios [table_lines {Cell Corner "Idle ratio" "Active ratio" "Late ratio" "Late D delay (ps)" "Idle differ (%)" \
                          "Active differ (%)" "Late differ (%)"} $ratio_rows]
-set chains [table_lines {Cell Corner "Shift errors, 333 MHz" "Shift errors, 300 MHz" "Hold margin (ps)"} $chain_rows]
+set chains [table_lines {Slice Corner "Shift errors, 333 MHz" "Shift errors, 300 MHz" "Hold margin (ps)"} $chain_rows]
 
 # ------------------------------------------------------------------------------
 # Cost per stored bit
@@ -455,10 +455,18 @@ active ratios over its active figure.
 
 @RATIOS@
 
-The chain bench (bench/chain_flop.tcl) shifts a pattern through chains of 2
-and 8 slices of each cell, each slice the cell followed by two
-sg13g2_dlygate4sd3_1 and one sg13g2_dlygate4sd1_1. Its figures, as benches
-chain_pterf_1 and chain_nterf_1, are listed below.
+The chain bench (bench/chain_flop.tcl) shifts a pattern that holds every
+transition through chains of 2 and 8 slices, at 333 and 300 MHz. A slice of
+chain_pterf_1 is one pterf_1 followed by one nterf_1 whose D is pterf_1's Q,
+and chain_nterf_1 takes the two cells in the other order, so that each stage
+sees its D change in the half of PC in which it may. The chain's D moves a
+quarter period before each capturing midpoint of the first stage, every
+latch starts at 0, and each Q is judged three quarters of a period after
+each of its stage's capturing midpoints. The hold margin of a stage is the
+time from its last capturing midpoint to a change of its D, less the larger
+of the Liberty's rise and fall hold at the nearest index slew. The least
+margin of any stage and the bits not shifted in their own cycle are listed
+below.
 
 @CHAINS@
 

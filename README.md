@@ -40,17 +40,21 @@ means that everything that failed is listed in signoff/pending.
 `make` also characterises every cell at the three corners of the
 specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C). `make
 check` builds the routed LFSR self-test block and runs, in order, the tests,
-the block's static timing at the three corners, the constraint
-re-simulation at each corner and at 300 MHz, and signoff. A negative slack
+the block's static timing at the three corners, a simulation of its
+routed netlist against a reference model, the constraint re-simulation at
+each corner and at 300 MHz, and signoff. A negative slack
 of the block that signoff/pending lists as block:sta:CHECK_CORNER is printed
 as a listed miss and does not stop the run. `make sizing` reruns the
 sense-device sweeps of pterf_1 and nterf_1 and rewrites doc/sizing/CELL.txt,
-which are committed. `make doc` writes doc/datasheet.rst from the Liberty files and the benches of
-the last signoff run, and a plot of energy per cycle against PC frequency into
+which are committed. `make study` measures the energy and area per stored
+bit of the two-phase and delay-cell chain slices against sg13g2_dfrbp_1 and
+rewrites doc/study/hold_remedies.txt, which is committed. `make doc` writes
+doc/datasheet.rst from the Liberty files and the benches of the last signoff
+run, and a plot of energy per cycle against PC frequency into
 build/doc/.
 
 The tools below are used: Magic, KLayout, ngspice, tclsh with tcllib, GNU
-make, OpenROAD with OpenSTA and Yosys, the OpenROAD flow scripts named by
+make, Icarus Verilog, OpenROAD with OpenSTA and Yosys, the OpenROAD flow scripts named by
 FLOW_HOME, and `signoff`. PDK_ROOT must name the folder that holds
 ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
 
