@@ -46,10 +46,11 @@ The findings of the first review are listed in the table below.
        Tq(min) plus the slice delay exceeds Th(max) at every corner, and the
        block's flow repairs hold from the Liberty arcs.
      - Liberty hold tables at three corners, re-simulated by the own
-       constraint test. Chain rows ``pterf_1_chain_errors`` and
-       ``pterf_1_hold_margin`` pass at tt and ss and fail at ff, where the
-       delay-cell slices cannot hold (S1, ``die:chain_hold_fast``). The
-       block's hold at ff is ``block:sta:hold_fast``.
+       constraint test. The delay-cell slices could not hold at ff (S1), so
+       a slice is now one pterf_1 and one nterf_1, and the chain rows
+       ``pterf_1_chain_errors``, ``pterf_1_chain_errors_300mhz`` and
+       ``pterf_1_hold_margin`` pass at three corners. The two-phase block
+       meets hold at every corner with no hold buffer (block/report.md).
    * - R3
      - pterfr_1 with a clear NMOS on Q leaves Q_N following X while the
        clear is held, so Q and Q_N disagree.
@@ -128,8 +129,11 @@ simulated.
      - The case holds. The chain bench, run by signoff at the three corners
        and at 333 and 300 MHz, gives 49 shift errors at ff at both
        frequencies and 19 at tt at 300 MHz (signoff run of 2026-12-21
-       00:22 UTC). Open as ``die:chain_hold_fast`` and the three chain rows
-       of the specification.
+       00:22 UTC). With slices of one pterf_1 and one nterf_1 the chains
+       make no error at any corner or frequency, and the least stage hold
+       margin is 474.1 ps at ff, 708.9 ps at tt and 1082.7 ps at ss
+       (signoff run of 2026-12-21 10:09 UTC, in the CI run on commit
+       cfdb2fc).
    * - P2
      - pc_pad is 80 x 180 um and carries every sg13g2_io rail, which fill
        Metal3 to TopMetal2 over the whole height but a 7 um gap. A TopMetal2
@@ -170,10 +174,9 @@ alternate. The findings are listed in the table below.
        blocks alternate pTERF and nTERF stages. The fast corner joins the
        specification, with a chain row at 300 MHz.
      - Chain rows ``pterf_1_chain_errors``, ``pterf_1_chain_errors_300mhz``
-       and ``pterf_1_hold_margin`` at three corners, pending at ff as
-       ``die:chain_hold_fast`` until the two-phase slices. The block's hold
-       buffers and slack at ff are in its report and in
-       ``block:sta:hold_fast``.
+       and ``pterf_1_hold_margin`` at three corners on slices of one pterf_1
+       and one nterf_1, all met. The block's hold buffers and slack at ff
+       are in its report.
    * - S2
      - With the holding ratio, Th with D changed in the previous cycle is
        about twice Th with D constant, and exceeds Tq at ff.

@@ -164,7 +164,7 @@ block/sta.tcl prints the worst slack of each check at each corner, then the wors
 
 A miss that signoff/pending lists under the key block:sta:CHECK_CORNER is printed as a listed miss with the reason of its row. When every miss is listed, the script prints "sta: OPEN, every miss listed" and exits 0. It exits non-zero on a miss that is not listed, after printing that path, and on a listed row whose slack is met, so that a row is removed once its check is met. It also exits non-zero on a row for a corner that is not timed, on a missing pending file, on any input that cannot be read or linked, including a missing or unreadable fast Liberty, on a driver without parasitics other than PC and unconnected outputs, and on any check_setup warning. BLOCK_LIBERTY names another folder of VIRES Liberty files and BLOCK_PENDING another pending file.
 
-signoff/pending still lists block:sta:hold_fast and block:sta:hold_typ from the single-phase block. Both are met now, so block/sta.tcl failed in run C with "listed in signoff/pending but met: hold at fast, hold at typ", and make block-check exited non-zero for that alone. With a copy of signoff/pending that lacks these two rows, block/sta.tcl printed "sta: PASS" in run D.
+In run C, signoff/pending still listed block:sta:hold_fast and block:sta:hold_typ from the single-phase block. Both were met, so block/sta.tcl failed with "listed in signoff/pending but met: hold at fast, hold at typ", and make block-check exited non-zero for that alone. With a copy of signoff/pending that lacks these two rows, block/sta.tcl printed "sta: PASS" in run D. The two rows were then removed, and the block-check step of the CI run on commit cfdb2fc (a clean clone, 2026-12-21) printed the slacks of run C and "sta: PASS".
 
 block/function.tcl simulates a netlist of the block in Icarus Verilog with the kit's Verilog models and the models of pterf_1 and nterf_1, and compares the signature with a reference model written in Tcl. The reference is the single-register design, one step per PC cycle, and its LFSR must run through 255 states from 0x01. The stimulus loads the seeds 0x01, 0xa5 and 0x80, each followed by 600, 300 and 40 free cycles, and toggles seed_in by a fixed generator while seed_load is low. The seed ports move just after the falling PC edge. Every cycle from the end of the first load is compared. In run C the routed netlist build/block/6_final.v matched the reference in all 957 compared cycles. The check fails on a missing netlist, kit model or simulator, on a netlist that does not compile and on any simulator line it does not expect.
 
@@ -195,7 +195,7 @@ OpenSTA converts the kit's 20 to 80% slew at X into the 10 to 90% slew that the 
 
 ## 7. Sign-off
 
-Signoff's routed check was not run on this block. Its last run (signoff run signoff/vires.toml, which ended Mon Dec 21 00:22:47 UTC 2026) saw the single-phase block, where uses/pterf_1, LVS (750 devices) and DRC passed. On this block the check is expected to find pterf_1 and nterf_1 both in use, so that the row vires:routed:uses/nterf_1 of signoff/pending is met. Rows ROW_5 and ROW_9 are the first PC rows in FS orientation, and the check's DRC and LVS have not yet seen VIRES cells flipped in a block. The kit's own deck, run_drc.py from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc with its extra rules and without density, found no violation on build/block/6_final.gds in run E. LVS was not run here.
+Signoff's routed check ran on this block in the CI run on commit cfdb2fc (`signoff run signoff/vires.toml` on a clean clone, which ended at 2026-12-21 10:09 UTC). It found pterf_1 and nterf_1 both in use (uses/pterf_1 and uses/nterf_1 passed), LVS matched 810 devices, and its KLayout DRC found no violation, with the FS rows ROW_5 and ROW_9 among them. The single-phase block had passed the same items with 750 devices in the run that ended Mon Dec 21 00:22:47 UTC 2026. The kit's own deck, run_drc.py from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc with its extra rules and without density, also found no violation on build/block/6_final.gds in run E.
 
 ## 8. Open Items
 
