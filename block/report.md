@@ -203,7 +203,6 @@ The following points are not resolved by this block.
 
 | Item | State |
 |---|---|
-| Pending rows | block:sta:hold_fast and block:sta:hold_typ are met (section 4) and must be removed, since block/sta.tcl fails on them. vires:routed:uses/nterf_1 is expected to be met by the routed check. The reason of die:lfsr_block, which says that nterf_1 is not in the block, no longer holds. |
 | Other row cells | The block holds pterf_1 and nterf_1. pterfr_1, pterf_2 and pterf_and2_1 must join it as they are drawn. |
 | Setup at ss | 0.094 ns on the LFSR feedback into lfsr_0 (run C). The flow's setup repair reported -0.067 ns on estimated parasitics for the same path and could not repair it. |
 | Seed port hold | 0.376 ns at ff, the least hold slack in the block, set by the input delay of zero after the falling edge. A tester that moves the seed ports earlier than the falling PC midpoint takes it from this margin. |
