@@ -7,6 +7,8 @@ package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here energy_flop.tcl]
+source [file join $here chain.tcl]
+source [file join $here .. char liberty.tcl]
 
 namespace eval slice {
     variable root    [file dirname $::here]
@@ -51,18 +53,6 @@ proc slice::read_text {path} {
     return $text
 }
 
-# Port names of a subcircuit in a netlist text, in order
-proc slice::ports {text cell} {
-    regsub -all {\n\+} $text { } joined
-    foreach line [split $joined \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
-            return [lrange $fields 2 end]
-        }
-    }
-    return -code error "the netlist holds no subcircuit $cell"
-}
-
 proc slice::extracted {cell} {
     variable root
     set path [file join $root build extracted $cell.spice]
@@ -77,7 +67,7 @@ proc slice::all_ports {} {
     variable slices
     set ports [dict create]
     foreach cell [lsort -unique [concat {*}[dict values $slices]]] {
-        dict set ports $cell [ports [read_text [extracted $cell]] $cell]
+        dict set ports $cell [chain::ports [read_text [extracted $cell]] $cell]
     }
     return $ports
 }
@@ -155,42 +145,6 @@ proc slice::last_flop {cells ports} {
 # Area
 # ------------------------------------------------------------------------------
 
-# Area of a macro from the SIZE of its LEF (um2)
-proc slice::lef_area {path macro} {
-    if {![file readable $path]} {
-        return -code error "no LEF file $path"
-    }
-    set inside 0
-    set found 0
-    set sizes {}
-    foreach line [split [read_text $path] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {$fields eq [list MACRO $macro]} {
-            set inside 1
-            incr found
-        } elseif {$inside && $fields eq [list END $macro]} {
-            set inside 0
-        } elseif {$inside && [lindex $fields 0] eq "SIZE"} {
-            lappend sizes $fields
-        }
-    }
-    if {$found != 1} {
-        return -code error "$path holds $found macros $macro, not one"
-    }
-    if {$inside} {
-        return -code error "$path: macro $macro has no END"
-    }
-    if {[llength $sizes] != 1} {
-        return -code error "$path: macro $macro has [llength $sizes] SIZE lines, not one"
-    }
-    lassign [lindex $sizes 0] - width by height end
-    if {[llength [lindex $sizes 0]] != 5 || $by ne "BY" || $end ne ";"
-            || ![char::number $width] || ![char::number $height] || $width <= 0 || $height <= 0} {
-        return -code error "$path: macro $macro has '[join [lindex $sizes 0]]'"
-    }
-    return [expr {$width * $height}]
-}
-
 proc slice::kit_lef {} {
     global env
     return [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
@@ -211,10 +165,10 @@ proc slice::areas {cells corner} {
     set liberty 0.0
     foreach cell $cells {
         if {[string match sg13g2_* $cell]} {
-            set lef [expr {$lef + [lef_area [kit_lef] $cell]}]
+            set lef [expr {$lef + [char::macro_area [kit_lef] $cell]}]
             set library $kit
         } else {
-            set lef [expr {$lef + [lef_area [file join $root lef $cell.lef] $cell]}]
+            set lef [expr {$lef + [char::macro_area [file join $root lef $cell.lef] $cell]}]
             set library $vires
         }
         set area [libread::attribute [libread::one $library cell $cell] area]

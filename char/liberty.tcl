@@ -35,15 +35,47 @@ proc char::scalar {indent group value} {
     return "$pad$group (scalar) {\n$pad  values (\"[format %.6g $value]\");\n$pad}\n"
 }
 
-proc char::lef_area {cell} {
-    set path [file join lef $cell.lef]
+# Area of a macro from the SIZE of its LEF (um2)
+proc char::macro_area {path macro} {
+    if {![file readable $path]} {
+        return -code error "no LEF file $path"
+    }
+    set inside 0
+    set found 0
+    set sizes {}
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
-        return -code error "$path has no SIZE"
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {$fields eq [list MACRO $macro]} {
+            set inside 1
+            incr found
+        } elseif {$inside && $fields eq [list END $macro]} {
+            set inside 0
+        } elseif {$inside && [lindex $fields 0] eq "SIZE"} {
+            lappend sizes $fields
+        }
     }
-    return [format %.3f [expr {$width * $height}]]
+    if {$found != 1} {
+        return -code error "$path holds $found macros $macro, not one"
+    }
+    if {$inside} {
+        return -code error "$path: macro $macro has no END"
+    }
+    if {[llength $sizes] != 1} {
+        return -code error "$path: macro $macro has [llength $sizes] SIZE lines, not one"
+    }
+    lassign [lindex $sizes 0] - width by height end
+    if {[llength [lindex $sizes 0]] != 5 || $by ne "BY" || $end ne ";"
+            || ![char::number $width] || ![char::number $height] || $width <= 0 || $height <= 0} {
+        return -code error "$path: macro $macro has '[join [lindex $sizes 0]]'"
+    }
+    return [expr {$width * $height}]
+}
+
+proc char::lef_area {cell} {
+    return [format %.3f [macro_area [file join lef $cell.lef] $cell]]
 }
 
 # ------------------------------------------------------------------------------

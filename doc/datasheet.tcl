@@ -53,11 +53,6 @@ proc bench_figure {figures name} {
     return [dict get $figures $name]
 }
 
-proc kit_liberty {corner} {
-    global env
-    return [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_$corner.lib]
-}
-
 # ------------------------------------------------------------------------------
 # Timing rows
 # ------------------------------------------------------------------------------
@@ -203,7 +198,7 @@ set ratio_rows {}
 set chain_rows {}
 foreach corner $corners {
     set library [libread::read_file [file join lib vires_$corner.lib]]
-    set kit [libread::read_file [kit_liberty $corner]]
+    set kit [libread::read_file [slice::kit_liberty $corner]]
     set kit_cell [libread::one $kit cell sg13g2_dfrbp_1]
 
     foreach cell $cells {

@@ -43,7 +43,7 @@ proc write_file {path text} {
 
 set case_ports [dict create]
 foreach cell {flop buffer continued no_output two_inputs enable latch} {
-    dict set case_ports $cell [slice::ports [slice::read_text [file join $case_folder cells.spice]] $cell]
+    dict set case_ports $cell [chain::ports [slice::read_text [file join $case_folder cells.spice]] $cell]
 }
 
 # ------------------------------------------------------------------------------
@@ -61,8 +61,8 @@ foreach {name         cell       result} {
 }
 
 test study-ports-missing "a cell the netlist lacks" -body {
-    slice::ports [slice::read_text [file join $case_folder cells.spice]] pterf_1
-} -returnCodes error -result "the netlist holds no subcircuit pterf_1"
+    chain::ports [slice::read_text [file join $case_folder cells.spice]] pterf_1
+} -returnCodes error -result "no .subckt pterf_1"
 
 test study-circuit-two "a flip-flop into a flip-flop" -body {
     slice::circuit {flop continued} $case_ports
@@ -134,7 +134,7 @@ foreach {name        macro        expected} {
     tap-after-wide   wide_1_tap   1.8144
 } {
     test study-lef-$name "LEF area of $macro" -body {
-        near [slice::lef_area $lef $macro] $expected 1e-9
+        near [char::macro_area $lef $macro] $expected 1e-9
     } -result ok
 }
 
@@ -149,12 +149,12 @@ foreach {name        macro        message} {
     no-end           no_end       "*: macro no_end has no END"
 } {
     test study-lef-$name "LEF area refused: $name" -body {
-        slice::lef_area $lef $macro
+        char::macro_area $lef $macro
     } -returnCodes error -match glob -result $message
 }
 
 test study-lef-no-file "LEF file missing" -body {
-    slice::lef_area [file join $case_folder absent.lef] wide_1
+    char::macro_area [file join $case_folder absent.lef] wide_1
 } -returnCodes error -match glob -result "no LEF file *absent.lef"
 
 # Hand count: pterf_1 13 and nterf_1 14 sites, sg13g2_dlygate4sd3_1 9 and
