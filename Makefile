@@ -26,7 +26,8 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 LIBS      := $(CORNERS:%=build/lib/vires_%.lib)
 CHAR      := $(wildcard char/*.tcl)
 
-.PHONY: all views extracted libs doc sizing study update block block-check test constraint signoff check clean
+.PHONY: all views extracted libs doc sizing study update block block-check test constraint signoff check clean \
+        run-block-check run-signoff run-constraint
 .SECONDEXPANSION:
 
 all: views extracted libs build/verilog/vires.v
@@ -84,9 +85,7 @@ sizing: $(EXTRACTED)
 # about fifteen minutes on three ngspice runs at a time; the report is
 # committed and read by the datasheet
 study: $(EXTRACTED) $(KIT_EXTRACTED)
-	@start=$$(date +%s); \
-	VIRES_WORKERS=$${VIRES_WORKERS:-3} $(TCLSH) bench/energy_slice.tcl doc/study/hold_remedies.txt; status=$$?; \
-	echo "step study: $$(( $$(date +%s) - start )) s"; exit $$status
+	@VIRES_WORKERS=$${VIRES_WORKERS:-3} tools/step study $(TCLSH) bench/energy_slice.tcl doc/study/hold_remedies.txt
 
 # Copy rebuilt views over the committed ones after a change. Unchanged
 # files keep their time, because a fresh LEF would date the Liberty files,
@@ -116,51 +115,55 @@ build/block/6_final.odb: $(BLOCK_FLOW) lef/pterf_1.lef lef/nterf_1.lef $(CORNERS
                          build/gds/pterf_1.gds build/gds/nterf_1.gds
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME names no OpenROAD flow scripts"; exit 1; }
 	@mkdir -p build/log build/block
-	@start=$$(date +%s); \
-	rm -rf $(BLOCK_WORK) build/block/6_final.*; \
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	@rm -rf $(BLOCK_WORK) build/block/6_final.*; \
+	tools/step block $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK) \
 	    NUM_CORES=$(BLOCK_CORES) finish > build/log/block.txt 2>&1; status=$$?; \
-	echo "step block: $$(( $$(date +%s) - start )) s"; \
+	tail -n 1 build/log/block.txt | grep '^step block' || true; \
 	if [ $$status -ne 0 ]; then tail -n 40 build/log/block.txt; exit $$status; fi; \
 	for ext in v spef sdc def gds odb; do \
 	    cp $(BLOCK_RESULTS)/6_final.$$ext build/block/ || exit 1; \
 	done
 
 block-check: block build/extracted/pterf_1.spice build/extracted/nterf_1.spice
-	@start=$$(date +%s); status=0; \
+	@tools/step block-check $(MAKE) --no-print-directory run-block-check
+
+run-block-check:
+	@status=0; \
 	sta -no_init -no_splash -exit block/sta.tcl || status=1; \
 	sta -no_init -no_splash -exit block/stage.tcl || status=1; \
 	$(TCLSH) block/function.tcl || status=1; \
 	openroad -no_init -no_splash -exit block/figures.tcl 2>&1 | grep '^figures:'; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
-	echo "step block-check: $$(( $$(date +%s) - start )) s"; exit $$status
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
 test: all
-	@start=$$(date +%s); \
-	$(TCLSH) tests/all.tcl; status=$$?; \
-	echo "step test: $$(( $$(date +%s) - start )) s"; exit $$status
+	@tools/step test $(TCLSH) tests/all.tcl
 
 signoff: all block
+	@tools/step signoff $(MAKE) --no-print-directory run-signoff
+
+run-signoff:
 	@mkdir -p build/log
-	@start=$$(date +%s); \
-	signoff run signoff/vires.toml 2>&1 | tee build/log/signoff.txt; status=$${PIPESTATUS[0]}; \
-	echo "step signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	@signoff run signoff/vires.toml 2>&1 | tee build/log/signoff.txt; exit $${PIPESTATUS[0]}
 
 # Setup and hold of the committed Liberty, re-simulated on the extracted
 # netlists; signoff does not simulate constraints of cells with vectors
 constraint: all
-	@start=$$(date +%s); status=0; \
+	@tools/step constraint $(MAKE) --no-print-directory run-constraint
+
+run-constraint:
+	@status=0; \
 	for corner in $(CORNERS); do \
 	    for cell in $(CELLS); do \
 	        $(TCLSH) checks/constraint_test.tcl $$corner lib/vires_$$corner.lib $$cell || status=1; \
 	    done; \
 	done; \
-	echo "step constraint: $$(( $$(date +%s) - start )) s"; exit $$status
+	exit $$status
 
 check: test
 	@$(MAKE) --no-print-directory block-check
