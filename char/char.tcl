@@ -44,6 +44,7 @@ proc characterise {cell} {
     file delete -force $char::rundir
     file mkdir $char::rundir
     set char::runs 0
+    set char::cpu 0.0
     set ::results [dict create]
 
     set tasks {}
@@ -61,31 +62,14 @@ proc characterise {cell} {
         }
     }
 
-    # setup and hold, each column searched along the data slew, every point
-    # seeded from the one before. The first seeds are straight lines in the
-    # PC period fitted to the typical tables, and later ones move by a share
-    # of the slew step (setup up, hold down, by 0.1 to 0.3 of it there), so
-    # that most searches stay inside their first bracket and the count bound
-    # holds with both histories.
+    # setup and hold, one table a task
     foreach mode {setup hold} {
         foreach new {1 0} {
-            foreach transition $char::constraint_pc {
-                lappend tasks [list apply {{mode new transition} {
-                    set period [char::period $transition]
-                    set seed [expr {$mode eq "setup" ? -0.03 * $period : 0.45 * $period - 0.31}]
-                    set drift [expr {$mode eq "setup" ? 0.2 : -0.2}]
-                    set previous ""
-                    foreach slew $char::data_slews {
-                        if {$previous ne ""} {
-                            set seed [expr {$seed + $drift * ($slew - $previous)}]
-                        }
-                        set value [char::${mode}_time $slew $transition $new $seed]
-                        dict set ::results $mode $new $slew $transition $value
-                        set seed $value
-                        set previous $slew
-                    }
-                }} $mode $new $transition]
-            }
+            lappend tasks [list apply {{mode new} {
+                lassign [char::constraint_table $mode $new] table everywhere
+                dict set ::results $mode $new $table
+                dict set ::results second $mode $new $everywhere
+            }} $mode $new]
         }
     }
 
@@ -114,8 +98,14 @@ proc characterise {cell} {
     set start [clock milliseconds]
     char::run_all $tasks
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    puts [format "char %s %s: %d ngspice runs in %.1f s on %d workers" \
-        $char::corner $cell $char::runs $seconds $char::workers]
+    puts [format "char %s %s: %d ngspice runs, %.1f CPU s, in %.1f s on %d workers" \
+        $char::corner $cell $char::runs $char::cpu $seconds $char::workers]
+    foreach mode {setup hold} {
+        foreach new {1 0} {
+            set where [expr {[dict get $::results second $mode $new] ? "every point" : "the corner points"}]
+            puts "char $char::corner $cell: $mode of D = $new, second history at $where"
+        }
+    }
     return $::results
 }
 

@@ -25,7 +25,8 @@ namespace eval char {
     variable running 0
     variable queue   {}
     variable runs    0
-    variable limit   650
+    variable limit   500
+    variable cpu     0.0
     variable failure ""
     variable rundir  ""
     variable netlist ""
@@ -33,6 +34,16 @@ namespace eval char {
     variable ngspice ngspice
     variable count   0
     variable active  0
+    variable waiting 0
+    variable watch_armed 0
+
+    # A run's output goes to its file, so its pipe shows only its end; more
+    # readable events than this mean a loop that never reads the end.
+    variable event_limit 1000
+    variable events
+    array set events {}
+    variable groups
+    array set groups {count 0}
 }
 
 # An error inside a task stops the whole run instead of hanging it.
@@ -184,32 +195,46 @@ proc char::run {name text expected {aborts fail}} {
     return [yield]
 }
 
+# The shell writes the CPU time of its child next to the run's output.
 proc char::dispatch {} {
     variable queue
     variable running
     variable workers
     variable ngspice
+    variable events
     while {$running < $workers && [llength $queue] > 0} {
         set queue [lassign $queue job]
         lassign $job name folder expected coroutine aborts
-        set command [list sh -c "cd '$folder' && exec $ngspice -b deck.sp > run.txt 2>&1"]
-        set channel [open |$command r]
+        set script "cd '$folder' || exit 1; $ngspice -b deck.sp > run.txt 2>&1; status=\$?; times > cpu.txt; exit \$status"
+        set channel [open |[list sh -c $script] r]
         fconfigure $channel -blocking 0
         incr running
+        set events($channel) 0
         fileevent $channel readable [list char::finished $channel $job]
     }
 }
 
 proc char::finished {channel job} {
     variable running
+    variable events
+    variable event_limit
+    lassign $job name folder expected coroutine aborts
     if {![eof $channel]} {
         read $channel
+        if {[incr events($channel)] > $event_limit} {
+            fileevent $channel readable {}
+            catch {close $channel}
+            unset events($channel)
+            incr running -1
+            fail $name "its pipe stayed readable for $event_limit events without an end"
+        }
         return
     }
+    unset -nocomplain events($channel)
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
     incr running -1
-    lassign $job name folder expected coroutine aborts
+    watch_later
     set log ""
     catch {
         set file [open [file join $folder run.txt] r]
@@ -218,6 +243,10 @@ proc char::finished {channel job} {
     }
     if {$status} {
         fail $name "ngspice failed: [string range $message 0 200]"
+        return
+    }
+    if {[catch {add_cpu [file join $folder cpu.txt]} message]} {
+        fail $name $message
         return
     }
     # ngspice reports an aborted transient without an error status; a
@@ -248,10 +277,30 @@ proc char::finished {channel job} {
     after 0 char::dispatch
 }
 
+# Adds the child's user and system time from the shell's `times`
+proc char::add_cpu {path} {
+    variable cpu
+    if {[catch {open $path r} channel]} {
+        return -code error "no CPU time: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set pattern {^\d+m[\d.]+s \d+m[\d.]+s\n(\d+)m([\d.]+)s (\d+)m([\d.]+)s\n?$}
+    if {![regexp $pattern $text -> user_minutes user_seconds system_minutes system_seconds]} {
+        return -code error "unreadable CPU time '[string trim $text]'"
+    }
+    set cpu [expr {$cpu + 60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
+}
+
 proc char::fail {name reason} {
+    stop "deck $name: $reason"
+}
+
+# The first reason stands; the wait of run_all ends.
+proc char::stop {reason} {
     variable failure
     if {$failure eq ""} {
-        set failure "deck $name: $reason"
+        set failure $reason
     }
     set ::char::done 1
 }
@@ -261,6 +310,7 @@ proc char::spawn {script} {
     variable count
     incr count
     coroutine ::char::task$count apply [list {} "$script; char::retire"]
+    watch_later
 }
 
 proc char::retire {} {
@@ -269,12 +319,80 @@ proc char::retire {} {
     if {$active == 0} {
         set ::char::done 1
     }
+    watch_later
+}
+
+# Runs scripts side by side from inside a task and returns their results,
+# in order, once every one has finished.
+proc char::together {scripts} {
+    variable active
+    variable groups
+    if {[llength $scripts] == 0} {
+        return {}
+    }
+    set group [incr groups(count)]
+    set groups($group,parent) [info coroutine]
+    set groups($group,left) [llength $scripts]
+    set index 0
+    foreach script $scripts {
+        incr active
+        after 0 [list char::spawn [list char::member $group $index $script]]
+        incr index
+    }
+    return [yield]
+}
+
+proc char::member {group index script} {
+    variable groups
+    set groups($group,$index) [uplevel #0 $script]
+    if {[incr groups($group,left) -1] > 0} {
+        return
+    }
+    set results {}
+    for {set member 0} {[info exists groups($group,$member)]} {incr member} {
+        lappend results $groups($group,$member)
+        unset groups($group,$member)
+    }
+    after 0 [list $groups($group,parent) $results]
+    unset groups($group,parent) groups($group,left)
+}
+
+# Once the event loop is idle, with no run going, none queued and no event
+# pending, nothing can wake it again. A wait that is not over then is a
+# stall, so it fails at once instead of hanging. Tcl reports a task's error
+# from an idle handler too, so the watch looks twice, and that report
+# comes first.
+proc char::watch_later {} {
+    variable waiting
+    variable watch_armed
+    if {$waiting && !$watch_armed} {
+        set watch_armed 1
+        after idle char::watch 1
+    }
+}
+
+proc char::watch {look} {
+    variable waiting
+    variable watch_armed
+    variable running
+    variable queue
+    if {!$waiting || $running > 0 || [llength $queue] > 0 || [llength [after info]] > 0} {
+        set watch_armed 0
+        return
+    }
+    if {$look == 1} {
+        after idle char::watch 2
+        return
+    }
+    set watch_armed 0
+    stop "the tasks stopped without finishing"
 }
 
 # Starts every task and waits for all of them, or for the first failure.
 proc char::run_all {scripts} {
     variable active
     variable failure
+    variable waiting
     set failure ""
     set active [llength $scripts]
     if {$active == 0} {
@@ -283,7 +401,12 @@ proc char::run_all {scripts} {
     foreach script $scripts {
         after 0 [list char::spawn $script]
     }
-    vwait ::char::done
+    set waiting 1
+    try {
+        vwait ::char::done
+    } finally {
+        set waiting 0
+    }
     if {$failure ne ""} {
         return -code error $failure
     }

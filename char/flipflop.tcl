@@ -326,20 +326,203 @@ proc char::hold_check {data_slew transition new_value history} {
     }} $data_slew $transition $new_value $history]
 }
 
-# The worse of the two histories. The first is bisected from the seed; the
-# second is tried once at that result and, where it fails there, searched
-# onwards from a bracket of two resolution steps, since the histories
-# differ by a few ps. step is the direction in which a trial gets easier.
-proc char::worse_history {mode data_slew transition new_value seed step} {
+# Search of one grid point from a seed in offset space: the first history
+# is bisected from a bracket of half_width either side of the seed, and,
+# when second is set, the second is tried at that result and, where it
+# fails there, searched onwards from a bracket of two resolution steps,
+# since the histories differ by a few ps. step is the direction in which a
+# trial gets easier. Returns the first history's offset and the worse one.
+proc char::point_search {mode data_slew transition new_value seed step half_width second} {
     variable histories
-    lassign [dict get $histories $mode] first second
+    set first [lindex [dict get $histories $mode] 0]
     set check [${mode}_check $data_slew $transition $new_value $first]
-    set result [bisect $check [expr {$seed + 0.04 * $step}] [expr {$seed - 0.04 * $step}] 0.002]
-    set check [${mode}_check $data_slew $transition $new_value $second]
-    if {[{*}$check $result]} {
-        return $result
+    set result [bisect $check [expr {$seed + $half_width * $step}] [expr {$seed - $half_width * $step}] \
+                    0.002 [expr {2 * $half_width}]]
+    if {!$second} {
+        return [list $result $result]
     }
-    return [bisect $check [expr {$result + 0.004 * $step}] $result 0.002 0.02]
+    return [list $result [second_search $mode $data_slew $transition $new_value $result $step]]
+}
+
+# The worse of the two histories at one point
+proc char::worse_history {mode data_slew transition new_value seed step {half_width 0.04}} {
+    return [lindex [point_search $mode $data_slew $transition $new_value $seed $step $half_width 1] 1]
+}
+
+# ------------------------------------------------------------------------------
+# Constraint tables
+# ------------------------------------------------------------------------------
+
+namespace eval char {
+    # Points of a table as {slew index, PC index}, searched in waves whose
+    # points run side by side. The tables are close to a sum of a slew term
+    # and a PC term, so a point inside is seeded from its row and column
+    # heads and needs only a narrow bracket.
+    variable waves {
+        {{0 0}}
+        {{0 1} {1 0}}
+        {{0 2} {2 0} {1 1}}
+        {{0 3} {1 2} {2 1} {2 2}}
+        {{1 3} {2 3}}
+    }
+
+    # Half widths of the first bracket, ns: the first point from a straight
+    # line in the PC period, the next ones from a step of it, a far slew
+    # from half the slope of the near one, the others from their neighbours
+    variable half_widths {first 0.04 step 0.02 slew 0.03 near 0.006 inside 0.004}
+
+    # the second history changes a table only where it moves a corner
+    # point's figure by more than this, ns
+    variable history_limit 0.002
+}
+
+# Seed and half width, in offset space, of point {i j} from the first
+# history's offsets found so far (found maps "i j" to an offset)
+proc char::point_seed {mode i j found} {
+    variable data_slews
+    variable constraint_pc
+    variable half_widths
+    set slews $data_slews
+    set pcs [lmap transition $constraint_pc {period $transition}]
+    set fit [expr {$mode eq "setup" ? 0.03 : 0.45}]
+    set drift -0.2
+    if {$i == 0 && $j == 0} {
+        set offset [expr {$mode eq "setup" ? 0.03 * [lindex $pcs 0] : 0.45 * [lindex $pcs 0] - 0.31}]
+        return [list $offset [dict get $half_widths first]]
+    }
+    if {$i == 0 && $j == 1} {
+        set offset [expr {[dict get $found "0 0"] + $fit * ([lindex $pcs 1] - [lindex $pcs 0])}]
+        return [list $offset [dict get $half_widths step]]
+    }
+    if {$i == 1 && $j == 0} {
+        set offset [expr {[dict get $found "0 0"] + $drift * ([lindex $slews 1] - [lindex $slews 0])}]
+        return [list $offset [dict get $half_widths step]]
+    }
+    if {$i == 2 && $j == 0} {
+        set slope [expr {([dict get $found "1 0"] - [dict get $found "0 0"]) / ([lindex $slews 1] - [lindex $slews 0])}]
+        set offset [expr {[dict get $found "1 0"] + 0.5 * $slope * ([lindex $slews 2] - [lindex $slews 1])}]
+        return [list $offset [dict get $half_widths slew]]
+    }
+    if {$i == 0} {
+        # along the first row, a line or a parabola through the points before
+        set xs [lrange $pcs 0 [expr {$j - 1}]]
+        set ys {}
+        for {set k 0} {$k < $j} {incr k} {
+            lappend ys [dict get $found "0 $k"]
+        }
+        return [list [extrapolate $xs $ys [lindex $pcs $j]] [dict get $half_widths near]]
+    }
+    set offset [expr {[dict get $found "$i 0"] + [dict get $found "0 $j"] - [dict get $found "0 0"]}]
+    return [list $offset [dict get $half_widths inside]]
+}
+
+# Lagrange polynomial through every point, at x
+proc char::extrapolate {xs ys x} {
+    set sum 0.0
+    foreach xk $xs yk $ys {
+        set term $yk
+        foreach xm $xs {
+            if {$xm != $xk} {
+                set term [expr {$term * ($x - $xm) / ($xk - $xm)}]
+            }
+        }
+        set sum [expr {$sum + $term}]
+    }
+    return $sum
+}
+
+# Corner points of a table, where both histories are searched
+proc char::corner_point {i j} {
+    variable data_slews
+    variable constraint_pc
+    expr {($i == 0 || $i == [llength $data_slews] - 1) && ($j == 0 || $j == [llength $constraint_pc] - 1)}
+}
+
+# 1 when the second history must be searched at every point: where it moves
+# a corner point's figure by more than history_limit. corners is a list of
+# {first worse} offsets.
+proc char::second_everywhere {corners} {
+    variable history_limit
+    foreach pair $corners {
+        if {[llength $pair] != 2 || ![number [lindex $pair 0]] || ![number [lindex $pair 1]]} {
+            return -code error "corner figures '$pair' are not two offsets"
+        }
+        lassign $pair first worse
+        if {abs($worse - $first) > $history_limit + 1e-9} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Searches one setup or hold table in waves and returns a dict of slew to PC
+# transition to figure (ns, setup positive before the edge), and whether the
+# second history was searched at every point. Must run inside a task.
+proc char::constraint_table {mode new_value} {
+    variable waves
+    variable data_slews
+    variable constraint_pc
+    set step [expr {$mode eq "setup" ? -1 : 1}]
+    set found [dict create]
+    set worse [dict create]
+
+    foreach wave $waves {
+        set scripts {}
+        foreach point $wave {
+            lassign $point i j
+            lassign [point_seed $mode $i $j $found] seed half_width
+            lappend scripts [list char::point_search $mode [lindex $data_slews $i] [lindex $constraint_pc $j] \
+                                 $new_value $seed $step $half_width [corner_point $i $j]]
+        }
+        foreach point $wave pair [together $scripts] {
+            lassign $pair first_offset worse_offset
+            dict set found [join $point] $first_offset
+            dict set worse [join $point] $worse_offset
+        }
+    }
+
+    # second history inside the table
+    set corners {}
+    dict for {key offset} $found {
+        if {[corner_point {*}$key]} {
+            lappend corners [list $offset [dict get $worse $key]]
+        }
+    }
+    set everywhere [second_everywhere $corners]
+    if {$everywhere} {
+        set keys {}
+        set scripts {}
+        dict for {key offset} $found {
+            if {![corner_point {*}$key]} {
+                lassign $key i j
+                lappend keys $key
+                lappend scripts [list char::second_search $mode [lindex $data_slews $i] [lindex $constraint_pc $j] \
+                                     $new_value $offset $step]
+            }
+        }
+        foreach key $keys offset [together $scripts] {
+            dict set worse $key $offset
+        }
+    }
+
+    set table [dict create]
+    dict for {key offset} $worse {
+        lassign $key i j
+        set value [expr {$mode eq "setup" ? -$offset : $offset}]
+        dict set table [lindex $data_slews $i] [lindex $constraint_pc $j] $value
+    }
+    return [list $table $everywhere]
+}
+
+# The second history at a point whose first history gave offset
+proc char::second_search {mode data_slew transition new_value offset step} {
+    variable histories
+    set other [lindex [dict get $histories $mode] 1]
+    set check [${mode}_check $data_slew $transition $new_value $other]
+    if {[{*}$check $offset]} {
+        return $offset
+    }
+    return [bisect $check [expr {$offset + 0.004 * $step}] $offset 0.002 0.02]
 }
 
 # Setup time in ns (D before the edge's midpoint is positive)
@@ -376,7 +559,7 @@ proc char::pin_charge {name pin state} {
         lappend pc {*}[cycle_points 0.2 $transition]
         lappend pc {*}[edge_points 4.0 $transition $vdd 1]
         set end [expr {4.0 + [period $transition] / 2}]
-        lappend pc {*}[lrange [edge_points [expr {$end + 2.0}] $transition $vdd 0] 2 end]
+        lappend pc {*}[edge_points [expr {$end + 2.0}] $transition $vdd 0]
         set d [list 0 [level $state]]
         set windows [list 3.9 [expr {$end + 1.9}] [expr {$end + 1.9}] [expr {$end + 4.0 + [period $transition] / 2}]]
     }
@@ -395,8 +578,10 @@ proc char::pin_charge {name pin state} {
     if {$pin eq "PC" && $edge eq "falling"} {
         set figures [dict create qrise [dict get $figures qfall] qfall [dict get $figures qrise] \
                                  erise [dict get $figures efall] efall [dict get $figures erise]]
+        set windows [list $fall_from $fall_to $rise_from $rise_to]
     }
 
+    lassign $windows rise_from rise_to fall_from fall_to
     set capacitance [larger [expr {abs([dict get $figures qrise]) / $vdd * 1e12}] \
                             [expr {abs([dict get $figures qfall]) / $vdd * 1e12}]]
     return [dict create capacitance $capacitance \

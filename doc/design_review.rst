@@ -8,9 +8,12 @@ VIRES Design Review Record
 The findings below come from the review of the plan that preceded design
 work. Each was shown with a concrete failing case. A second reading of the
 plan and the locked specification added two cases (P1 and P2), and the
-review of the hold remedy added S1 to S6. This record keeps every finding,
-its fix and the test or run that covers it. A finding whose part is not built
-yet is covered by the named row of signoff/pending until that part exists.
+review of the hold remedy added S1 to S6. Before any die work, the review of
+the Release 2 die added D1 to D6, and the review of the changed generator
+plan added G1 to G5. This record keeps every finding, its fix and the test or
+run that covers it. A finding whose part is not built yet is held by the
+named row of signoff/pending until that part and its test exist. No part of
+the die is built yet.
 
 2. Findings of the plan review
 ==============================
@@ -72,9 +75,15 @@ The findings of the first review are listed in the table below.
        ngspice uses two threads unless told otherwise.
      - high
      - Short decks, bisection seeded from the neighbouring grid point, one
-       thread a run, a bound of 500 runs a cell and corner.
-     - char/engine.tcl stops at the 500th run of a cell and corner. CI
-       prints each corner's run count and each step's time.
+       thread a run, a bound of 500 runs a cell and corner. Each setup and
+       hold table is searched in waves, with the inner points seeded from
+       their row and column heads, and the second data history is searched
+       inside a table only where it moves a corner point by more than 2 ps.
+     - char/engine.tcl fails a characterisation at the 501st run of a cell
+       and corner, and char/char.tcl prints the run count and CPU time of
+       each cell and corner (tests/char.test covers the bound's engine, the
+       table search and the history rule). CI prints the wall and CPU time
+       of every step in its closing table.
    * - R6
      - An energy cross-check that adds the rising-half and falling-half
        integrals cannot see a flipped current sign or a wrong window.
@@ -224,7 +233,191 @@ alternate. The findings are listed in the table below.
      - The own vectors of pterf_1 in signoff/vires.toml and
        checks/constraint_test.tcl, run by ``make check``.
 
-5. Layout notes
+5. Review of the Release 2 die
+==============================
+
+The plan of the die and the budgets (the architecture, sections 10 and 11)
+was worked through before any die work, by hand calculation from the kit's
+Liberty and netlists and by three ngspice decks of ideal parts. The decks
+used an inductor with a Q of 30, a 1 pF tank, the chain's idle loss as a
+resistor and a 10 Ohm switch. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A cycle without a replenish pulse lowers the PC peak by
+       exp(-pi / Q_L). That is 9.9% with the inductor alone at Q = 30 and
+       19.6% with the chain's idle loss added (Q_L = 14.4), so any skipped
+       cycle breaks a limit of 5% on the peak.
+     - high
+     - The limits follow from Q_L. The switch must close in fewer cycles at
+       activity 0 than at 1, every steady PC peak must lie within 0.80 to
+       1.10 of its target, the mean peaks at activity 0 and 1 within 5% of
+       each other, PC between -0.3 V and VDD + 0.3 V, and the real slices of
+       the load must shift every bit. A closed-loop probe then pulsed
+       every other cycle at both activities with Q_L about 18, so the tank
+       gets an on-chip capacitor of about 3 pF and the inductor a Q of at
+       least 50 (Q_L about 40).
+     - The generator transient's rows (share of cycles with a pulse at each
+       activity, least and greatest peak, mean peaks, PC range, shift errors
+       of the real slices). The transient is not written, and
+       ``die:generator_transient`` and ``die:controller_transient`` hold
+       the finding.
+   * - D2
+     - The switch pulse width comes from delay lines, whose delay changes by
+       a factor of 2.23 between ff and ss (sg13g2_inv_1 at 23 fF, kit
+       Liberty), so the pulse energy changes by a factor of 3.3 to 4.2. A
+       pulse sized for the idle loss at ff (about 90 fJ, 307 ps) puts about
+       300 fJ into a tank of 146 fJ at ss. The next peak reaches 1.386 V at
+       VDD = 1.08 V and the next trough -0.22 V.
+     - high
+     - The pulse width has four settings (WID0 and WID1), chosen for each
+       corner in simulation. The bench states the pulse energy at each
+       corner.
+     - The generator slices' benches at three corners and the generator
+       transient at tt and ss. Held by ``die:gen_delay`` and
+       ``die:generator_transient``.
+   * - D3
+     - With d3 allowed within 10% of the period of the PC peak, PC can be
+       sampled at 81% of its amplitude (cos 36 degrees), and the loop then
+       settles 24% high. From delay lines, the half period from pulse to
+       peak spreads by 1.25 ns between ff and ss, more than four taps
+       0.15 ns apart can trim. A CLK_REF 1% off resonance drifts 30 ps in
+       every free-running cycle.
+     - high
+     - d3 is taken from the falling edge of CLK_REF through a delay line
+       matched to the one that places the pulse. Four TAP settings (TAP0 and
+       TAP1) 0.1 ns apart trim the rest, and after trimming d3 must land
+       within 150 ps of the PC peak at every corner.
+     - The generator slices' bench, with d3 against the simulated PC peak
+       at three corners. Held by ``die:gen_delay`` and ``die:gen_control``.
+   * - D4
+     - The inductor was chosen from the on-chip capacitance alone. With
+       1 pF on chip, 0.23 pF off chip (package pin, board pad and inductor)
+       moves the resonance below 300 MHz, and 0.5 pF moves it to 272 MHz. A
+       PC ring rail around the whole die adds about 0.12 pF a side.
+     - medium
+     - The PC ring rail spans only pc_pad and its fillers between two
+       pc_railbreak cells. The tank estimate includes the package and the
+       board, and the transient includes a package model (bond wire about
+       1.5 nH, pin and board pad about 0.5 pF). On the bench the resonance
+       is found with an external sine before CLK_REF is set to it.
+     - The generator transient with the package model, and the extracted PC
+       capacitance of the die in the datasheet. Held by
+       ``die:generator_transient``, ``die:pad_ring`` and
+       ``die:tank_resonance``.
+   * - D5
+     - The die benches cannot fit in 25 CPU minutes. Two chains at two
+       corners in three cases, at about one CPU minute a cycle for a
+       64-slice chain, and at least 70 cycles of the generator transient
+       need at least 37 CPU minutes. The budget table also added up to the
+       200-minute plan with no margin.
+     - medium
+     - The chain bench runs idle in the costlier state only and active, at
+       the typical and slow corners (eight runs). The generator transient
+       uses 8 real slices and a calibrated equivalent of the rest. The
+       budget lines are set again from measured runs, and every CI step
+       prints its CPU time.
+     - CI's printed step CPU times, compared with the budget table of the
+       architecture, section 11. The die benches do not exist yet, and
+       ``die:bench_cpu_time`` holds their line.
+   * - D6
+     - RESET_B and PDIN come from pads with no timing relation to PC, so
+       about half of the reset releases and data changes reach a pTERF cell
+       while PC is high, against the data rule of the architecture,
+       section 3.1. A good die could then fail its self-test.
+     - low
+     - Every pad input into pTERF cells first passes one nterf_1 stage,
+       whose output changes only while PC is low.
+     - The die's schematic, and a function check of the self-test block
+       with RESET_B changing at random phases of PC. Held by
+       ``die:schematic`` and ``die:self_test_function``.
+
+6. Review of the changed generator plan
+=======================================
+
+After the closed-loop probe, the generator plan (the architecture,
+section 10.4) was changed to a 3 pF on-chip tank capacitor and an inductor Q
+of at least 50, and the change was worked through again. The probe of ideal
+parts was rebuilt in ngspice and run at 3.36 pF with Q = 60 and at the plan's
+own limits (4.35 pF, Q = 50), together with a start-up from rest. DC and
+gate-charge runs of sg13_lv_nmos were made at three corners, and the kit's
+MIM rules were read. Both probe runs skipped cycles visibly and held the
+peak, with 10 of 30 idle cycles pulsed and every peak within 0.92 to 1.02 of
+VDD. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The transient needs about 89 to 119 cycles (settling, 30 steady
+       cycles at each activity and about 12 cycles after each step before
+       the switching pattern changes). At 5.3 CPU s a cycle with ideal parts
+       that is 8 to 10.6 CPU minutes a corner in one serial run, against the
+       70 cycles and 9 CPU minutes planned. The probe's active count also
+       included transition cycles.
+     - medium
+     - Start-up from rest is a short run of its own, and the steady run
+       starts from its saved state. Steady cycles are counted only after the
+       switching pattern has changed, and the corners run in parallel. The
+       budget line of the die benches is 60 CPU minutes and is set again
+       from the measured bench.
+     - CI's printed CPU time of the die benches and the cycle counts that
+       the transient prints. Held by ``die:generator_transient`` and
+       ``die:bench_cpu_time``.
+   * - G2
+     - The quoted inductor loss (60 fJ) and supply draw (91 and 106 fJ)
+       hold only for 3.36 pF at Q = 60. At Q = 50 and 4.05 to 4.65 pF the
+       loss is 92 to 105 fJ at tt and about 111 fJ at ff, and the probe at
+       the plan's limits drew 128.6 and 144.6 fJ.
+     - medium
+     - The loss is stated from Q = 50 and the extracted total (about 100 fJ
+       a cycle), together with the switch's gate drive (about 218 fJ a
+       pulse). The datasheet gives both beside the chain's energy.
+     - The energy ledger of the generator transient at tt and ss. Held by
+       ``die:generator_transient``.
+   * - G3
+     - The regulated trough sits 0.100 to 0.145 V above VSS, so even a
+       well-timed switch dumps half C V squared, 22 to 45 fJ a pulse. The
+       plan's limit of 10 fJ cannot be met, and a slow turn-on does not
+       change that.
+     - low
+     - The limit is dropped. The dump of each pulse is reported in the
+       ledger, and the slow turn-on is judged by its timing alone.
+     - The ledger of the generator transient. Held by
+       ``die:generator_transient``.
+   * - G4
+     - A 60 nH inductor with the table's 4.65 pF resonates at 301 MHz with
+       typical passives and at about 290 MHz with the passives at their slow
+       corner, below the floor of 300 MHz.
+     - low
+     - L is chosen from the extracted total (about 49 to 56 nH), and the
+       resonance must stay at or above 300 MHz with the passives at their
+       slow and fast corners.
+     - The generator slices' bench, with the resonance of the extracted
+       tank at both passive corners. Held by ``die:tank_resonance``.
+   * - G5
+     - The deck behind the quoted probe figures was not kept, and its
+       active count included transition cycles.
+     - low
+     - The deck is kept with the other probes, and the plan quotes counts
+       over the steady window only (8 of 30 idle, 10 of 30 active).
+     - No test in the project, because the probe deck is not part of it.
+
+7. Layout notes
 ===============
 
 The architecture gives Via1 centres at or below 1.43 um and at or above

@@ -113,11 +113,17 @@ proc run_parallel {arguments} {
     next_child
     vwait ::done
 
+    if {[catch {listed_misses} listed]} {
+        puts "listed misses: $listed"
+        return 1
+    }
+
     # A child without its count line, or with a status its count does not
     # explain, counts as one failure.
     set passed 0
     set failed 0
     set skipped 0
+    set misses 0
     foreach file $files {
         set text $::output($file)
         puts -nonewline $text
@@ -133,9 +139,48 @@ proc run_parallel {arguments} {
             puts "[file tail $file]: ended with an error status"
             incr failed
         }
+
+        # a failure listed in signoff/pending is a miss; a listed test that
+        # did not fail has a stale row
+        set root [file rootname [file tail $file]]
+        set failures [regexp -all -inline -line {^==== (\S+) .* FAILED$} $text]
+        set failed_names [lmap {line name} $failures {set name}]
+        foreach name $failed_names {
+            if {[dict exists $listed $root $name]} {
+                puts "listed miss: tests:$root:$name ([dict get $listed $root $name])"
+                incr failed -1
+                incr misses
+            }
+        }
+        if {[dict exists $listed $root]} {
+            foreach name [dict keys [dict get $listed $root]] {
+                if {$name ni $failed_names} {
+                    puts "tests:$root:$name is listed as a miss but did not fail; drop its row"
+                    incr failed
+                }
+            }
+        }
     }
-    puts "all files: $passed passed, $failed failed, $skipped skipped"
+    puts "all files: $passed passed, $failed failed, $skipped skipped, $misses listed misses"
     return [expr {$failed > 0 || $passed == 0}]
+}
+
+# Rows "tests:FILE:TEST reason" of signoff/pending, as FILE to TEST to reason
+proc listed_misses {} {
+    global test_dir
+    set path [file join [file dirname $test_dir] signoff pending]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set listed [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^tests:([^:\s]+):(\S+)\s+(.+)$} $line -> root name reason]} {
+            dict set listed $root $name [string trim $reason]
+        } elseif {[regexp {^tests:} $line]} {
+            error "unreadable row '$line'"
+        }
+    }
+    return $listed
 }
 
 if {[lindex $argv 0] eq "--child"} {

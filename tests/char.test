@@ -263,6 +263,95 @@ test run-after-failure "run_all after a failed run_all" -body {
     char::run_all [list {set ::idle_task 1}]
 } -result {}
 
+# A copy of engine.tcl, patched when patch is given, runs two decks through
+# a stand-in ngspice that prints the line text; returns what run_all gave.
+proc stand_in_engine {name patch text {aborts fail}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir [file join $folder char]
+    file copy [file join $::repo char engine.tcl] [file join $folder char]
+    if {$patch ne ""} {
+        exec patch -s -p1 -d $folder -i [file join $::case_folder $patch]
+    }
+    set stub [file join $folder ngspice]
+    set channel [open $stub w]
+    puts $channel "#!/bin/sh\nprintf '%b\\n' '$text'"
+    close $channel
+    file attributes $stub -permissions 0755
+    set script [file join $folder run.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @FOLDER@ $folder @ABORTS@ $aborts] {
+        source @FOLDER@/char/engine.tcl
+        set char::ngspice @FOLDER@/ngspice
+        set char::rundir  @FOLDER@/runs
+        set char::workers 2
+        set char::corner  typ_1p20V_25C
+        set status [catch {char::run_all {
+            {set ::first [char::run one "* one\n" figure @ABORTS@]}
+            {set ::second [char::run two "* two\n" figure @ABORTS@]}
+        }} message]
+        puts "status $status: $message"
+        if {!$status} {
+            puts "first: $::first"
+            puts "cpu: [expr {$char::cpu >= 0}]"
+        }
+    }]
+    close $channel
+    exec [info nameofexecutable] $script
+}
+
+test engine-stand-in "two decks through a stand-in ngspice" -body {
+    stand_in_engine clean "" "vires figure 1.5"
+} -result "status 0: \nfirst: figure 1.5\ncpu: 1"
+
+test engine-read-deleted "a pipe that is never read to its end fails the run" -body {
+    stand_in_engine read_deleted read_deleted.patch "vires figure 1.5"
+} -match regexp -result {^status 1: deck (one|two): its pipe stayed readable for 1000 events without an end$}
+
+test engine-active-deleted "tasks that never retire fail the wait" -body {
+    stand_in_engine active_deleted active_deleted.patch "vires figure 1.5"
+} -result "status 1: the tasks stopped without finishing"
+
+test engine-stalled-task "a task that waits on nothing fails the wait" -body {
+    fresh_pool 2
+    list [catch {char::run_all [list {yield} {expr 1}]} message] $message
+} -result {1 {the tasks stopped without finishing}}
+
+# A caller that retries with other solver settings is told of an aborted
+# run and the run_all goes on
+test engine-aborted-report "an aborted run reported to its caller" -body {
+    stand_in_engine aborted "" "doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted" report
+} -result "status 0: \nfirst: aborted {doAnalyses: TRAN:  Timestep too small}\ncpu: 1"
+
+test engine-aborted-fail "an aborted run fails where the caller did not ask" -body {
+    stand_in_engine aborted_fail "" "doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted"
+} -match regexp -result {^status 1: deck (one|two): ngspice: doAnalyses: TRAN:  Timestep too small$}
+
+proc cpu_case {text} {
+    set path [file join $::scratch cpu.txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set char::cpu 1.0
+    char::add_cpu $path
+    format %.3f $char::cpu
+}
+
+foreach {name        text                                                   code  result} {
+    good             "0m0.000000s 0m0.000000s\n0m0.360000s 0m0.010000s\n"    0     1.370
+    minutes          "0m0.000000s 0m0.000000s\n2m1.500000s 0m0.500000s\n"    0     123.000
+    one-line         "0m0.360000s 0m0.010000s\n"                             1     {unreadable CPU time *}
+    garbled          "0m0.000000s 0m0.000000s\n0m0.36s x\n"                  1     {unreadable CPU time *}
+    empty            ""                                                      1     {unreadable CPU time *}
+} {
+    test cpu-$name "CPU time of a run, $name" -body [list cpu_case $text] \
+        -returnCodes $code -match glob -result $result
+}
+
+test cpu-missing "a run without its CPU time fails" -body {
+    char::add_cpu [file join $scratch absent_cpu.txt]
+} -returnCodes error -match glob -result {no CPU time: *}
+
 # ------------------------------------------------------------------------------
 # Sine edge
 # ------------------------------------------------------------------------------
@@ -654,6 +743,170 @@ test history-second-trials "trials spent on the second history" -body {
     set worse_calls $::history_calls
     list [format %.3f $better] [expr {$equal_calls == $better_calls}] [expr {$worse_calls > $better_calls + 1}]
 } -result {1.020 1 1}
+
+# ------------------------------------------------------------------------------
+# Constraint tables and the history rule
+# ------------------------------------------------------------------------------
+
+# Stand-in trial thresholds in offset space: the first history is a sum of a
+# slew term and a PC term, the second the first plus the shift that shifts
+# gives for the point "i j" (none where it has no entry).
+proc table_threshold {mode i j history} {
+    set base [dict get $::table_plan base]
+    set row  [dict get $::table_plan row]
+    set threshold [expr {$base + [lindex $row $i] + [dict get $::table_plan slope] * [char::period [lindex $char::constraint_pc $j]]}]
+    if {$history eq [lindex [dict get $char::histories $mode] 1] && [dict exists $::table_plan shifts "$i $j"]} {
+        set threshold [expr {$threshold + [dict get $::table_plan shifts "$i $j"]}]
+    }
+    return $threshold
+}
+
+proc table_trial {mode i j history offset} {
+    dict incr ::table_calls $history
+    if {![char::corner_point $i $j] && $history eq [lindex [dict get $char::histories $mode] 1]} {
+        incr ::inner_second_calls
+    }
+    set threshold [table_threshold $mode $i $j $history]
+    expr {$mode eq "setup" ? $offset <= $threshold + 1e-12 : $offset >= $threshold - 1e-12}
+}
+
+# Runs constraint_table with stand-in checks; returns the table, whether the
+# second history ran everywhere, and a list of the points whose figure is
+# not within 2 ps of the worse threshold on its passing side
+proc table_case {mode plan} {
+    set ::table_plan $plan
+    set ::table_calls [dict create]
+    set ::inner_second_calls 0
+    set ::table_result ""
+    rename char::${mode}_check saved_check
+    proc char::${mode}_check {data_slew transition new_value history} "
+        list table_trial $mode \[lsearch -exact \$char::data_slews \$data_slew\] \[lsearch -exact \$char::constraint_pc \$transition\] \$history
+    "
+    try {
+        fresh_pool 4
+        char::run_all [list [list apply {{mode} {set ::table_result [char::constraint_table $mode 1]}} $mode]]
+    } finally {
+        rename char::${mode}_check {}
+        rename saved_check char::${mode}_check
+    }
+    lassign $::table_result table everywhere
+    set wrong {}
+    foreach slew $char::data_slews i {0 1 2} {
+        foreach transition $char::constraint_pc j {0 1 2 3} {
+            set first  [table_threshold $mode $i $j [lindex [dict get $char::histories $mode] 0]]
+            set second [table_threshold $mode $i $j [lindex [dict get $char::histories $mode] 1]]
+            set offset [dict get $table $slew $transition]
+            if {$mode eq "setup"} {
+                set gap [expr {min($first, $second) + $offset}]
+            } else {
+                set gap [expr {$offset - max($first, $second)}]
+            }
+            if {$gap < -1e-9 || $gap > 0.002 + 1e-9} {
+                lappend wrong "$i $j"
+            }
+        }
+    }
+    list $everywhere $::inner_second_calls $wrong
+}
+
+# Tables shaped as the typical ones: hold grows with the PC period and falls
+# with the data slew, setup offsets fall slowly with the period
+set hold_plan  {base -0.30 slope 0.45 row {0.0 -0.05 -0.15}}
+set setup_plan {base 0.02 slope 0.025 row {0.0 -0.05 -0.14}}
+
+foreach {name                 mode   shifts                                   everywhere  inner} {
+    hold-second-worse         hold   {0 0 0.010 0 3 0.010 2 0 0.010 2 3 0.010}  1  more
+    hold-first-worse          hold   {0 0 -0.010 0 3 -0.010 2 0 -0.010 2 3 -0.010}  0  none
+    hold-equal                hold   {}                                        0  none
+    hold-one-corner           hold   {2 3 0.010}                               1  more
+    hold-corner-at-limit      hold   {0 0 0.0015}                              0  none
+    hold-corner-past-limit    hold   {0 0 0.0045}                              1  more
+    setup-second-worse        setup  {0 0 -0.010 0 3 -0.010 2 0 -0.010 2 3 -0.010}  1  more
+    setup-first-worse         setup  {0 0 0.010 0 3 0.010 2 0 0.010 2 3 0.010}  0  none
+    setup-one-corner          setup  {0 0 -0.010}                              1  more
+} {
+    set plan [set ${mode}_plan]
+    set plan_shifts {}
+    foreach {i j shift} $shifts {
+        lappend plan_shifts "$i $j" $shift
+    }
+    dict set plan shifts $plan_shifts
+    test table-$name "$mode table, second history shifted by {$shifts}" -body {
+        lassign [table_case $mode $plan] run_everywhere calls wrong
+        list $run_everywhere [expr {$calls > 0 ? "more" : "none"}] $wrong
+    } -result [list $everywhere $inner {}]
+}
+
+# A second history worse only inside the table is not seen, because the
+# rule searches it inside only where a corner point moves. Listed as a miss.
+test table-inner-only "hold table, second history worse at an inner point only" -body {
+    set plan $hold_plan
+    dict set plan shifts {{1 1} 0.010}
+    lindex [table_case hold $plan] 2
+} -result {}
+
+# Seeds far from the thresholds still close: fast-corner shapes, where
+# setup rises with the period
+test table-far-seeds "setup table whose offsets fall with the period" -body {
+    table_case setup {base 0.10 slope -0.015 row {0.0 -0.04 -0.10} shifts {}}
+} -result {0 0 {}}
+
+foreach {name            corners                          result} {
+    none                 {}                               0
+    equal                {{0.5 0.5} {0.6 0.6}}            0
+    at-limit             {{0.5 0.502} {0.6 0.6}}          0
+    past-limit-second    {{0.5 0.6} {0.6 0.6}}            1
+    past-limit-first     {{0.5 0.5} {0.6 0.597}}          1
+    both-signs           {{-0.1 -0.103} {0.6 0.6}}        1
+} {
+    test history-rule-$name "second history everywhere, corners $corners" \
+        -body [list char::second_everywhere $corners] -result $result
+}
+
+foreach {name            corners} {
+    one-figure           {{0.5}}
+    garbled              {{0.5 x}}
+    empty-pair           {{}}
+} {
+    test history-rule-$name "corner figures $corners are refused" \
+        -body [list char::second_everywhere $corners] -returnCodes error -match glob -result {corner figures *}
+}
+
+test extrapolate-line "line through two points" -body {
+    format %.6f [char::extrapolate {1.0 2.0} {0.5 0.7} 3.0]
+} -result 0.900000
+
+test extrapolate-parabola "parabola through three points" -body {
+    format %.6f [char::extrapolate {0.0 1.0 2.0} {0.0 1.0 4.0} 3.0]
+} -result 9.000000
+
+# ------------------------------------------------------------------------------
+# Tasks side by side
+# ------------------------------------------------------------------------------
+
+test together-order "results come back in the order of the scripts" -body {
+    fresh_pool 2
+    set ::together_result ""
+    char::run_all [list {set ::together_result [char::together {{expr {1 + 1}} {string repeat a 3} {list}}]}]
+    set ::together_result
+} -result {2 aaa {}}
+
+test together-empty "no script, no wait" -body {
+    fresh_pool 2
+    set ::together_result x
+    char::run_all [list {set ::together_result [char::together {}]}]
+    set ::together_result
+} -result {}
+
+test together-nested "groups inside groups" -body {
+    fresh_pool 2
+    set ::together_result ""
+    char::run_all [list {set ::together_result [char::together {
+        {char::together {{expr 1} {expr 2}}}
+        {char::together {{expr 3}}}
+    }]}]
+    set ::together_result
+} -result {{1 2} 3}
 
 # Levels that D takes in a trial deck, as 0 and 1, and the number of PC
 # cycles, counted as crossings of half VDD in the sense of the cell's capture edge

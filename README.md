@@ -37,6 +37,12 @@ Sign-off is the installed command `signoff`, which this project needs and does
 not ship. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending.
 
+Each step of CI (build, test, block, block-check, constraint and signoff)
+is timed by tools/step, and .ci/run ends with a table of the wall and CPU
+time of every step and their totals. A test that fails and has a row
+tests:FILE:TEST in signoff/pending is printed as a listed miss and does not
+fail the run, and a listed test that passes fails it until its row is gone.
+
 `make` also characterises every cell at the three corners of the
 specification (typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C). `make
 check` builds the routed LFSR self-test block and runs, in order, the tests,
@@ -74,6 +80,7 @@ ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
 | bench/                        | energy, RC and chain benches, sizing sweep    |
 | block/                        | LFSR self-test block: RTL, flow and STA       |
 | checks/                       | the project's own checks                      |
+| tools/                        | step timer of the build and CI                |
 | signoff/                      | signoff configuration, locked limits, pending |
 | tests/                        | tests, cases and planted faults               |
 | doc/                          | design review and datasheet                   |
