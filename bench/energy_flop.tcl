@@ -193,9 +193,8 @@ proc bench::stop_time {cycles period} {
 # ------------------------------------------------------------------------------
 
 # Supply integral over the measured cycles: the cell's VDD and the PC (or
-# clock) source, less what the D driver delivers into the D pin. Returns the
-# energy per cycle and the PC energy delivered on rising and returned on
-# falling halves (J).
+# clock) source. Returns the energy per cycle and the PC energy delivered on
+# rising and returned on falling halves (J).
 proc bench::supply_account {wave} {
     variable frequency
     variable cycles
@@ -207,10 +206,22 @@ proc bench::supply_account {wave} {
     set cell [energy::integral $times [vdd_power $wave] $start $stop]
     set pc_power [energy::source_power $wave v(pc) i(vpc)]
     set pc [energy::integral $times $pc_power $start $stop]
-    set d_pin [energy::integral $times [d_power $wave] $start $stop]
     lassign [energy::halves $times $pc_power $period $settle $cycles] delivered falling
     set measured [expr {$cycles - $settle}]
-    return [list [expr {($cell + $pc - $d_pin) / $measured}] $delivered [expr {-$falling}]]
+    return [list [expr {($cell + $pc) / $measured}] $delivered [expr {-$falling}]]
+}
+
+# Net energy per cycle that the D driver delivers into the D pin over the
+# supply integral's window (J). It is reported beside the cell's energy and
+# is no part of it, since the driver runs from a supply of its own.
+proc bench::d_pin_account {wave} {
+    variable frequency
+    variable cycles
+    variable settle
+    set period [expr {1.0 / $frequency}]
+    set times [energy::column $wave time]
+    set energy [energy::integral $times [d_power $wave] [expr {$settle * $period}] [expr {$cycles * $period}]]
+    return [expr {$energy / ($cycles - $settle)}]
 }
 
 proc bench::vdd_power {wave} {
@@ -226,12 +237,11 @@ proc bench::d_power {wave} {
 
 # Resonant account between the PC peak that ends the settling cycles and the
 # one 16 cycles later: VDD/2 times the net charge of the tank's source, less
-# the rise of the tank's stored energy, plus the cell's VDD energy, less the
-# D pin's. At a peak the coil carries only the cell's PC current, which is
-# not zero while D moves, so the coil's energy is counted with the
-# capacitor's. A toggling D of nterf_1 changes at these peaks, and each
-# change is still counted once, since the window spans whole periods of the
-# two-cycle pattern.
+# the rise of the tank's stored energy, plus the cell's VDD energy. At a
+# peak the coil carries only the cell's PC current, which is not zero while
+# D moves, so the coil's energy is counted with the capacitor's. A toggling
+# D of nterf_1 changes at these peaks, and each change is still counted
+# once, since the window spans whole periods of the two-cycle pattern.
 proc bench::resonant_account {wave} {
     variable cycles
     variable settle
@@ -257,8 +267,7 @@ proc bench::resonant_account {wave} {
     set stored_rise [expr {0.5 * $tank * ($last * $last - $first * $first)
                            + 0.5 * $inductance * ($last_current * $last_current - $first_current * $first_current)}]
     set cell [energy::integral $times [vdd_power $wave] $start $stop]
-    set d_pin [energy::integral $times [d_power $wave] $start $stop]
-    return [expr {($vdd / 2.0 * $charge - $stored_rise + $cell - $d_pin) / $measured}]
+    return [expr {($vdd / 2.0 * $charge - $stored_rise + $cell) / $measured}]
 }
 
 # ------------------------------------------------------------------------------
@@ -508,6 +517,7 @@ proc bench::measure {cell} {
     char::run_all $tasks
 
     set figures [dict create]
+    set d_pin [dict create]
     set shift 0.0
     set droop 0.0
     foreach {name case_cell pattern source} $cases {
@@ -519,6 +529,7 @@ proc bench::measure {cell} {
             dict set figures $name [bench::resonant_account $wave]
         } else {
             dict set figures $name [bench::supply_account $wave]
+            dict set d_pin $name [bench::d_pin_account $wave]
         }
     }
 
@@ -545,6 +556,7 @@ proc bench::measure {cell} {
     puts [format "resonant_idle_fj = %.5f" [expr {$resonant * 1e15}]]
     puts [format "active_resonant_fj = %.5f" [expr {$active_resonant * 1e15}]]
     puts [format "active_late_resonant_fj = %.5f" [expr {$late_resonant * 1e15}]]
+    puts [format "d_pin_active_fj = %.5f" [expr {[dict get $d_pin cell_active] * 1e15}]]
     puts [format "pc_delivered_fj = %.5f" [expr {$delivered * 1e15 / $measured}]]
     puts [format "pc_returned_fj = %.5f" [expr {$returned * 1e15 / $measured}]]
     puts [format "tank_coil_nh = %.4f" [expr {[coil] * 1e9}]]
@@ -552,6 +564,7 @@ proc bench::measure {cell} {
     puts [format "tank_droop_pct = %.2f" [expr {$droop * 100}]]
     puts [format "dfrbp_idle_fj = %.5f" [expr {$reference_idle * 1e15}]]
     puts [format "dfrbp_active_fj = %.5f" [expr {$reference_active * 1e15}]]
+    puts [format "dfrbp_d_pin_active_fj = %.5f" [expr {[dict get $d_pin dfrbp_active] * 1e15}]]
     puts [format "idle_ratio = %.5f" [expr {$idle / $reference_idle}]]
     puts [format "active_ratio = %.5f" [expr {$active / $reference_active}]]
     puts [format "active_late_ratio = %.5f" [expr {$late / $reference_active}]]

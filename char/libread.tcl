@@ -187,26 +187,10 @@ proc libread::capture_edge {library cell} {
 
 # Value of a table at exact index points.
 proc libread::lookup {timing table first second} {
-    set group [one $timing $table]
-    set index_1 [split [join [attribute $group index_1]] ", "]
-    set index_2 [split [join [attribute $group index_2]] ", "]
-    set index_1 [lsearch -all -inline -not $index_1 {}]
-    set index_2 [lsearch -all -inline -not $index_2 {}]
+    lassign [grid $timing $table] index_1 index_2 values
     set row [position $index_1 $first]
     set column [position $index_2 $second]
-    set rows [attribute $group values]
-    if {[llength $rows] != [llength $index_1]} {
-        return -code error "$table has [llength $rows] rows for [llength $index_1] index points"
-    }
-    set line [lsearch -all -inline -not [split [lindex $rows $row] ", "] {}]
-    if {[llength $line] != [llength $index_2]} {
-        return -code error "$table has a row of [llength $line] values for [llength $index_2] index points"
-    }
-    set value [lindex $line $column]
-    if {![string is double -strict $value]} {
-        return -code error "$table holds '$value'"
-    }
-    return $value
+    return [lindex $values $row $column]
 }
 
 proc libread::position {points value} {
@@ -228,6 +212,20 @@ proc libread::position {points value} {
 # either end of an index is an error, because a Liberty table says nothing
 # there and a straight-line guess would pass for characterised data.
 proc libread::interpolate {timing table first second} {
+    lassign [grid $timing $table] index_1 index_2 grid
+    lassign [bracket $table index_1 $index_1 $first] row_low row_high row_share
+    lassign [bracket $table index_2 $index_2 $second] column_low column_high column_share
+    set low_low   [lindex $grid $row_low $column_low]
+    set low_high  [lindex $grid $row_low $column_high]
+    set high_low  [lindex $grid $row_high $column_low]
+    set high_high [lindex $grid $row_high $column_high]
+    return [expr {(1.0 - $row_share) * ((1.0 - $column_share) * $low_low + $column_share * $low_high)
+                  + $row_share * ((1.0 - $column_share) * $high_low + $column_share * $high_high)}]
+}
+
+# Index points and values of a table, every value a number and every row
+# as long as index_2, as {index_1 index_2 rows}
+proc libread::grid {timing table} {
     set group [one $timing $table]
     set index_1 [index_points $table index_1 [attribute $group index_1]]
     set index_2 [index_points $table index_2 [attribute $group index_2]]
@@ -248,15 +246,7 @@ proc libread::interpolate {timing table first second} {
         }
         lappend grid $line
     }
-
-    lassign [bracket $table index_1 $index_1 $first] row_low row_high row_share
-    lassign [bracket $table index_2 $index_2 $second] column_low column_high column_share
-    set low_low   [lindex $grid $row_low $column_low]
-    set low_high  [lindex $grid $row_low $column_high]
-    set high_low  [lindex $grid $row_high $column_low]
-    set high_high [lindex $grid $row_high $column_high]
-    return [expr {(1.0 - $row_share) * ((1.0 - $column_share) * $low_low + $column_share * $low_high)
-                  + $row_share * ((1.0 - $column_share) * $high_low + $column_share * $high_high)}]
+    return [list $index_1 $index_2 $grid]
 }
 
 # Index points of a table as numbers in strictly ascending order

@@ -206,7 +206,7 @@ foreach corner $corners {
         set chain [bench_figures chain_$cell $corner]
         lassign [cell_timing $library $cell] tq_rise tq_fall ts_rise ts_fall th_rise th_fall
         lappend energy_rows [list $cell $corner [bench_figure $figures idle_fj] [bench_figure $figures active_fj] \
-            [bench_figure $figures active_late_fj] [bench_figure $figures recovery] \
+            [bench_figure $figures active_late_fj] [bench_figure $figures d_pin_active_fj] [bench_figure $figures recovery] \
             [energy_larger $tq_rise $tq_fall] [energy_larger $ts_rise $ts_fall] [energy_larger $th_rise $th_fall] \
             [dict get $areas $cell]]
         lappend ratio_rows [list $cell $corner [bench_figure $figures idle_ratio] [bench_figure $figures active_ratio] \
@@ -226,7 +226,8 @@ foreach corner $corners {
     set kit_th [ps [energy_larger [kit_figure $kit D CLK hold_rising rise_constraint 0.0186 0.0186] \
                                   [kit_figure $kit D CLK hold_rising fall_constraint 0.0186 0.0186]]]
     lappend energy_rows [list sg13g2_dfrbp_1 $corner [bench_figure $figures dfrbp_idle_fj] \
-        [bench_figure $figures dfrbp_active_fj] - - $kit_tq $kit_ts $kit_th [libread::attribute $kit_cell area]]
+        [bench_figure $figures dfrbp_active_fj] - [bench_figure $figures dfrbp_d_pin_active_fj] - \
+        $kit_tq $kit_ts $kit_th [libread::attribute $kit_cell area]]
 
     # square clock on the kit cell's CLK pin
     if {[libread::attribute $kit capacitive_load_unit] ne {1 pf}} {
@@ -242,8 +243,8 @@ if {![file readable $report]} {
     return -code error "no signoff report $report (run make check first)"
 }
 set run_time [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-set energy [table_lines {Cell Corner "Idle (fJ)" "Active (fJ)" "Late active (fJ)" Recovery "Tq (ps)" "Ts (ps)" "Th (ps)" \
-                         "Area (um2)"} $energy_rows]
+set energy [table_lines {Cell Corner "Idle (fJ)" "Active (fJ)" "Late active (fJ)" "D pin (fJ)" Recovery "Tq (ps)" \
+                         "Ts (ps)" "Th (ps)" "Area (um2)"} $energy_rows]
 set clock [table_lines {Corner "CLK capacitance (fF)" "VDD (V)" "CV^2 (fJ)"} $clock_rows]
 set ratios [table_lines {Cell Corner "Idle ratio" "Active ratio" "Late ratio" "Late D delay (ps)" "Idle differ (%)" \
                          "Active differ (%)" "Late differ (%)"} $ratio_rows]
@@ -353,11 +354,13 @@ fed from a cell of its own kind needs Tq plus the path delay above Th at
 every corner, which delay cells cannot give at ff and ss together.
 
 The figures below are read from the committed Liberty files at 333 MHz (PC
-transition 886 ps), a data ramp of 200 ps and a load of 5 fF on both
-outputs. Ts, Th and Tq count from the midpoint of the capturing PC edge,
-rising for pterf_1 and falling for nterf_1, and rise and fall name the edge
-of D (of Q for Tq). The largest load is the one at which a capture still
-completes under a full sine at 333 MHz.
+transition 886 ps) and a data ramp of 200 ps. Tq is read at a load of 5 fF
+on both outputs. The setup and hold tables have no load index, and the
+characteriser found Ts and Th with 1 fF on Q and on Q_N. Ts, Th and Tq
+count from the midpoint of the capturing PC edge, rising for pterf_1 and
+falling for nterf_1, and rise and fall name the edge of D (of Q for Tq).
+The largest load is the one at which a capture still completes under a full
+sine at 333 MHz.
 
 @TIMING@
 
@@ -368,7 +371,12 @@ Setup and hold come from runs with a full sine, bisected to 2 ps, and each is
 the worse of two histories: D constant in the cycle before, and D changed in
 the cycle before. The sense node that swung last rests near the threshold of
 its cross-coupled device between edges, so the two start the edge from
-different levels. nterf_1 is characterised with the mirror image of each PC
+different levels. Both histories are searched at the four corner points of
+each table. The second is searched at the inner points only where it moves
+a corner point by more than 2 ps, so a history that is worse at inner points
+alone would not be seen (a listed miss of the project's tests). The tables are
+close to the sum of a data-ramp term and a PC term, and each inner point is
+searched from a narrow bracket about that sum. nterf_1 is characterised with the mirror image of each PC
 waveform, so that its falling edge is the falling half of the same sine, and
 its Liberty states its arcs as falling_edge, setup_falling and hold_falling.
 
@@ -400,12 +408,14 @@ Energy per cycle is measured at 333 MHz on the extracted netlists, over 16
 cycles after 4 settling cycles, by one bench (bench/energy_flop.tcl) that
 signoff runs once for each cell. The cell sits on its own VDD source, D is
 driven through one sg13g2_inv_1, and each output drives one sg13g2_inv_1.
-The energy that the D driver delivers into the D pin is subtracted. The
-supply integral drives PC from an ideal sine and integrates the cell's VDD
-source and the power into the PC pin. Idle is the larger of D held at 0 and
-at 1. Active toggles D every cycle in the cell's legal half of PC, the input
-of the D driver changing a quarter period before each capturing midpoint (at
-the PC troughs for pterf_1, at the peaks for nterf_1). Late active toggles D
+The energy of a cell is the energy that enters it through its own VDD
+source and through PC. The D driver runs from a supply of its own, which is
+not counted, and nothing is subtracted for the D pin. The supply integral
+drives PC from an ideal sine and integrates the cell's VDD source and the
+power into the PC pin. Idle is the larger of D held at 0 and at 1. Active
+toggles D every cycle in the cell's legal half of PC, the input of the D
+driver changing a quarter period before each capturing midpoint (at the PC
+troughs for pterf_1, at the peaks for nterf_1). Late active toggles D
 every cycle in the other half, as in a chain of bare cells: the input of the
 D driver changes a Tq after each capturing midpoint. That Tq is measured in
 the active run, as the mean time from the capturing midpoint to the 50%
@@ -424,10 +434,13 @@ energy_nterf_1 as printed in the spec check of ``signoff run
 signoff/vires.toml`` in its run of @RUN@ (build/signoff/vires). The kit cell runs in both with the same decks,
 and its rows are those of energy_pterf_1. Tq, Ts and Th are the larger of
 rise and fall, read from the VIRES Liberty (PC transition 886 ps, data ramp
-200 ps, 5 fF) and, for the kit cell, from the kit's Liberty at its own index
-points nearest to the bench (CLK 96.6 ps, D 18.6 ps, 1 fF). Recovery is the
-PC energy returned on falling halves over that delivered on rising halves,
-idle.
+200 ps, Tq at 5 fF, Ts and Th found with 1 fF) and, for the kit cell, from
+the kit's Liberty at its own index points nearest to the bench (CLK 96.6 ps,
+D 18.6 ps, 1 fF). D pin is the net energy per cycle that the D driver
+delivers into the D pin in the active run, part of which the cell
+dissipates. It is printed by the bench as a figure of its own and is not
+part of the cell's energy. Recovery is the PC energy returned on falling
+halves over that delivered on rising halves, idle.
 
 @ENERGY@
 
@@ -479,11 +492,11 @@ bit.
 The slices are measured by bench/energy_slice.tcl (``make study``) with the
 decks and the supply integral of the energy bench at 333 MHz on the
 extracted netlists. All cells of a slice share one VDD source, which is
-counted with PC. D is driven through one sg13g2_inv_1 into pterf_1, and the
-energy it delivers into that pin is subtracted. Active D changes a quarter
-period before each rising PC midpoint. Each output of the slice's last cell
-drives one sg13g2_inv_1 on an uncounted supply, and pterf_1's Q_N is left
-open as in a chain. Idle is the larger of D held at 0 and at 1. The bench
+counted with PC. D is driven through one sg13g2_inv_1 into pterf_1 from a
+supply that is not counted. Active D changes a quarter period before each
+rising PC midpoint. Each output of the slice's last cell drives one
+sg13g2_inv_1 on an uncounted supply, and pterf_1's Q_N is left open as in a
+chain. Idle is the larger of D held at 0 and at 1. The bench
 stops unless the output of each active slice changes after every capture
 edge of its last flip-flop. sg13g2_dfrbp_1 runs in the energy bench's own
 decks with the square CLK, whose CV^2 is again left out. Area is the sum of
@@ -521,7 +534,7 @@ corner:
 
 * a change of D in the half of PC after the capturing edge (350 ps after
   its midpoint) costs less than 10 fJ per cycle over a change at the legal
-  time, counted over VDD, PC and the D pin,
+  time, counted over the cell's VDD and PC,
 * the held sense node stays within 0.25 V of its rail from PC's 10% point
   to the end of the capturing edge,
 * setup is at most 10% of the period, and

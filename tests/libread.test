@@ -7,10 +7,15 @@ namespace import ::tcltest::*
 
 set repo          [file dirname [file dirname [file normalize [info script]]]]
 set table_cases   [file join $repo tests cases libread tables.lib]
+set scratch       [file join /tmp libread_test_[pid]]
+set saved_pdk     [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
 
 source [file join $repo char libread.tcl]
 
 set table_library [libread::read_file $table_cases]
+
+file delete -force $scratch
+file mkdir $scratch
 
 # Interpolated value of the rise_constraint table of one case pin
 proc table_value {pin first second} {
@@ -108,6 +113,145 @@ test libread-missing-table "a table the timing group lacks" -body {
 } -returnCodes error -result {expected one fall_constraint (*), found 0}
 
 # ------------------------------------------------------------------------------
+# Exact lookup of garbled tables
+# ------------------------------------------------------------------------------
+
+# Each point lies on the grid, and the missing row is the last, so that only
+# the row count can refuse the first point.
+foreach {pin          first  second  message} {
+    missing_row       0.1    1.0     {rise_constraint has 2 rows for 3 index points}
+    short_row         0.3    1.0     {rise_constraint has a row of 2 values for 3 index points}
+    garbled_value     0.3    2.0     {rise_constraint holds '4.0O000'}
+    nan_value         0.3    2.0     {rise_constraint holds 'nan'}
+} {
+    test libread-lookup-$pin "exact lookup in a table with $pin" -body {
+        set timing [libread::timing $table_library grid $pin PC hold_rising]
+        libread::lookup $timing rise_constraint $first $second
+    } -returnCodes error -result $message
+}
+
+# A garbled table must be refused whatever point is asked of it
+test libread-lookup-garbled-elsewhere "exact lookup at a good point of a garbled table" -body {
+    lmap pin {short_row garbled_value nan_value} {
+        set timing [libread::timing $table_library grid $pin PC hold_rising]
+        expr {[catch {libread::lookup $timing rise_constraint 0.1 1.0}] ? [continue] : $pin}
+    }
+} -result {}
+
+test libread-lookup-extra-row "exact lookup in a table with a row too many" -body {
+    set path [file join $scratch extra_row.lib]
+    set channel [open $path w]
+    puts $channel {library (extra_row) {
+  cell (grid) {
+    pin (D) {
+      timing () {
+        related_pin : "PC";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.10000, 0.30000");
+          index_2 ("1.00000, 2.00000");
+          values ("1.00000, 2.00000", "3.00000, 4.00000", "5.00000, 6.00000");
+        }
+      }
+    }
+  }
+}}
+    close $channel
+    set timing [libread::timing [libread::read_file $path] grid D PC hold_rising]
+    libread::lookup $timing rise_constraint 0.1 1.0
+} -returnCodes error -result {rise_constraint has 3 rows for 2 index points}
+
+test libread-lookup-grid "exact lookup at the far corner of a good table" -body {
+    set timing [libread::timing $table_library grid D PC hold_rising]
+    libread::lookup $timing rise_constraint 0.7 4.0
+} -result 1.00000
+
+# ------------------------------------------------------------------------------
+# Liberty header
+# ------------------------------------------------------------------------------
+
+set thresholds {
+    input_threshold_pct_rise       50    input_threshold_pct_fall       50
+    output_threshold_pct_rise      50    output_threshold_pct_fall      50
+    slew_lower_threshold_pct_rise  10    slew_lower_threshold_pct_fall  10
+    slew_upper_threshold_pct_rise  90    slew_upper_threshold_pct_fall  90
+}
+
+# Threshold attributes of a Liberty text that are missing, set more than
+# once, set to another value, or not among the eight above
+proc threshold_misses {text} {
+    set found [dict create]
+    foreach {- name value} [regexp -all -inline -line {^\s*(\w*threshold\w*)\s*:\s*([^;]*);} $text] {
+        dict lappend found $name [string trim $value]
+    }
+    set misses {}
+    dict for {name value} $::thresholds {
+        set values [expr {[dict exists $found $name] ? [dict get $found $name] : {}}]
+        if {$values ne [list $value]} {
+            lappend misses "$name: $values"
+        }
+    }
+    foreach name [dict keys $found] {
+        if {![dict exists $::thresholds $name]} {
+            lappend misses "$name: not expected"
+        }
+    }
+    return $misses
+}
+
+# Liberty text that char::liberty writes for a corner with no cells, in an
+# interpreter of its own. The characteriser's engine.tcl sets PDK for the
+# whole process, so it is put back.
+proc written_liberty {corner} {
+    set child [interp create]
+    try {
+        foreach file {engine.tcl flipflop.tcl liberty.tcl} {
+            $child eval [list source [file join $::repo char $file]]
+        }
+        return [$child eval [list char::liberty $corner {}]]
+    } finally {
+        interp delete $child
+        if {$::saved_pdk eq ""} {
+            unset -nocomplain ::env(PDK)
+        } else {
+            set ::env(PDK) $::saved_pdk
+        }
+    }
+}
+
+foreach corner {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C} {
+    test libread-header-written-$corner "thresholds of the Liberty written at $corner" -body {
+        set text [written_liberty $corner]
+        set path [file join $scratch header_$corner.lib]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        set library [libread::read_corner $path $corner]
+        list [threshold_misses $text] [libread::attribute $library slew_upper_threshold_pct_rise]
+    } -result {{} 90}
+
+    test libread-header-committed-$corner "thresholds of the committed Liberty at $corner" -body {
+        set channel [open [file join $repo lib vires_$corner.lib] r]
+        set text [read $channel]
+        close $channel
+        threshold_misses $text
+    } -result {}
+}
+
+foreach {name         from                               to                                  misses} {
+    rise-as-fall      "slew_upper_threshold_pct_rise : 90"  "slew_upper_threshold_pct_fall : 90"  {{slew_upper_threshold_pct_rise: } {slew_upper_threshold_pct_fall: 90 90}}
+    other-value       "input_threshold_pct_fall : 50"       "input_threshold_pct_fall : 40"       {{input_threshold_pct_fall: 40}}
+    unknown-key       "nom_process : 1"                     "slew_threshold_pct_rise : 1"         {{slew_threshold_pct_rise: not expected}}
+} {
+    test libread-header-check-$name "the threshold check finds a header with $name" -body {
+        set channel [open [file join $repo lib vires_typ_1p20V_25C.lib] r]
+        set text [read $channel]
+        close $channel
+        threshold_misses [string map [list $from $to] $text]
+    } -result $misses
+}
+
+# ------------------------------------------------------------------------------
 # Capture edge
 # ------------------------------------------------------------------------------
 
@@ -127,4 +271,5 @@ test libread-capture-no-flop "a cell without an ff group is refused" -body {
     libread::capture_edge $edge_library no_flop
 } -returnCodes error -result {expected one ff (*), found 0}
 
+file delete -force $scratch
 cleanupTests

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set repo        [file dirname [file dirname [file normalize [info script]]]]
 set case_folder [file join $repo tests cases sizing]
-set scratch     [file join $repo build scratch sizing_test]
+set scratch     [file join /tmp sizing_test_[pid]]
 
 # engine.tcl, sourced by the sweep, sets PDK and the background error
 # handler for the whole interpreter, so both are put back at the end.
@@ -325,6 +325,59 @@ test sizing-report-verdicts "the report marks the choice and names each failure"
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
+# Sweep of a named cell
+# ------------------------------------------------------------------------------
+
+# Cell and jobs that sizing::main hands to its workers, after the other cell
+# was selected: the cell, the count of jobs, their sense widths and the count
+# of run folders outside the cell's own. A stand-in worker records the jobs
+# and stops the sweep. The root is moved to a scratch folder, because main
+# clears the cell's build folder.
+proc sweep_jobs {name from} {
+    set folder [file join /tmp sizing_main_[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    set saved_root $::root
+    set ::root $folder
+    sizing::select $from
+    rename sizing::spawn ::product_spawn
+    proc sizing::spawn {job} {
+        set ::swept [list $sizing::cell $sizing::pending]
+        set sizing::failure "stand-in worker"
+        after 0 {set ::sizing::done 1}
+    }
+    set ::swept {}
+    try {
+        set status [catch {sizing::main [list $name [file join $folder report.txt]]} message]
+    } finally {
+        rename sizing::spawn {}
+        rename ::product_spawn sizing::spawn
+        set ::root $saved_root
+        sizing::select pterf_1
+    }
+    lassign $::swept cell jobs
+    set outside [lmap job $jobs {
+        expr {[string match [file join $folder build sizing $name *] [lindex $job 3]] ? [continue] : [lindex $job 3]}
+    }]
+    set senses [lsort -unique -real [lmap job $jobs {lindex $job 2}]]
+    file delete -force $folder
+    return [list $status $message $cell [llength $jobs] $senses [llength $outside]]
+}
+
+foreach {name          cell      from      senses} {
+    nterf-after-pterf  nterf_1   pterf_1   {0.30 0.42 0.60 0.80}
+    pterf-after-nterf  pterf_1   nterf_1   {0.15 0.22 0.30 0.42}
+} {
+    test sizing-main-$name "the sweep of $cell sweeps $cell's widths, $from selected before" -body {
+        sweep_jobs $cell $from
+    } -result [list 1 {stand-in worker} $cell 36 $senses 0]
+}
+
+test sizing-main-unknown "a sweep of a cell without widths is refused" -body {
+    lrange [sweep_jobs sg13g2_dfrbp_1 nterf_1] 0 2
+} -result {1 {no sweep for cell 'sg13g2_dfrbp_1'} {}}
+
+# ------------------------------------------------------------------------------
 # Capture scan
 # ------------------------------------------------------------------------------
 
@@ -417,7 +470,7 @@ test sizing-scan-drawn "nterf_1 as drawn stores at nine twelfths" -body {
 # One point at the typical corner on the extracted netlist, with a scan of
 # two steps at 333 MHz so that the point stays short. The late and active
 # decks are run again with ngspice's own measures, the integral of the
-# cell's VDD, PC and D pin power over the measured cycles, and the idle deck
+# cell's VDD and PC power over the measured cycles, and the idle deck
 # with the held node's maximum over each capture window. Both must agree with
 # the sweep's figures within 2%.
 proc measured_deck {folder name pattern measures} {
@@ -451,7 +504,7 @@ test sizing-second-account "late-change energy and held node against ngspice's o
     set from [expr {$bench::settle * $period}]
     set to [expr {$bench::cycles * $period}]
 
-    set measures "let supply_power = -$::env(SIGNOFF_VDD) * i(vcell) - v(pc) * i(vpc) - v(d) * i(vsense)\n"
+    set measures "let supply_power = -$::env(SIGNOFF_VDD) * i(vcell) - v(pc) * i(vpc)\n"
     append measures "meas tran supply_energy integ supply_power from=$from to=$to\n"
     append measures "echo \"vires supply_energy \$&supply_energy\""
     set late [measured_deck [file join $folder late_check] late late $measures]
