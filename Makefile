@@ -13,8 +13,10 @@ SHELL  := /bin/bash
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 TCLSH  := tclsh
 
-# Cells that have a layout generator, and the locked corners
-CELLS   := pterf_1 nterf_1
+# Cells that have a layout generator, those of them that are
+# characterised, and the locked corners
+CELLS   := pterf_1 nterf_1 pterfr_1
+FLOPS   := pterf_1 nterf_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 MAGS      := $(CELLS:%=build/mag/%.mag)
@@ -63,12 +65,12 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/vires.toml
 
 libs: $(LIBS)
 
-build/lib/vires_%.lib: $(EXTRACTED) $(CHAR) $(CELLS:%=lef/%.lef)
-	tclsh char/char.tcl $* $@ $(CELLS)
+build/lib/vires_%.lib: $(FLOPS:%=build/extracted/%.spice) $(CHAR) $(FLOPS:%=lef/%.lef)
+	tclsh char/char.tcl $* $@ $(FLOPS)
 
 # The models' delays come from the committed typical Liberty
-build/verilog/vires.v: lib/vires_typ_1p20V_25C.lib char/verilog.tcl char/libread.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
-	tclsh char/verilog.tcl $< $@ $(CELLS)
+build/verilog/vires.v: lib/vires_typ_1p20V_25C.lib char/verilog.tcl char/libread.tcl $(foreach cell,$(FLOPS),cells/$(cell)/$(cell).v)
+	tclsh char/verilog.tcl $< $@ $(FLOPS)
 
 # The datasheet reads the Liberty files and the benches of the last signoff
 # run; the plot is a sweep of its own at the typical corner
@@ -79,7 +81,7 @@ doc: extracted
 # Sense-device sweeps on the extracted netlists, about 25 minutes a cell on
 # 8 cores; the reports are committed and read by the datasheet
 sizing: $(EXTRACTED)
-	for cell in $(CELLS); do tclsh bench/sizing.tcl $$cell doc/sizing/$$cell.txt || exit 1; done
+	for cell in $(FLOPS); do tclsh bench/sizing.tcl $$cell doc/sizing/$$cell.txt || exit 1; done
 
 # Energy and area per stored bit of the chain slices at the three corners,
 # about fifteen minutes on three ngspice runs at a time; the report is
@@ -96,7 +98,7 @@ update: all
 	    cmp -s build/lef/$$cell.lef lef/$$cell.lef || cp build/lef/$$cell.lef lef/$$cell.lef; \
 	done
 	cp $(LIBS) lib/
-	tclsh char/verilog.tcl lib/vires_typ_1p20V_25C.lib verilog/vires.v $(CELLS)
+	tclsh char/verilog.tcl lib/vires_typ_1p20V_25C.lib verilog/vires.v $(FLOPS)
 
 # ------------------------------------------------------------------------------
 # Routed block
@@ -159,7 +161,7 @@ constraint: all
 run-constraint:
 	@status=0; \
 	for corner in $(CORNERS); do \
-	    for cell in $(CELLS); do \
+	    for cell in $(FLOPS); do \
 	        $(TCLSH) checks/constraint_test.tcl $$corner lib/vires_$$corner.lib $$cell || status=1; \
 	    done; \
 	done; \

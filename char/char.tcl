@@ -62,13 +62,20 @@ proc characterise {cell} {
         }
     }
 
-    # setup and hold, one table a task
+    # setup and hold, a task for each table of D, then those of the side
+    # inputs shaped like it
     foreach mode {setup hold} {
         foreach new {1 0} {
             lappend tasks [list apply {{mode new} {
-                lassign [char::constraint_table $mode $new] table everywhere
-                dict set ::results $mode $new $table
-                dict set ::results second $mode $new $everywhere
+                set first [char::constraint_table $mode $new D]
+                dict set ::results constraint D $mode $new [dict get $first table]
+                set pins [lrange [char::data_inputs] 1 end]
+                set scripts [lmap pin $pins {
+                    list char::constraint_table $mode $new $pin [dict get $first found]
+                }]
+                foreach pin $pins result [char::together $scripts] {
+                    dict set ::results constraint $pin $mode $new [dict get $result table]
+                }
             }} $mode $new]
         }
     }
@@ -82,9 +89,11 @@ proc characterise {cell} {
 
     # pins and leakage
     foreach state {0 1} {
-        lappend tasks [list apply {{state} {
-            dict set ::results pin D $state [char::pin_charge charge_d_$state D $state]
-        }} $state]
+        foreach pin [char::data_inputs] {
+            lappend tasks [list apply {{pin state} {
+                dict set ::results pin $pin $state [char::pin_charge charge_[string tolower $pin]_$state $pin $state]
+            }} $pin $state]
+        }
         lappend tasks [list apply {{state} {
             dict set ::results pin PC $state [char::pin_charge charge_pc_$state PC $state]
         }} $state]
@@ -100,12 +109,6 @@ proc characterise {cell} {
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     puts [format "char %s %s: %d ngspice runs, %.1f CPU s, in %.1f s on %d workers" \
         $char::corner $cell $char::runs $char::cpu $seconds $char::workers]
-    foreach mode {setup hold} {
-        foreach new {1 0} {
-            set where [expr {[dict get $::results second $mode $new] ? "every point" : "the corner points"}]
-            puts "char $char::corner $cell: $mode of D = $new, second history at $where"
-        }
-    }
     return $::results
 }
 

@@ -15,6 +15,11 @@ namespace eval char {
     # PC edge on which each TERF cell captures
     variable capture_edges {pterf_1 rising nterf_1 falling}
 
+    # Data inputs beside D of each cell that has them, and the level at
+    # which each leaves the stored value to D. A trial of one of them holds
+    # D at 1, so that it decides the stored value alone.
+    variable side_inputs {}
+
     # cell description, set by char::cell
     variable cell    ""
     variable edge    rising
@@ -35,8 +40,10 @@ proc char::cell {name} {
     if {![dict exists $capture_edges $name]} {
         return -code error "$name is not a TERF cell of the characteriser"
     }
+    variable settled
     set cell $name
     set edge [dict get $capture_edges $name]
+    set settled [dict create]
     if {![file readable $netlist]} {
         return -code error "no netlist $netlist"
     }
@@ -48,11 +55,54 @@ proc char::cell {name} {
         return -code error "$netlist has no .subckt $name"
     }
     set ports [string trim $portlist]
-    foreach needed {D PC Q Q_N VDD VSS} {
+    foreach needed [list {*}[data_inputs] PC Q Q_N VDD VSS] {
         if {$needed ni $ports} {
             return -code error "$netlist: $name has no port $needed"
         }
     }
+}
+
+# D and the side inputs of a cell, or of the current one
+proc char::data_inputs {{name ""}} {
+    variable cell
+    variable side_inputs
+    if {$name eq ""} {
+        set name $cell
+    }
+    set inputs D
+    if {[dict exists $side_inputs $name]} {
+        lappend inputs {*}[dict keys [dict get $side_inputs $name]]
+    }
+    return $inputs
+}
+
+# Constant sources of every data input but varied: a side input at the
+# level that leaves D in control, and D at d_level while a side input is
+# varied
+proc char::held {varied {d_level 1}} {
+    variable cell
+    variable side_inputs
+    if {$varied ni [data_inputs]} {
+        return -code error "$cell has no data input $varied"
+    }
+    set text ""
+    foreach pin [data_inputs] {
+        if {$pin eq $varied} {
+            continue
+        }
+        if {$pin eq "D"} {
+            set value $d_level
+        } else {
+            set value [dict get $side_inputs $cell $pin]
+        }
+        append text "[source_name $pin] [string tolower $pin] 0 [level $value]\n"
+    }
+    return $text
+}
+
+# Voltage source of an input pin, vd for D as the decks have always named it
+proc char::source_name {pin} {
+    return [expr {$pin eq "D" ? "vd" : "v[string tolower $pin]"}]
 }
 
 proc char::vdd {} {
@@ -61,13 +111,15 @@ proc char::vdd {} {
     return [dict get $corners $corner vdd]
 }
 
-# Instance, supplies and output loads; other sources are added by the caller.
-proc char::circuit {loads} {
+# Instance, supplies, held inputs and output loads; PC and the varied input
+# are added by the caller.
+proc char::circuit {loads {varied D} {d_level 1}} {
     variable cell
     variable ports
     set vdd [vdd]
     set text "xdut [string tolower $ports] $cell\n"
     append text "vvdd vdd 0 $vdd\nvvss vss 0 0\n"
+    append text [held $varied $d_level]
     foreach {pin load} $loads {
         append text "cload_[string tolower $pin] [string tolower $pin] 0 [format %gp $load]\n"
     }
@@ -182,7 +234,7 @@ proc char::capture {name transition load_q load_qn new_value} {
 # The sense node that swung last rests near the threshold of its device on
 # PC in the gap, so the two histories start the measured edge from different
 # levels.
-proc char::trial {name mode data_slew transition new_value offset {history changed}} {
+proc char::trial {name mode data_slew transition new_value offset {history changed} {pin D}} {
     set vdd [vdd]
     set old [expr {!$new_value}]
     set period [period $transition]
@@ -224,9 +276,9 @@ proc char::trial {name mode data_slew transition new_value offset {history chang
         }
     }
 
-    set text [header "$name $mode $history"]
-    append text [circuit {Q 0.001 Q_N 0.001}]
-    append text "[pc_source $pc]vd d 0 [pwl $d]\n"
+    set text [header "$name $mode $history $pin"]
+    append text [circuit {Q 0.001 Q_N 0.001} $pin]
+    append text "[pc_source $pc][source_name $pin] [string tolower $pin] 0 [pwl $d]\n"
 
     # settling is taken at 95% so that the 90% limit on the later excursion
     # is not met by interpolation at the settling point itself
@@ -288,6 +340,9 @@ proc char::stored {result new_value} {
 namespace eval char {
     variable trial_count 0
 
+    # settled Tq of each pin, PC transition, value and history, ns
+    variable settled [dict create]
+
     # the history searched first, and the one then tried at its result. The
     # one that was mostly worse in the first tables goes first, so that the
     # second is mostly met at once.
@@ -304,26 +359,39 @@ proc char::trial_name {mode} {
 }
 
 # Setup passes when the right value is stored with Tq at most 10% above the
-# settled Tq of an early change in the same history.
-proc char::setup_check {data_slew transition new_value history} {
-    set period [period $transition]
-    set early [trial [trial_name setup] setup $data_slew $transition $new_value [expr {-0.25 * $period}] $history]
-    if {![stored $early $new_value] || [dict get $early tq] eq ""} {
-        return -code error "setup reference run ($history) at slew $data_slew, PC $transition stored nothing"
-    }
-    set limit [expr {1.1 * [dict get $early tq]}]
-    return [list apply {{data_slew transition new_value limit history offset} {
-        set result [char::trial [char::trial_name setup] setup $data_slew $transition $new_value $offset $history]
+# settled Tq in the same history: that of a change a quarter period before
+# the edge on the fastest data ramp, which has ended long before the edge
+# at every slew and PC of the tables. One run serves every slew.
+proc char::setup_check {data_slew transition new_value history {pin D}} {
+    set limit [expr {1.1 * [settled_tq $transition $new_value $history $pin]}]
+    return [list apply {{data_slew transition new_value limit history pin offset} {
+        set result [char::trial [char::trial_name setup] setup $data_slew $transition $new_value $offset $history $pin]
         set tq [dict get $result tq]
         expr {[char::stored $result $new_value] && $tq ne "" && $tq <= $limit}
-    }} $data_slew $transition $new_value $limit $history]
+    }} $data_slew $transition $new_value $limit $history $pin]
 }
 
-proc char::hold_check {data_slew transition new_value history} {
-    return [list apply {{data_slew transition new_value history offset} {
-        set result [char::trial [char::trial_name hold] hold $data_slew $transition $new_value $offset $history]
+proc char::settled_tq {transition new_value history pin} {
+    variable settled
+    variable data_slews
+    set key [list $pin $transition $new_value $history]
+    if {![dict exists $settled $key]} {
+        set slew [lindex $data_slews 0]
+        set offset [expr {-0.25 * [period $transition]}]
+        set early [trial [trial_name setup] setup $slew $transition $new_value $offset $history $pin]
+        if {![stored $early $new_value] || [dict get $early tq] eq ""} {
+            return -code error "setup reference run of $pin ($history) at PC $transition stored nothing"
+        }
+        dict set settled $key [dict get $early tq]
+    }
+    return [dict get $settled $key]
+}
+
+proc char::hold_check {data_slew transition new_value history {pin D}} {
+    return [list apply {{data_slew transition new_value history pin offset} {
+        set result [char::trial [char::trial_name hold] hold $data_slew $transition $new_value $offset $history $pin]
         char::stored $result $new_value
-    }} $data_slew $transition $new_value $history]
+    }} $data_slew $transition $new_value $history $pin]
 }
 
 # Search of one grid point from a seed in offset space: the first history
@@ -332,16 +400,16 @@ proc char::hold_check {data_slew transition new_value history} {
 # fails there, searched onwards from a bracket of two resolution steps,
 # since the histories differ by a few ps. step is the direction in which a
 # trial gets easier. Returns the first history's offset and the worse one.
-proc char::point_search {mode data_slew transition new_value seed step half_width second} {
+proc char::point_search {mode data_slew transition new_value seed step half_width second {pin D}} {
     variable histories
     set first [lindex [dict get $histories $mode] 0]
-    set check [${mode}_check $data_slew $transition $new_value $first]
+    set check [${mode}_check $data_slew $transition $new_value $first $pin]
     set result [bisect $check [expr {$seed + $half_width * $step}] [expr {$seed - $half_width * $step}] \
                     0.002 [expr {2 * $half_width}]]
     if {!$second} {
         return [list $result $result]
     }
-    return [list $result [second_search $mode $data_slew $transition $new_value $result $step]]
+    return [list $result [second_search $mode $data_slew $transition $new_value $result $step $pin]]
 }
 
 # The worse of the two histories at one point
@@ -368,12 +436,38 @@ namespace eval char {
 
     # Half widths of the first bracket, ns: the first point from a straight
     # line in the PC period, the next ones from a step of it, a far slew
-    # from half the slope of the near one, the others from their neighbours
-    variable half_widths {first 0.04 step 0.02 slew 0.03 near 0.006 inside 0.004}
+    # from half the slope of the near one, the others from their neighbours.
+    # An inner point's bracket is one resolution step wide, and a miss walks
+    # it outwards step by step.
+    variable half_widths {first 0.04 step 0.02 slew 0.03 near 0.003 inside 0.003}
 
-    # the second history changes a table only where it moves a corner
-    # point's figure by more than this, ns
-    variable history_limit 0.002
+    # A side input's table takes the shape of D's table of the same mode
+    # and value: its heads are seeded from the shape's, so only the anchor
+    # is searched wide. Row heads follow the PC term closely, column heads
+    # less so, because the input's own threshold sets the slew term.
+    variable shaped_waves {
+        {{0 0}}
+        {{0 1} {0 2} {0 3} {1 0} {2 0}}
+        {{1 1} {1 2} {1 3} {2 1} {2 2} {2 3}}
+    }
+    variable shaped_widths {row 0.002 column 0.006}
+
+}
+
+# Seed and half width, in offset space, of point {i j} of a table shaped
+# like another, whose first-history offsets are shape
+proc char::shaped_seed {i j found shape} {
+    variable half_widths
+    variable shaped_widths
+    if {$i == 0 && $j == 0} {
+        return [list [dict get $shape "0 0"] [dict get $half_widths first]]
+    }
+    if {$i == 0 || $j == 0} {
+        set offset [expr {[dict get $found "0 0"] + [dict get $shape "$i $j"] - [dict get $shape "0 0"]}]
+        return [list $offset [dict get $shaped_widths [expr {$i == 0 ? "row" : "column"}]]]
+    }
+    set offset [expr {[dict get $found "$i 0"] + [dict get $found "0 $j"] - [dict get $found "0 0"]}]
+    return [list $offset [dict get $half_widths inside]]
 }
 
 # Seed and half width, in offset space, of point {i j} from the first
@@ -431,77 +525,38 @@ proc char::extrapolate {xs ys x} {
     return $sum
 }
 
-# Corner points of a table, where both histories are searched
-proc char::corner_point {i j} {
-    variable data_slews
-    variable constraint_pc
-    expr {($i == 0 || $i == [llength $data_slews] - 1) && ($j == 0 || $j == [llength $constraint_pc] - 1)}
-}
-
-# 1 when the second history must be searched at every point: where it moves
-# a corner point's figure by more than history_limit. corners is a list of
-# {first worse} offsets.
-proc char::second_everywhere {corners} {
-    variable history_limit
-    foreach pair $corners {
-        if {[llength $pair] != 2 || ![number [lindex $pair 0]] || ![number [lindex $pair 1]]} {
-            return -code error "corner figures '$pair' are not two offsets"
-        }
-        lassign $pair first worse
-        if {abs($worse - $first) > $history_limit + 1e-9} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# Searches one setup or hold table in waves and returns a dict of slew to PC
-# transition to figure (ns, setup positive before the edge), and whether the
-# second history was searched at every point. Must run inside a task.
-proc char::constraint_table {mode new_value} {
+# Searches one setup or hold table of pin in waves, from the shape of
+# another table where one is given, and returns a dict of the table (slew
+# to PC transition to figure, ns, setup positive before the edge) and the
+# first history's offsets, which can shape another table. The second
+# history is tried at every point, because one that is worse only at inner
+# points (nterf_1 at ff, 300 MHz, setup of D falling) passes every corner.
+# Must run inside a task.
+proc char::constraint_table {mode new_value {pin D} {shape {}}} {
     variable waves
+    variable shaped_waves
     variable data_slews
     variable constraint_pc
     set step [expr {$mode eq "setup" ? -1 : 1}]
     set found [dict create]
     set worse [dict create]
 
-    foreach wave $waves {
+    foreach wave [expr {[dict size $shape] ? $shaped_waves : $waves}] {
         set scripts {}
         foreach point $wave {
             lassign $point i j
-            lassign [point_seed $mode $i $j $found] seed half_width
+            if {[dict size $shape]} {
+                lassign [shaped_seed $i $j $found $shape] seed half_width
+            } else {
+                lassign [point_seed $mode $i $j $found] seed half_width
+            }
             lappend scripts [list char::point_search $mode [lindex $data_slews $i] [lindex $constraint_pc $j] \
-                                 $new_value $seed $step $half_width [corner_point $i $j]]
+                                 $new_value $seed $step $half_width 1 $pin]
         }
         foreach point $wave pair [together $scripts] {
             lassign $pair first_offset worse_offset
             dict set found [join $point] $first_offset
             dict set worse [join $point] $worse_offset
-        }
-    }
-
-    # second history inside the table
-    set corners {}
-    dict for {key offset} $found {
-        if {[corner_point {*}$key]} {
-            lappend corners [list $offset [dict get $worse $key]]
-        }
-    }
-    set everywhere [second_everywhere $corners]
-    if {$everywhere} {
-        set keys {}
-        set scripts {}
-        dict for {key offset} $found {
-            if {![corner_point {*}$key]} {
-                lassign $key i j
-                lappend keys $key
-                lappend scripts [list char::second_search $mode [lindex $data_slews $i] [lindex $constraint_pc $j] \
-                                     $new_value $offset $step]
-            }
-        }
-        foreach key $keys offset [together $scripts] {
-            dict set worse $key $offset
         }
     }
 
@@ -511,14 +566,14 @@ proc char::constraint_table {mode new_value} {
         set value [expr {$mode eq "setup" ? -$offset : $offset}]
         dict set table [lindex $data_slews $i] [lindex $constraint_pc $j] $value
     }
-    return [list $table $everywhere]
+    return [dict create table $table found $found]
 }
 
 # The second history at a point whose first history gave offset
-proc char::second_search {mode data_slew transition new_value offset step} {
+proc char::second_search {mode data_slew transition new_value offset step {pin D}} {
     variable histories
     set other [lindex [dict get $histories $mode] 1]
-    set check [${mode}_check $data_slew $transition $new_value $other]
+    set check [${mode}_check $data_slew $transition $new_value $other $pin]
     if {[{*}$check $offset]} {
         return $offset
     }
@@ -542,18 +597,35 @@ proc char::hold_time {data_slew transition new_value seed} {
 # Larger of the charges that a rising and a falling ramp draw, over the swing
 # (pF), and the VDD energy of each ramp (pJ).
 proc char::pin_charge {name pin state} {
+    variable side_inputs
+    variable cell
     set vdd [vdd]
     set lower [string tolower $pin]
     set text [header "$name charge"]
-    append text [circuit {Q 0.001 Q_N 0.001}]
     set transition 0.886
 
-    # PC stays low while D ramps; PC ramps with D held at state
-    if {$pin eq "D"} {
+    # PC stays low while D ramps; PC ramps with D held at state. A side
+    # input ramps from the level that leaves D in control and back, with D
+    # held at state.
+    if {$pin eq "PC"} {
+        append text [circuit {Q 0.001 Q_N 0.001}]
+    } elseif {$pin eq "D"} {
+        append text [circuit {Q 0.001 Q_N 0.001}]
+    } elseif {$pin in [data_inputs]} {
+        append text [circuit {Q 0.001 Q_N 0.001} $pin $state]
+    } else {
+        return -code error "$cell has no input $pin"
+    }
+    if {$pin ne "PC"} {
+        set start [expr {$pin eq "D" ? $state : [dict get $side_inputs $cell $pin]}]
         set pc [list 0 0]
         lappend pc {*}[cycle_points 0.2 $transition]
-        set d [list 0 [level $state] 4.0 [level $state] 4.1 [level [expr {!$state}]] 7.0 [level [expr {!$state}]] 7.1 [level $state]]
+        set d [list 0 [level $start] 4.0 [level $start] 4.1 [level [expr {!$start}]] 7.0 [level [expr {!$start}]] 7.1 [level $start]]
         set windows {3.9 6.0 6.9 9.0}
+        if {$start} {
+            set windows {6.9 9.0 3.9 6.0}
+        }
+        set stop 9.0
     } else {
         set pc [list 0 0]
         lappend pc {*}[cycle_points 0.2 $transition]
@@ -562,15 +634,20 @@ proc char::pin_charge {name pin state} {
         lappend pc {*}[edge_points [expr {$end + 2.0}] $transition $vdd 0]
         set d [list 0 [level $state]]
         set windows [list 3.9 [expr {$end + 1.9}] [expr {$end + 1.9}] [expr {$end + 4.0 + [period $transition] / 2}]]
+        set stop [lindex $windows end]
     }
-    append text "[pc_source $pc]vd d 0 [pwl $d]\n"
+    if {$pin eq "PC"} {
+        append text "[pc_source $pc]vd d 0 [pwl $d]\n"
+    } else {
+        append text "[pc_source $pc][source_name $pin] $lower 0 [pwl $d]\n"
+    }
     lassign $windows rise_from rise_to fall_from fall_to
     set measures [list \
         "qrise integ i(v$lower) from=${rise_from}n to=${rise_to}n" \
         "qfall integ i(v$lower) from=${fall_from}n to=${fall_to}n" \
         "erise integ i(vvdd) from=${rise_from}n to=${rise_to}n" \
         "efall integ i(vvdd) from=${fall_from}n to=${fall_to}n"]
-    append text [control 0.01 $fall_to $measures]
+    append text [control 0.01 $stop $measures]
     set figures [run $name $text {qrise qfall erise efall}]
 
     # the mirrored PC of a falling-edge cell falls in the first window

@@ -10,6 +10,12 @@ proc char::numbers {values {format %.5f}} {
     return [join $text ", "]
 }
 
+# A constraint rounded up to the written resolution, so that rounding never
+# leaves a figure on the failing side of the search's passing bound
+proc char::rounded_up {value} {
+    return [expr {ceil($value * 1e5 - 1e-6) / 1e5 + 0.0}]
+}
+
 # values(rows, columns) from a command prefix called with row and column
 proc char::table {indent group template rows columns getter} {
     set pad [string repeat " " $indent]
@@ -161,6 +167,7 @@ proc char::liberty {corner library} {
 
 proc char::cell_text {cell figures vdd} {
     variable capture_edges
+    variable side_inputs
     variable pc_transitions
     variable loads
     variable data_slews
@@ -181,38 +188,47 @@ proc char::cell_text {cell figures vdd} {
 
     set text "  cell ($cell) {\n    area : [lef_area $cell];\n"
     append text "    cell_leakage_power : [format %.5g $mean_leakage];\n"
+    set side ""
+    foreach pin [lrange [data_inputs $cell] 1 end] {
+        append side [expr {[dict get $side_inputs $cell $pin] ? "" : "!"}]$pin&
+    }
     foreach {data stored value} $states {
-        set when [format "%sD&%sQ" [expr {$data ? "" : "!"}] [expr {$stored ? "" : "!"}]]
+        set when [format "%sD&%s%sQ" [expr {$data ? "" : "!"}] $side [expr {$stored ? "" : "!"}]]
         append text "    leakage_power () {\n      when : \"$holding&$when\";\n      value : [format %.5g $value];\n    }\n"
     }
     set edge [dict get $capture_edges $cell]
     set clock [expr {$edge eq "rising" ? "PC" : "!PC"}]
-    append text "    ff (IQ, IQN) {\n      clocked_on : \"$clock\";\n      next_state : \"D\";\n    }\n"
+    set inputs [data_inputs $cell]
+    append text "    ff (IQ, IQN) {\n      clocked_on : \"$clock\";\n      next_state : \"[join $inputs &]\";\n    }\n"
 
-    # D
-    set d_cap [larger [dict get $figures pin D 0 capacitance] [dict get $figures pin D 1 capacitance]]
-    append text "    pin (D) {\n      direction : input;\n      capacitance : [format %.6f $d_cap];\n"
-    foreach mode {setup hold} {
-        append text "      timing () {\n        related_pin : \"PC\";\n        timing_type : ${mode}_$edge;\n"
-
-        # rise_constraint is D rising at the constraint time: the new value
-        # 1 for setup, a return from 0 to 1 (stored value 0) for hold
-        set pairs [expr {$mode eq "setup" ? {rise_constraint 1 fall_constraint 0} : {rise_constraint 0 fall_constraint 1}}]
-        foreach {group new} $pairs {
-            append text [table 8 $group constraint_template $data_slews $constraint_pc \
-                [list apply {{figures mode new slew transition} {
-                    dict get $figures $mode $new $slew $transition
-                }} $figures $mode $new]]
-        }
-        append text "      }\n"
-    }
+    # data inputs; a side input's energy is that of its ramps with D at 0,
+    # where it fights nothing
     set leak_watts [expr {$mean_leakage}]
-    set d_rise [expr {([dict get $figures pin D 0 rise_energy] - $leak_watts * [dict get $figures pin D 0 rise_window] * 1e-9)}]
-    set d_fall [expr {([dict get $figures pin D 0 fall_energy] - $leak_watts * [dict get $figures pin D 0 fall_window] * 1e-9)}]
-    append text "      internal_power () {\n"
-    append text [scalar 8 rise_power $d_rise]
-    append text [scalar 8 fall_power $d_fall]
-    append text "      }\n    }\n"
+    foreach pin $inputs {
+        set cap [larger [dict get $figures pin $pin 0 capacitance] [dict get $figures pin $pin 1 capacitance]]
+        append text "    pin ($pin) {\n      direction : input;\n      capacitance : [format %.6f $cap];\n"
+        foreach mode {setup hold} {
+            append text "      timing () {\n        related_pin : \"PC\";\n        timing_type : ${mode}_$edge;\n"
+
+            # rise_constraint is the pin rising at the constraint time: the
+            # new value 1 for setup, a return from 0 to 1 (stored value 0)
+            # for hold
+            set pairs [expr {$mode eq "setup" ? {rise_constraint 1 fall_constraint 0} : {rise_constraint 0 fall_constraint 1}}]
+            foreach {group new} $pairs {
+                append text [table 8 $group constraint_template $data_slews $constraint_pc \
+                    [list apply {{figures pin mode new slew transition} {
+                        char::rounded_up [dict get $figures constraint $pin $mode $new $slew $transition]
+                    }} $figures $pin $mode $new]]
+            }
+            append text "      }\n"
+        }
+        set rise [expr {[dict get $figures pin $pin 0 rise_energy] - $leak_watts * [dict get $figures pin $pin 0 rise_window] * 1e-9}]
+        set fall [expr {[dict get $figures pin $pin 0 fall_energy] - $leak_watts * [dict get $figures pin $pin 0 fall_window] * 1e-9}]
+        append text "      internal_power () {\n"
+        append text [scalar 8 rise_power $rise]
+        append text [scalar 8 fall_power $fall]
+        append text "      }\n    }\n"
+    }
 
     # PC
     set pc_cap [larger [dict get $figures pin PC 0 capacitance] [dict get $figures pin PC 1 capacitance]]

@@ -100,11 +100,14 @@ proc constraint::figures {path corner cell} {
 # Trials
 # ------------------------------------------------------------------------------
 
-proc constraint::trial {key mode transition new_value offset history} {
+proc constraint::trial {key mode transition new_value offset history {slew ""}} {
     variable data_slew
     variable results
+    if {$slew eq ""} {
+        set slew $data_slew
+    }
     set name [string map {" " _} $key]
-    dict set results $key [char::trial $name $mode $data_slew $transition $new_value $offset $history]
+    dict set results $key [char::trial $name $mode $slew $transition $new_value $offset $history]
 }
 
 # Outcome of one trial as the characteriser's searches judge it. Setup also
@@ -158,10 +161,12 @@ proc constraint::simulate {figures} {
                     [offset $mode $figure] $history]
                 lappend tasks [list constraint::trial "$key short" $mode $transition $new_value \
                     [offset $mode [short_figure $figure]] $history]
+                # the settled Tq, as the characteriser takes it: a change a
+                # quarter period early on the fastest data ramp
                 if {$mode eq "setup"} {
                     set early [expr {-0.25 * [char::period $transition]}]
                     lappend tasks [list constraint::trial "$key reference" $mode $transition $new_value \
-                        $early $history]
+                        $early $history [lindex $char::data_slews 0]]
                 }
             }
         }

@@ -371,12 +371,14 @@ Setup and hold come from runs with a full sine, bisected to 2 ps, and each is
 the worse of two histories: D constant in the cycle before, and D changed in
 the cycle before. The sense node that swung last rests near the threshold of
 its cross-coupled device between edges, so the two start the edge from
-different levels. Both histories are searched at the four corner points of
-each table. The second is searched at the inner points only where it moves
-a corner point by more than 2 ps, so a history that is worse at inner points
-alone would not be seen (a listed miss of the project's tests). The tables are
-close to the sum of a data-ramp term and a PC term, and each inner point is
-searched from a narrow bracket about that sum. nterf_1 is characterised with the mirror image of each PC
+different levels. The first history is bisected at every point, and the
+second is tried at its result and searched onwards where it fails there.
+Setup counts Tq against the settled Tq of a change a quarter period before
+the edge on the fastest data ramp. The tables are close to the sum of a
+data-ramp term and a PC term, so each inner point is searched from a narrow
+bracket about that sum. Every constraint is written rounded up to 0.01 ps,
+so that rounding never moves a figure past the search's passing bound.
+nterf_1 is characterised with the mirror image of each PC
 waveform, so that its falling edge is the falling half of the same sine, and
 its Liberty states its arcs as falling_edge, setup_falling and hold_falling.
 

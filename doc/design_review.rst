@@ -77,13 +77,18 @@ The findings of the first review are listed in the table below.
      - Short decks, bisection seeded from the neighbouring grid point, one
        thread a run, a bound of 500 runs a cell and corner. Each setup and
        hold table is searched in waves, with the inner points seeded from
-       their row and column heads, and the second data history is searched
-       inside a table only where it moves a corner point by more than 2 ps.
+       their row and column heads, and one settled-Tq run serves every data
+       ramp of a PC transition. The second data history is tried once at
+       every point. A probe of the extracted netlists on 2026-12-21, with
+       that trial at every point, found the second history 1 ps worse at
+       nterf_1's own test point (slow corner, 200 ps ramp, 333 MHz, setup
+       of D rising) while no corner point of that table moved, so limiting
+       it to tables whose corner points move would have missed it.
      - char/engine.tcl fails a characterisation at the 501st run of a cell
        and corner, and char/char.tcl prints the run count and CPU time of
-       each cell and corner (tests/char.test covers the bound's engine, the
-       table search and the history rule). CI prints the wall and CPU time
-       of every step in its closing table.
+       each cell and corner (tests/char.test covers the engine and the table
+       search). CI prints the wall and CPU time of every step in its closing
+       table.
    * - R6
      - An energy cross-check that adds the rising-half and falling-half
        integrals cannot see a flipped current sign or a wrong window.

@@ -692,7 +692,7 @@ proc history_search {mode thresholds seed} {
     set ::history_calls 0
     set ::history_thresholds $thresholds
     rename char::${mode}_check saved_check
-    proc char::${mode}_check {data_slew transition new_value history} \
+    proc char::${mode}_check {data_slew transition new_value history {pin D}} \
         "list stand_in_check $mode \$history"
     try {
         set step [expr {$mode eq "setup" ? -1 : 1}]
@@ -745,7 +745,7 @@ test history-second-trials "trials spent on the second history" -body {
 } -result {1.020 1 1}
 
 # ------------------------------------------------------------------------------
-# Constraint tables and the history rule
+# Constraint tables
 # ------------------------------------------------------------------------------
 
 # Stand-in trial thresholds in offset space: the first history is a sum of a
@@ -762,34 +762,33 @@ proc table_threshold {mode i j history} {
 }
 
 proc table_trial {mode i j history offset} {
-    dict incr ::table_calls $history
-    if {![char::corner_point $i $j] && $history eq [lindex [dict get $char::histories $mode] 1]} {
-        incr ::inner_second_calls
-    }
+    incr ::table_calls
     set threshold [table_threshold $mode $i $j $history]
     expr {$mode eq "setup" ? $offset <= $threshold + 1e-12 : $offset >= $threshold - 1e-12}
 }
 
-# Runs constraint_table with stand-in checks; returns the table, whether the
-# second history ran everywhere, and a list of the points whose figure is
-# not within 2 ps of the worse threshold on its passing side
-proc table_case {mode plan} {
+# Runs constraint_table with stand-in checks, shaped like shape where one
+# is given; returns the points whose figure is not within 2 ps of the worse
+# threshold on its passing side
+proc table_case {mode plan {shape {}}} {
     set ::table_plan $plan
-    set ::table_calls [dict create]
-    set ::inner_second_calls 0
+    set ::table_shape $shape
+    set ::table_calls 0
     set ::table_result ""
     rename char::${mode}_check saved_check
-    proc char::${mode}_check {data_slew transition new_value history} "
+    proc char::${mode}_check {data_slew transition new_value history {pin D}} "
         list table_trial $mode \[lsearch -exact \$char::data_slews \$data_slew\] \[lsearch -exact \$char::constraint_pc \$transition\] \$history
     "
     try {
         fresh_pool 4
-        char::run_all [list [list apply {{mode} {set ::table_result [char::constraint_table $mode 1]}} $mode]]
+        char::run_all [list [list apply {{mode} {
+            set ::table_result [char::constraint_table $mode 1 D $::table_shape]
+        }} $mode]]
     } finally {
         rename char::${mode}_check {}
         rename saved_check char::${mode}_check
     }
-    lassign $::table_result table everywhere
+    set table [dict get $::table_result table]
     set wrong {}
     foreach slew $char::data_slews i {0 1 2} {
         foreach transition $char::constraint_pc j {0 1 2 3} {
@@ -806,7 +805,7 @@ proc table_case {mode plan} {
             }
         }
     }
-    list $everywhere $::inner_second_calls $wrong
+    return $wrong
 }
 
 # Tables shaped as the typical ones: hold grows with the PC period and falls
@@ -814,16 +813,20 @@ proc table_case {mode plan} {
 set hold_plan  {base -0.30 slope 0.45 row {0.0 -0.05 -0.15}}
 set setup_plan {base 0.02 slope 0.025 row {0.0 -0.05 -0.14}}
 
-foreach {name                 mode   shifts                                   everywhere  inner} {
-    hold-second-worse         hold   {0 0 0.010 0 3 0.010 2 0 0.010 2 3 0.010}  1  more
-    hold-first-worse          hold   {0 0 -0.010 0 3 -0.010 2 0 -0.010 2 3 -0.010}  0  none
-    hold-equal                hold   {}                                        0  none
-    hold-one-corner           hold   {2 3 0.010}                               1  more
-    hold-corner-at-limit      hold   {0 0 0.0015}                              0  none
-    hold-corner-past-limit    hold   {0 0 0.0045}                              1  more
-    setup-second-worse        setup  {0 0 -0.010 0 3 -0.010 2 0 -0.010 2 3 -0.010}  1  more
-    setup-first-worse         setup  {0 0 0.010 0 3 0.010 2 0 0.010 2 3 0.010}  0  none
-    setup-one-corner          setup  {0 0 -0.010}                              1  more
+# The second history is worse, better, equal, or worse at one point only,
+# a corner or an inner one, in both modes; every point must take the worse
+foreach {name                 mode   shifts} {
+    hold-second-worse         hold   {0 0 0.010 0 3 0.010 2 0 0.010 2 3 0.010 1 1 0.010 1 2 0.010}
+    hold-first-worse          hold   {0 0 -0.010 0 3 -0.010 2 0 -0.010 2 3 -0.010 1 1 -0.010}
+    hold-equal                hold   {}
+    hold-one-corner           hold   {2 3 0.010}
+    hold-inner-only           hold   {1 1 0.010}
+    hold-inner-far            hold   {1 2 0.080}
+    hold-one-step             hold   {0 0 0.0015}
+    setup-second-worse        setup  {0 0 -0.010 0 3 -0.010 2 0 -0.010 2 3 -0.010 1 2 -0.010}
+    setup-first-worse         setup  {0 0 0.010 0 3 0.010 2 0 0.010 2 3 0.010 1 1 0.010}
+    setup-one-corner          setup  {0 0 -0.010}
+    setup-inner-only          setup  {1 2 -0.010}
 } {
     set plan [set ${mode}_plan]
     set plan_shifts {}
@@ -831,45 +834,51 @@ foreach {name                 mode   shifts                                   ev
         lappend plan_shifts "$i $j" $shift
     }
     dict set plan shifts $plan_shifts
-    test table-$name "$mode table, second history shifted by {$shifts}" -body {
-        lassign [table_case $mode $plan] run_everywhere calls wrong
-        list $run_everywhere [expr {$calls > 0 ? "more" : "none"}] $wrong
-    } -result [list $everywhere $inner {}]
+    test table-$name "$mode table, second history shifted by {$shifts}" \
+        -body [list table_case $mode $plan] -result {}
 }
-
-# A second history worse only inside the table is not seen, because the
-# rule searches it inside only where a corner point moves. Listed as a miss.
-test table-inner-only "hold table, second history worse at an inner point only" -body {
-    set plan $hold_plan
-    dict set plan shifts {{1 1} 0.010}
-    lindex [table_case hold $plan] 2
-} -result {}
 
 # Seeds far from the thresholds still close: fast-corner shapes, where
 # setup rises with the period
 test table-far-seeds "setup table whose offsets fall with the period" -body {
     table_case setup {base 0.10 slope -0.015 row {0.0 -0.04 -0.10} shifts {}}
-} -result {0 0 {}}
+} -result {}
 
-foreach {name            corners                          result} {
-    none                 {}                               0
-    equal                {{0.5 0.5} {0.6 0.6}}            0
-    at-limit             {{0.5 0.502} {0.6 0.6}}          0
-    past-limit-second    {{0.5 0.6} {0.6 0.6}}            1
-    past-limit-first     {{0.5 0.5} {0.6 0.597}}          1
-    both-signs           {{-0.1 -0.103} {0.6 0.6}}        1
-} {
-    test history-rule-$name "second history everywhere, corners $corners" \
-        -body [list char::second_everywhere $corners] -result $result
+# The second history costs one trial a point where it is no worse
+test table-second-trials "trials of a table whose histories agree" -body {
+    set plan $hold_plan
+    dict set plan shifts {}
+    table_case hold $plan
+    set equal $::table_calls
+    dict set plan shifts {{0 0} -0.010 {1 1} -0.010}
+    table_case hold $plan
+    expr {$::table_calls == $equal}
+} -result 1
+
+# First-history offsets of a stand-in plan, as a shape for another table
+proc plan_shape {mode plan} {
+    set ::table_plan $plan
+    set shape [dict create]
+    foreach i {0 1 2} {
+        foreach j {0 1 2 3} {
+            dict set shape "$i $j" [table_threshold $mode $i $j [lindex [dict get $char::histories $mode] 0]]
+        }
+    }
+    return $shape
 }
 
-foreach {name            corners} {
-    one-figure           {{0.5}}
-    garbled              {{0.5 x}}
-    empty-pair           {{}}
+# A table shaped like another whose anchor lies 60 ps away and whose slew
+# term differs by up to 20 ps still closes at every point, in both modes
+foreach {name          mode   shape_plan                                         plan} {
+    hold-shaped        hold   {base -0.24 slope 0.45 row {0.0 -0.06 -0.17}}      {base -0.30 slope 0.45 row {0.0 -0.05 -0.15}}
+    hold-shaped-pc     hold   {base -0.30 slope 0.44 row {0.0 -0.05 -0.15}}      {base -0.30 slope 0.45 row {0.0 -0.05 -0.15}}
+    setup-shaped       setup  {base 0.08 slope 0.025 row {0.0 -0.03 -0.12}}      {base 0.02 slope 0.025 row {0.0 -0.05 -0.14}}
 } {
-    test history-rule-$name "corner figures $corners are refused" \
-        -body [list char::second_everywhere $corners] -returnCodes error -match glob -result {corner figures *}
+    test table-$name "$mode table shaped like another" -body {
+        set shape [plan_shape $mode $shape_plan]
+        dict set plan shifts {}
+        table_case $mode $plan $shape
+    } -result {}
 }
 
 test extrapolate-line "line through two points" -body {

@@ -111,9 +111,9 @@ foreach {cell     pin  capacitance} {
     }
 }
 
-test pin-charge-other-pin "a pin without a source of its own is refused" -body {
+test pin-charge-other-pin "a pin the cell does not have is refused" -body {
     charge_runs pterf_1 CLK
-} -returnCodes error -result "deck CLK_0: qrise printed no figure"
+} -returnCodes error -result "deck task: pterf_1 has no input CLK"
 
 test pin-charge-no-netlist "a missing netlist is refused" -body {
     set saved $stand_in

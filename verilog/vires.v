@@ -21,7 +21,7 @@ module pterf_1 (D, PC, Q, Q_N);
     specify
         (posedge PC => (Q +: D)) = (0.592, 0.386);
         (posedge PC => (Q_N -: D)) = (0.597, 0.380);
-        $setuphold(posedge PC, D, 0.002, 1.001);
+        $setuphold(posedge PC, D, 0.002, 1.002);
     endspecify
 endmodule
 
@@ -41,6 +41,6 @@ module nterf_1 (D, PC, Q, Q_N);
     specify
         (negedge PC => (Q +: D)) = (0.412, 0.535);
         (negedge PC => (Q_N -: D)) = (0.379, 0.564);
-        $setuphold(negedge PC, D, 0.031, 1.091);
+        $setuphold(negedge PC, D, 0.028, 1.091);
     endspecify
 endmodule

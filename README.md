@@ -15,7 +15,7 @@ listed in signoff/pending together with every check that is still open.
 |--------------|-------|--------------------------------------------|---------|
 | pterf_1      | row   | D flip-flop, captures on rising PC         | built   |
 | nterf_1      | row   | D flip-flop, captures on falling PC        | built   |
-| pterfr_1     | row   | pterf_1 with synchronous reset RESET_B     | planned |
+| pterfr_1     | row   | pterf_1 with synchronous reset RESET_B     | drawn   |
 | pterf_2      | row   | pterf_1 with buffered outputs              | planned |
 | pterf_and2_1 | row   | flip-flop on a dual-rail AND               | planned |
 | pc_clamp     | block | ESD clamp of the PC pad                    | planned |
