@@ -238,6 +238,17 @@ foreach corner $corners {
     lappend clock_rows [list $corner [format %.3f [expr {$clock_pin * 1000}]] [format %.2f $kit_vdd] \
         [format %.2f [expr {$clock_pin * 1000 * $kit_vdd * $kit_vdd}]]]
 }
+# reset bench of pterfr_1
+set reset_rows {}
+foreach corner $corners {
+    set figures [bench_figures reset_pterfr_1 $corner]
+    lappend reset_rows [list $corner [bench_figure $figures reset_errors] [bench_figure $figures held_peak_v] \
+        [bench_figure $figures db_level_v] [bench_figure $figures db_level_pct] [bench_figure $figures fight_ua] \
+        [bench_figure $figures fight_agreement_pct]]
+}
+set reset [table_lines {Corner "Wrong edges" "Held node peak (V)" "D_b (V)" "D_b (% VDD)" "Fight current (uA)" \
+                        "Against NMOS alone (%)"} $reset_rows]
+
 set report [file join build signoff vires report.json]
 if {![file readable $report]} {
     return -code error "no signoff report $report (run make check first)"
@@ -281,7 +292,7 @@ if {[dict get $study changes] ne ""} {
 # ------------------------------------------------------------------------------
 
 set text [string map [list @TIMING@ $timing @AREA@ [dict get $areas pterf_1] @NAREA@ [dict get $areas nterf_1] \
-                          @ENERGY@ $energy @CLOCK@ $clock @RATIOS@ $ratios @CHAINS@ $chains @RUN@ $run_time \
+                          @ENERGY@ $energy @RESET@ $reset @CLOCK@ $clock @RATIOS@ $ratios @CHAINS@ $chains @RUN@ $run_time \
                           @SIZING@ [dict get $sizing pterf_1 table] @SIZING_RUN@ [dict get $sizing pterf_1 run] \
                           @SIZING_FOLDER@ [dict get $sizing pterf_1 folder] @PAIR@ [dict get $sizing pterf_1 pair] \
                           @PULLDOWN@ [dict get $sizing pterf_1 sense] \
@@ -343,7 +354,34 @@ and pins as pterf_1. D may change only while PC is high. A pterf_1 stage
 feeding nterf_1, or the reverse, therefore changes its output in the half
 of PC in which the next stage may see new data.
 
-3. Timing
+3. pterfr_1
+===========
+
+pterfr_1 is pterf_1 with a synchronous reset. One PMOS (0.80 um) from VDD to
+D_b, gated by RESET_B, holds D_b high and D_p low while RESET_B is low, so
+the next rising PC edge stores 0 whatever D is (next state D & RESET_B). Q
+and Q_N therefore always agree, and the cell has no recovery or removal arc.
+The first inverter's NMOS is 0.15 um wide, so that the reset PMOS lifts D_b
+against it while D is high. RESET_B, like D, may change only while PC is
+low. The cell is 14 sites wide with the row, rails and PC track of pterf_1,
+and RESET_B is a Metal1 pin with a Via1 place below the PC strap band.
+
+pterfr_1 is drawn and passes signoff's drawn checks, but it is not
+characterised yet and has no Liberty or Verilog model. Its eight setup and
+hold tables do not fit the bound of 500 ngspice runs a flip-flop and corner
+(case C1 of the design review record).
+
+The reset bench (bench/reset_flop.tcl) runs on the extracted netlist at 333
+and 500 MHz with D held at 1. RESET_B is asserted while PC is low for two
+edges and then released. Each edge must store the expected bit, the held
+sense node X must stay below 0.25 V while the reset edge captures, and the
+fight current from VDD while the reset is held is checked against the first
+inverter's NMOS simulated alone at the measured D_b level (within 2%). The
+table below gives the figures of the signoff run of @RUN@.
+
+@RESET@
+
+4. Timing
 =========
 
 Both cells are transparent in the half of PC that follows their edge, so
@@ -382,7 +420,7 @@ nterf_1 is characterised with the mirror image of each PC
 waveform, so that its falling edge is the falling half of the same sine, and
 its Liberty states its arcs as falling_edge, setup_falling and hold_falling.
 
-4. Sign-off coverage
+5. Sign-off coverage
 ====================
 
 signoff re-simulates the delay and slew tables at one grid point and at sharp
@@ -403,7 +441,7 @@ at least one. No other point of the setup and hold tables is re-simulated.
 Energy drawn from PC is not part of the Liberty files. The energy bench
 reports it, and signoff judges its figures against the specification's rows.
 
-5. Energy
+6. Energy
 =========
 
 Energy per cycle is measured at 333 MHz on the extracted netlists, over 16
@@ -480,7 +518,7 @@ below.
 
 @CHAINS@
 
-5.1 Cost per stored bit
+6.1 Cost per stored bit
 -----------------------
 
 Each slice of a pterf_1 chain needs a hold element, because pterf_1's D may
@@ -525,7 +563,7 @@ matched the energy bench's own deck within @BENCH_DIFFER@% idle and active
 (limit 1%). The LEF area of each slice matched the sum of its cells'
 Liberty areas within @AREA_DIFFER@% (limit 1%).
 
-6. Sizing
+7. Sizing
 =========
 
 The cross-coupled pair and the sense devices of each cell were chosen by the
@@ -548,6 +586,12 @@ corner:
 Among the sizes kept, the one with the least idle energy at the typical
 corner is chosen. The tables below give the worst figure of each size over
 the corners, with the largest count of wrong captures at one corner (of 288).
+
+Both sweeps ran before the D-pin energy was taken out of a cell's energy.
+Their idle figures hold no D-pin term, because D is constant, and each late
+figure is the difference of two runs that both had the D-pin energy
+subtracted, so only the difference of that energy between the late and the
+legal change remains in it.
 
 The sweep of pterf_1 ran on @SIZING_RUN@ (@SIZING_FOLDER@), as committed in
 doc/sizing/pterf_1.txt.

@@ -431,3 +431,40 @@ that puts the 0.05 um end cap across the strap needs 1.38 um and 2.40 um. The
 own check uses the architecture's limits. Every pin of pterf_1 also has a
 place within the tighter limits (D at y = 2.665 um, Q at 0.645 um and Q_N at
 1.135 um, as printed by the check on lef/pterf_1.lef).
+Every pin of pterfr_1 has a place within the tighter limits as well (D at
+y = 2.665 um, RESET_B at 0.645 um, Q at 0.645 um and Q_N at 1.135 um, as
+printed by the check on lef/pterfr_1.lef).
+
+8. Open case of the characterisation
+====================================
+
+The case below was found while characterising pterfr_1 and is not reviewed
+yet. It needs a decision on the plan, so pterfr_1 has no Liberty until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - pterfr_1 has two constrained inputs, D and RESET_B, so it has eight
+       setup and hold tables of 12 points, each point searched to 2 ps in
+       both data histories. A search of its schematic at tt took 794 runs
+       for these tables alone, against the bound of 500 runs a flip-flop
+       and corner, where pterf_1 needs 381 to 446 runs in all. RESET_B's
+       tables follow D's along the PC index within 1 ps but not along the
+       data ramp, because the reset PMOS switches at its own threshold.
+       Even with a search of 2 runs a point where D's table predicts the
+       figure, the eight tables need about 550 runs and the cell about 620
+       (estimate from the measured costs of pterf_1's searches).
+     - high
+     - None yet. The bound stays, and pterfr_1's logic, liberty, arcs and
+       routed items stay pending. A change of the plan is needed, for
+       example a coarser grid for RESET_B or a bound counted per
+       constrained input, and it must be reviewed before it is taken.
+     - ``vires:liberty:pterfr_1/*`` and the rows beside it in
+       signoff/pending.
