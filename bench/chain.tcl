@@ -354,3 +354,34 @@ proc chain::instance {name cell ports nets} {
     }
     return "$line $cell"
 }
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+# The settings signoff gives a command bench, each one present and usable
+proc chain::environment {} {
+    set settings [dict create]
+    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            return -code error "$name is not set"
+        }
+        dict set settings $name $::env($name)
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable [dict get $settings $name]]} {
+            return -code error "$name names no readable file: [dict get $settings $name]"
+        }
+    }
+    if {![string is double -strict [dict get $settings SIGNOFF_VDD]]} {
+        return -code error "SIGNOFF_VDD is not a number"
+    }
+    return $settings
+}
+
+proc chain::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}

@@ -43,36 +43,10 @@ namespace eval reset {
 # Inputs
 # ------------------------------------------------------------------------------
 
-proc reset::environment {} {
-    set settings [dict create]
-    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            return -code error "$name is not set"
-        }
-        dict set settings $name $::env($name)
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file readable [dict get $settings $name]]} {
-            return -code error "$name names no readable file: [dict get $settings $name]"
-        }
-    }
-    if {![string is double -strict [dict get $settings SIGNOFF_VDD]]} {
-        return -code error "SIGNOFF_VDD is not a number"
-    }
-    return $settings
-}
-
-proc reset::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Model and parameters of the first inverter's NMOS in the schematic, which
 # pulls D_b down from D
 proc reset::input_nmos {path} {
-    set text [read_text $path]
+    set text [chain::read_text $path]
     regsub -all {\n\+} $text " " text
     if {![regexp -nocase -line {^XMN1[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*(.*)$} \
             $text -> drain gate source bulk model parameters]} {
@@ -139,7 +113,7 @@ proc reset::deck {settings period} {
     variable load
     set vdd [dict get $settings SIGNOFF_VDD]
     set netlist [file normalize [dict get $settings SIGNOFF_NETLIST]]
-    set ports [chain::ports [read_text $netlist] $cell]
+    set ports [chain::ports [chain::read_text $netlist] $cell]
     set nets [dict create D d RESET_B reset_b PC pc Q q Q_N q_n VDD vdd VSS vss]
 
     set text "* reset of $cell at [dict get $settings SIGNOFF_CORNER], PC period [format %g $period] ns\n"
@@ -436,7 +410,7 @@ proc reset::main {} {
     variable frequencies
     variable schematic
     variable results
-    set settings [environment]
+    set settings [chain::environment]
     set device [input_nmos $schematic]
     set vdd [dict get $settings SIGNOFF_VDD]
 

@@ -367,7 +367,7 @@ low. The cell is 14 sites wide with the row, rails and PC track of pterf_1,
 and RESET_B is a Metal1 pin with a Via1 place below the PC strap band.
 
 pterfr_1 is drawn and passes signoff's drawn checks, but it is not
-characterised yet and has no Liberty or Verilog model. Its eight setup and
+characterised yet, so it has no Liberty and its Verilog model no delays. Its eight setup and
 hold tables do not fit the bound of 500 ngspice runs a flip-flop and corner
 (case C1 of the design review record).
 

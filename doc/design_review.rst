@@ -60,8 +60,12 @@ The findings of the first review are listed in the table below.
      - high
      - One PMOS from VDD to D_b gated by RESET_B, a synchronous active-low
        reset with no recovery or removal arc.
-     - pterfr_1 is not built; its checks are pending
-       (``vires:lvs:pterfr_1`` and the rows beside it).
+     - The reset bench (bench/reset_flop.tcl, spec rows
+       ``pterfr_1_reset_errors``, ``pterfr_1_reset_held`` and
+       ``pterfr_1_fight_check``) runs the extracted pterfr_1 at three
+       corners and 333 and 500 MHz, and every edge around a reset stores the
+       right bit. signoff's logic and arcs on pterfr_1 wait for its Liberty
+       (case C1, ``vires:logic:pterfr_1/*``).
    * - R4
      - A PC ring rail 5.0 um wide on TopMetal1 at 120.0 to 125.0 um leaves
        1.0 um to the iovdd and iovss bands, against TM1.b of 1.64 um.
@@ -228,8 +232,11 @@ alternate. The findings are listed in the table below.
      - high
      - The reset is judged by storing 0 at the next edge with the held node
        below 0.25 V at every corner and at 500 MHz.
-     - pterfr_1 is not built; its checks are pending
-       (``vires:lvs:pterfr_1`` and the rows beside it).
+     - The reset bench (bench/reset_flop.tcl) asserts RESET_B while PC is
+       low with D held at 1, at three corners and at 333 and 500 MHz. The
+       next edge must store 0 with the held node X below 0.25 V
+       (``pterfr_1_reset_held``), and the edge after release must store 1
+       (``pterfr_1_reset_errors``).
    * - S6
      - Dropping the own constraint test wherever signoff's logic walk passes
        would leave the history-dependent hold unchecked.

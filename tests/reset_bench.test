@@ -36,7 +36,7 @@ proc write_file {path text} {
 
 # Maximum of a spec row in signoff/vires.toml
 proc row_max {row} {
-    set text [reset::read_text [file join $::repo signoff vires.toml]]
+    set text [chain::read_text [file join $::repo signoff vires.toml]]
     foreach block [lrange [split [string map {"\[\[" \x01} $text] \x01] 1 end] {
         if {[regexp -line "^name\\s*=\\s*\"$row\"\\s*\$" $block]
                 && [regexp -line {^max\s*=\s*(\S+)\s*$} $block -> limit]} {
@@ -466,8 +466,8 @@ test reset-bench-ideal "ideal cell at both frequencies" -body {
 
 test reset-bench-decks "decks of the reset and NMOS runs" -body {
     set folder [file join $scratch run_good]
-    set deck [reset::read_text [file join $folder reset_500mhz deck.sp]]
-    set nmos [reset::read_text [file join $folder nmos_500mhz deck.sp]]
+    set deck [chain::read_text [file join $folder reset_500mhz deck.sp]]
+    set nmos [chain::read_text [file join $folder nmos_500mhz deck.sp]]
     list [lsort [glob -tails -directory $folder *]] \
         [regexp -line {^xdut d reset_b pc q q_n vdd vss pterfr_1$} $deck] \
         [regexp -line {^vpc pc 0 sin\(0.6 0.6 500000000 0 0 -90\)$} $deck] \
