@@ -442,32 +442,31 @@ namespace eval char {
     variable half_widths {first 0.04 step 0.02 slew 0.03 near 0.003 inside 0.003}
 
     # A side input's table takes the shape of D's table of the same mode
-    # and value: its heads are seeded from the shape's, so only the anchor
-    # is searched wide. Row heads follow the PC term closely, column heads
-    # less so, because the input's own threshold sets the slew term.
+    # and value along each row, which follows the PC term within 1 ps. The
+    # slew term is the input's own, because the input's own threshold sets
+    # it, so the column heads are searched as in any table.
     variable shaped_waves {
         {{0 0}}
-        {{0 1} {0 2} {0 3} {1 0} {2 0}}
-        {{1 1} {1 2} {1 3} {2 1} {2 2} {2 3}}
+        {{1 0} {0 1} {0 2} {0 3}}
+        {{2 0} {1 1} {1 2} {1 3}}
+        {{2 1} {2 2} {2 3}}
     }
-    variable shaped_widths {row 0.002 column 0.006}
-
+    variable shaped_width 0.002
 }
 
 # Seed and half width, in offset space, of point {i j} of a table shaped
-# like another, whose first-history offsets are shape
-proc char::shaped_seed {i j found shape} {
+# like another along its rows, whose first-history offsets are shape
+proc char::shaped_seed {mode i j found shape} {
     variable half_widths
-    variable shaped_widths
+    variable shaped_width
     if {$i == 0 && $j == 0} {
         return [list [dict get $shape "0 0"] [dict get $half_widths first]]
     }
-    if {$i == 0 || $j == 0} {
-        set offset [expr {[dict get $found "0 0"] + [dict get $shape "$i $j"] - [dict get $shape "0 0"]}]
-        return [list $offset [dict get $shaped_widths [expr {$i == 0 ? "row" : "column"}]]]
+    if {$j == 0} {
+        return [point_seed $mode $i $j $found]
     }
-    set offset [expr {[dict get $found "$i 0"] + [dict get $found "0 $j"] - [dict get $found "0 0"]}]
-    return [list $offset [dict get $half_widths inside]]
+    set offset [expr {[dict get $found "$i 0"] + [dict get $shape "$i $j"] - [dict get $shape "$i 0"]}]
+    return [list $offset $shaped_width]
 }
 
 # Seed and half width, in offset space, of point {i j} from the first
@@ -529,9 +528,9 @@ proc char::extrapolate {xs ys x} {
 # another table where one is given, and returns a dict of the table (slew
 # to PC transition to figure, ns, setup positive before the edge) and the
 # first history's offsets, which can shape another table. The second
-# history is tried at every point, because one that is worse only at inner
-# points (nterf_1 at ff, 300 MHz, setup of D falling) passes every corner.
-# Must run inside a task.
+# history is tried at every point, because it can be worse at an inner
+# point alone (nterf_1 at ss, 200 ps ramp, 333 MHz, setup of D rising, by
+# 1 ps). Must run inside a task.
 proc char::constraint_table {mode new_value {pin D} {shape {}}} {
     variable waves
     variable shaped_waves
@@ -546,7 +545,7 @@ proc char::constraint_table {mode new_value {pin D} {shape {}}} {
         foreach point $wave {
             lassign $point i j
             if {[dict size $shape]} {
-                lassign [shaped_seed $i $j $found $shape] seed half_width
+                lassign [shaped_seed $mode $i $j $found $shape] seed half_width
             } else {
                 lassign [point_seed $mode $i $j $found] seed half_width
             }

@@ -460,14 +460,12 @@ yet. It needs a decision on the plan, so pterfr_1 has no Liberty until then.
    * - C1
      - pterfr_1 has two constrained inputs, D and RESET_B, so it has eight
        setup and hold tables of 12 points, each point searched to 2 ps in
-       both data histories. A search of its schematic at tt took 794 runs
-       for these tables alone, against the bound of 500 runs a flip-flop
-       and corner, where pterf_1 needs 381 to 446 runs in all. RESET_B's
-       tables follow D's along the PC index within 1 ps but not along the
-       data ramp, because the reset PMOS switches at its own threshold.
-       Even with a search of 2 runs a point where D's table predicts the
-       figure, the eight tables need about 550 runs and the cell about 620
-       (estimate from the measured costs of pterf_1's searches).
+       both data histories. A search of its schematic at tt took 707 runs
+       for these tables alone, 385 of them for RESET_B's four, against the
+       bound of 500 runs a flip-flop and corner, where pterf_1 needs 381 to
+       446 runs in all. RESET_B's tables follow D's along the PC index within
+       1 ps, and are seeded from them along each row, but not along the data
+       ramp, because the reset PMOS switches at its own threshold.
      - high
      - None yet. The bound stays, and pterfr_1's logic, liberty, arcs and
        routed items stay pending. A change of the plan is needed, for
