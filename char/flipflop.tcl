@@ -584,11 +584,6 @@ proc char::setup_time {data_slew transition new_value seed} {
     return [expr {-[worse_history setup $data_slew $transition $new_value [expr {-$seed}] -1]}]
 }
 
-# Hold time in ns after the edge's midpoint
-proc char::hold_time {data_slew transition new_value seed} {
-    return [worse_history hold $data_slew $transition $new_value $seed 1]
-}
-
 # ------------------------------------------------------------------------------
 # Pin capacitance, leakage and input energy
 # ------------------------------------------------------------------------------
