@@ -355,6 +355,21 @@ proc chain::instance {name cell ports nets} {
     return "$line $cell"
 }
 
+# An input that takes each bit of bits in turn, ramping at the start of
+# each PC period whose bit differs from the last, as PWL points in ns and V
+proc chain::bit_points {bits period vdd slew} {
+    set points [list 0 [expr {[lindex $bits 0] * $vdd}]]
+    for {set c 1} {$c < [llength $bits]} {incr c} {
+        set from [lindex $bits $c-1]
+        set to [lindex $bits $c]
+        if {$from != $to} {
+            lappend points {*}[char::ramp_points [expr {$c * $period}] $slew \
+                [expr {$from * $vdd}] [expr {$to * $vdd}]]
+        }
+    }
+    return $points
+}
+
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------

@@ -107,16 +107,7 @@ proc chain::deck {length settings bits period} {
     append text [pc_source $cell $vdd $period] \n
 
     # first data input, moved a quarter period before each capture edge
-    set points [list 0 [expr {[lindex $bits 0] * $vdd}]]
-    for {set c 1} {$c < [llength $bits]} {incr c} {
-        set from [lindex $bits $c-1]
-        set to [lindex $bits $c]
-        if {$from != $to} {
-            lappend points {*}[char::ramp_points [expr {$c * $period}] $data_slew \
-                [expr {$from * $vdd}] [expr {$to * $vdd}]]
-        }
-    }
-    append text "vd d1 0 [char::pwl $points]\n\n"
+    append text "vd d1 0 [char::pwl [bit_points $bits $period $vdd $data_slew]]\n\n"
 
     # slices
     for {set s 1} {$s <= $length} {incr s} {

@@ -69,16 +69,7 @@ proc reset::input_nmos {path} {
 # from the last one, as PWL points in ns
 proc reset::reset_points {stored period vdd} {
     variable slew
-    set points [list 0 [expr {[lindex $stored 0] * $vdd}]]
-    for {set edge 1} {$edge < [llength $stored]} {incr edge} {
-        set from [lindex $stored $edge-1]
-        set to [lindex $stored $edge]
-        if {$from != $to} {
-            lappend points {*}[char::ramp_points [expr {$edge * $period}] $slew \
-                [expr {$from * $vdd}] [expr {$to * $vdd}]]
-        }
-    }
-    return $points
+    return [chain::bit_points $stored $period $vdd $slew]
 }
 
 # Troughs (as PC cycle counts) of the two current windows: the last one with
