@@ -65,8 +65,9 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/vires.toml
 
 libs: $(LIBS)
 
-build/lib/vires_%.lib: $(FLOPS:%=build/extracted/%.spice) $(CHAR) $(FLOPS:%=lef/%.lef)
-	tclsh char/char.tcl $* $@ $(FLOPS)
+# The committed Liberty seeds the setup and hold searches
+build/lib/vires_%.lib: $(FLOPS:%=build/extracted/%.spice) $(CHAR) $(FLOPS:%=lef/%.lef) $$(wildcard lib/vires_$$*.lib)
+	tclsh char/char.tcl -seeds lib/vires_$*.lib $* $@ $(FLOPS)
 
 # The models' delays come from the committed typical Liberty
 build/verilog/vires.v: lib/vires_typ_1p20V_25C.lib char/verilog.tcl char/libread.tcl $(foreach cell,$(FLOPS),cells/$(cell)/$(cell).v)

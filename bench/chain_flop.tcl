@@ -34,11 +34,15 @@ namespace eval chain {
 # ------------------------------------------------------------------------------
 
 proc chain::arguments {words} {
+    variable partners
     if {[llength $words] != 1} {
-        return -code error "usage: chain_flop.tcl CELL, where CELL is one of [join [dict keys $char::capture_edges] {, }]"
+        return -code error "usage: chain_flop.tcl CELL, where CELL is one of [join [dict keys $partners] {, }]"
     }
     set cell [lindex $words 0]
     flop $cell
+    if {![dict exists $partners $cell]} {
+        return -code error "no two-phase slice of $cell, only of [join [dict keys $partners] {, }]"
+    }
     return $cell
 }
 

@@ -132,6 +132,10 @@ proc bench::deck {name cell pattern pc_source {setting 0} {circuit ""}} {
             pterf_1 - nterf_1 {
                 append text "xdut d pc q q_n vddc vss $cell\n"
             }
+            pterfr_1 {
+                # RESET_B held high
+                append text "xdut d vddc pc q q_n vddc vss pterfr_1\n"
+            }
             sg13g2_dfrbp_1 {
                 append text "xdut q q_n pc d vddc vddc vss sg13g2_dfrbp_1\n"
             }

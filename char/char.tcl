@@ -7,12 +7,19 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here engine.tcl]
 source [file join $here flipflop.tcl]
 source [file join $here liberty.tcl]
+source [file join $here libread.tcl]
 
 proc usage {} {
-    puts stderr "usage: char.tcl CORNER OUTPUT.lib CELL ..."
+    puts stderr "usage: char.tcl ?-seeds COMMITTED.lib? CORNER OUTPUT.lib CELL ..."
     exit 2
 }
 
+# A committed Liberty seeds the setup and hold searches where it holds the
+# cell; a missing one leaves every search to its neighbours.
+set seeds ""
+if {[lindex $argv 0] eq "-seeds"} {
+    set argv [lassign $argv - seeds]
+}
 if {[llength $argv] < 3} {
     usage
 }
@@ -28,6 +35,15 @@ if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT)
 }
 
 set char::corner $corner
+set committed ""
+if {$seeds ne "" && ![file exists $seeds]} {
+    puts "char: no $seeds, so every search starts from its neighbours"
+} elseif {$seeds ne ""} {
+    if {[catch {libread::read_corner $seeds $corner} committed]} {
+        puts stderr "char: $seeds: $committed"
+        exit 1
+    }
+}
 set char::workers [exec nproc]
 if {[info exists env(VIRES_WORKERS)]} {
     set char::workers $env(VIRES_WORKERS)
@@ -40,6 +56,12 @@ if {[info exists env(VIRES_WORKERS)]} {
 proc characterise {cell} {
     set char::netlist build/extracted/$cell.spice
     char::cell $cell
+    set char::prior {}
+    set char::kin {}
+    if {$::committed ne ""} {
+        lassign [char::prior_tables $::committed $cell] source tables
+        set [expr {$source eq $cell ? "char::prior" : "char::kin"}] $tables
+    }
     set char::rundir [file join build char $char::corner $cell]
     file delete -force $char::rundir
     file mkdir $char::rundir

@@ -416,37 +416,64 @@ proc char::run_all {scripts} {
 # Searches
 # ------------------------------------------------------------------------------
 
-# Bisection on a pass or fail trial to a resolution in ns. pass_at and fail_at
-# start the bracket; each is moved outwards by widen until the trial agrees.
-# Returns the passing bound.
-proc char::bisect {trial pass_at fail_at resolution {widen 0.1} {steps 40}} {
+# Galloping search on a pass or fail trial, in whole resolution steps from
+# seed. direction (+1 or -1) is the way in which the trial gets easier. The
+# first move is first steps and each further move doubles, until the trial
+# changes; the last interval is then halved down to one step. known, where
+# given, is the trial's outcome at the seed. Returns the passing offset, one
+# step from a failing one.
+proc char::gallop {trial seed direction resolution first {known ""} {steps 40}} {
+    if {$direction != 1 && $direction != -1} {
+        return -code error "direction must be 1 or -1, not $direction"
+    }
+    if {![string is entier -strict $first] || $first < 1} {
+        return -code error "first move must be a whole number of steps, not $first"
+    }
+    set at [list apply {{seed direction resolution k} {
+        expr {$seed + $direction * $resolution * $k}
+    }} $seed $direction $resolution]
     set count 0
-    while {![{*}$trial $pass_at]} {
-        set step [expr {$pass_at - $fail_at}]
-        set fail_at $pass_at
-        set pass_at [expr {$pass_at + ($step >= 0 ? 1 : -1) * max(abs($step), $widen)}]
-        if {[incr count] > $steps} {
-            return -code error "no passing point found"
+    if {$known eq ""} {
+        set passed [{*}$trial $seed]
+        incr count
+    } else {
+        set passed $known
+    }
+
+    # move until the outcome changes
+    set move $first
+    if {$passed} {
+        set pass 0
+        while {[{*}$trial [{*}$at [set fail [expr {$pass - $move}]]]]} {
+            set pass $fail
+            set move [expr {2 * $move}]
+            if {[incr count] > $steps} {
+                return -code error "no failing point found"
+            }
+        }
+    } else {
+        set fail 0
+        while {![{*}$trial [{*}$at [set pass [expr {$fail + $move}]]]]} {
+            set fail $pass
+            set move [expr {2 * $move}]
+            if {[incr count] > $steps} {
+                return -code error "no passing point found"
+            }
         }
     }
-    while {[{*}$trial $fail_at]} {
-        set step [expr {$fail_at - $pass_at}]
-        set pass_at $fail_at
-        set fail_at [expr {$fail_at + ($step >= 0 ? 1 : -1) * max(abs($step), $widen)}]
-        if {[incr count] > $steps} {
-            return -code error "no failing point found"
-        }
-    }
-    while {abs($pass_at - $fail_at) > $resolution} {
-        set middle [expr {($pass_at + $fail_at) / 2.0}]
-        if {[{*}$trial $middle]} {
-            set pass_at $middle
+    incr count
+
+    # halve to one step
+    while {$pass - $fail > 1 || $fail - $pass > 1} {
+        set middle [expr {($pass + $fail) / 2}]
+        if {[{*}$trial [{*}$at $middle]]} {
+            set pass $middle
         } else {
-            set fail_at $middle
+            set fail $middle
         }
         if {[incr count] > $steps} {
-            return -code error "bisection did not close"
+            return -code error "search did not close"
         }
     }
-    return $pass_at
+    return [{*}$at $pass]
 }

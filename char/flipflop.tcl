@@ -13,12 +13,12 @@ namespace eval char {
     variable constraint_pc  {0.590 0.886 0.984 1.476}
 
     # PC edge on which each TERF cell captures
-    variable capture_edges {pterf_1 rising nterf_1 falling}
+    variable capture_edges {pterf_1 rising nterf_1 falling pterfr_1 rising}
 
     # Data inputs beside D of each cell that has them, and the level at
     # which each leaves the stored value to D. A trial of one of them holds
     # D at 1, so that it decides the stored value alone.
-    variable side_inputs {}
+    variable side_inputs {pterfr_1 {RESET_B 1}}
 
     # cell description, set by char::cell
     variable cell    ""
@@ -41,9 +41,11 @@ proc char::cell {name} {
         return -code error "$name is not a TERF cell of the characteriser"
     }
     variable settled
+    variable settling
     set cell $name
     set edge [dict get $capture_edges $name]
     set settled [dict create]
+    array unset settling
     if {![file readable $netlist]} {
         return -code error "no netlist $netlist"
     }
@@ -255,6 +257,13 @@ proc char::trial {name mode data_slew transition new_value offset {history chang
     set gaps [lmap cycle [lrange {0 1} 0 $lead-1] {expr {$start + $cycle * ($period + $gap) + $period + $gap / 2}}]
     set at [expr {$middle + $offset}]
     set first [expr {($mode eq "setup") == ($history eq "changed") ? $new_value : $old}]
+
+    # a search that runs away must not move the change out of the deck
+    set half [expr {$data_slew / 0.8 / 2}]
+    set earliest [expr {$history eq "changed" ? [lindex $gaps 0] + 0.02 / 0.8 / 2 : 0.0}]
+    if {$at - $half <= $earliest || $at + $half >= $stop - 0.05} {
+        return -code error "offset $offset ns puts the change of $pin outside its deck"
+    }
     set d [list 0 [level $first]]
     switch -- "$mode $history" {
         "setup changed" {
@@ -340,8 +349,10 @@ proc char::stored {result new_value} {
 namespace eval char {
     variable trial_count 0
 
-    # settled Tq of each pin, PC transition, value and history, ns
+    # settled Tq of each pin, PC transition, value and history, ns, and the
+    # tasks waiting for a reference run under way
     variable settled [dict create]
+    variable settling
 
     # the history searched first, and the one then tried at its result. The
     # one that was mostly worse in the first tables goes first, so that the
@@ -350,6 +361,9 @@ namespace eval char {
         setup {constant changed}
         hold  {changed constant}
     }
+
+    # resolution of every setup and hold search, ns
+    variable resolution 0.002
 }
 
 proc char::trial_name {mode} {
@@ -373,16 +387,32 @@ proc char::setup_check {data_slew transition new_value history {pin D}} {
 
 proc char::settled_tq {transition new_value history pin} {
     variable settled
+    variable settling
     variable data_slews
     set key [list $pin $transition $new_value $history]
+
+    # a task that asks while another runs the reference waits for it
+    while {[info exists settling($key)]} {
+        lappend settling($key) [info coroutine]
+        yield
+    }
     if {![dict exists $settled $key]} {
-        set slew [lindex $data_slews 0]
-        set offset [expr {-0.25 * [period $transition]}]
-        set early [trial [trial_name setup] setup $slew $transition $new_value $offset $history $pin]
-        if {![stored $early $new_value] || [dict get $early tq] eq ""} {
-            return -code error "setup reference run of $pin ($history) at PC $transition stored nothing"
+        set settling($key) {}
+        try {
+            set slew [lindex $data_slews 0]
+            set offset [expr {-0.25 * [period $transition]}]
+            set early [trial [trial_name setup] setup $slew $transition $new_value $offset $history $pin]
+            if {![stored $early $new_value] || [dict get $early tq] eq ""} {
+                return -code error "setup reference run of $pin ($history) at PC $transition stored nothing"
+            }
+            dict set settled $key [dict get $early tq]
+        } finally {
+            set waiters $settling($key)
+            unset settling($key)
+            foreach waiter $waiters {
+                after 0 [list $waiter]
+            }
         }
-        dict set settled $key [dict get $early tq]
     }
     return [dict get $settled $key]
 }
@@ -395,17 +425,18 @@ proc char::hold_check {data_slew transition new_value history {pin D}} {
 }
 
 # Search of one grid point from a seed in offset space: the first history
-# is bisected from a bracket of half_width either side of the seed, and,
-# when second is set, the second is tried at that result and, where it
-# fails there, searched onwards from a bracket of two resolution steps,
-# since the histories differ by a few ps. step is the direction in which a
-# trial gets easier. Returns the first history's offset and the worse one.
-proc char::point_search {mode data_slew transition new_value seed step half_width second {pin D}} {
+# gallops from the seed in moves of a quarter of the seed's expected error,
+# and, when second is set, the second is tried at that result and, where it
+# fails there, searched onwards step by step, since the histories differ by
+# a few ps. step is the direction in which a trial gets easier. Returns the
+# first history's offset and the worse one.
+proc char::point_search {mode data_slew transition new_value seed step error second {pin D}} {
     variable histories
+    variable resolution
     set first [lindex [dict get $histories $mode] 0]
     set check [${mode}_check $data_slew $transition $new_value $first $pin]
-    set result [bisect $check [expr {$seed + $half_width * $step}] [expr {$seed - $half_width * $step}] \
-                    0.002 [expr {2 * $half_width}]]
+    set move [expr {max(1, round($error / (4 * $resolution)))}]
+    set result [gallop $check $seed $step $resolution $move]
     if {!$second} {
         return [list $result $result]
     }
@@ -413,8 +444,8 @@ proc char::point_search {mode data_slew transition new_value seed step half_widt
 }
 
 # The worse of the two histories at one point
-proc char::worse_history {mode data_slew transition new_value seed step {half_width 0.04}} {
-    return [lindex [point_search $mode $data_slew $transition $new_value $seed $step $half_width 1] 1]
+proc char::worse_history {mode data_slew transition new_value seed step {error 0.04}} {
+    return [lindex [point_search $mode $data_slew $transition $new_value $seed $step $error 1] 1]
 }
 
 # ------------------------------------------------------------------------------
@@ -434,12 +465,11 @@ namespace eval char {
         {{1 3} {2 3}}
     }
 
-    # Half widths of the first bracket, ns: the first point from a straight
-    # line in the PC period, the next ones from a step of it, a far slew
-    # from half the slope of the near one, the others from their neighbours.
-    # An inner point's bracket is one resolution step wide, and a miss walks
-    # it outwards step by step.
-    variable half_widths {first 0.04 step 0.02 slew 0.03 near 0.003 inside 0.003}
+    # Expected error of each kind of seed, ns: the first point from a
+    # straight line in the PC period, the next ones from a step of it, a far
+    # slew from half the slope of the near one, the others from their
+    # neighbours. The first move of a search is a quarter of it.
+    variable seed_errors {first 0.04 step 0.02 slew 0.03 near 0.003 inside 0.003}
 
     # A side input's table takes the shape of D's table of the same mode
     # and value along each row, which follows the PC term within 1 ps. The
@@ -451,22 +481,38 @@ namespace eval char {
         {{2 0} {1 1} {1 2} {1 3}}
         {{2 1} {2 2} {2 3}}
     }
-    variable shaped_width 0.002
+    variable shaped_error 0.002
+
+    # A table that the committed Liberty already holds is searched from its
+    # committed figures, the first point alone and then the others moved as
+    # far as the first one moved, so that a shift of the whole table is paid
+    # once. A new cell takes
+    # the tables of a cell of the same core as a shape, column heads and
+    # all, for the pins that it has.
+    variable prior       {}
+    variable prior_error 0.002
+    variable kin         {}
+    variable kin_error   0.01
+    variable seed_cells  {pterfr_1 pterf_1}
 }
 
 # Seed and half width, in offset space, of point {i j} of a table shaped
 # like another along its rows, whose first-history offsets are shape
-proc char::shaped_seed {mode i j found shape} {
-    variable half_widths
-    variable shaped_width
+proc char::shaped_seed {mode i j found shape {heads 0}} {
+    variable seed_errors
+    variable shaped_error
+    variable kin_error
+    if {$heads && $j == 0} {
+        return [list [dict get $shape "$i 0"] $kin_error]
+    }
     if {$i == 0 && $j == 0} {
-        return [list [dict get $shape "0 0"] [dict get $half_widths first]]
+        return [list [dict get $shape "0 0"] [dict get $seed_errors first]]
     }
     if {$j == 0} {
         return [point_seed $mode $i $j $found]
     }
     set offset [expr {[dict get $found "$i 0"] + [dict get $shape "$i $j"] - [dict get $shape "$i 0"]}]
-    return [list $offset $shaped_width]
+    return [list $offset $shaped_error]
 }
 
 # Seed and half width, in offset space, of point {i j} from the first
@@ -474,27 +520,27 @@ proc char::shaped_seed {mode i j found shape} {
 proc char::point_seed {mode i j found} {
     variable data_slews
     variable constraint_pc
-    variable half_widths
+    variable seed_errors
     set slews $data_slews
     set pcs [lmap transition $constraint_pc {period $transition}]
     set fit [expr {$mode eq "setup" ? 0.03 : 0.45}]
     set drift -0.2
     if {$i == 0 && $j == 0} {
         set offset [expr {$mode eq "setup" ? 0.03 * [lindex $pcs 0] : 0.45 * [lindex $pcs 0] - 0.31}]
-        return [list $offset [dict get $half_widths first]]
+        return [list $offset [dict get $seed_errors first]]
     }
     if {$i == 0 && $j == 1} {
         set offset [expr {[dict get $found "0 0"] + $fit * ([lindex $pcs 1] - [lindex $pcs 0])}]
-        return [list $offset [dict get $half_widths step]]
+        return [list $offset [dict get $seed_errors step]]
     }
     if {$i == 1 && $j == 0} {
         set offset [expr {[dict get $found "0 0"] + $drift * ([lindex $slews 1] - [lindex $slews 0])}]
-        return [list $offset [dict get $half_widths step]]
+        return [list $offset [dict get $seed_errors step]]
     }
     if {$i == 2 && $j == 0} {
         set slope [expr {([dict get $found "1 0"] - [dict get $found "0 0"]) / ([lindex $slews 1] - [lindex $slews 0])}]
         set offset [expr {[dict get $found "1 0"] + 0.5 * $slope * ([lindex $slews 2] - [lindex $slews 1])}]
-        return [list $offset [dict get $half_widths slew]]
+        return [list $offset [dict get $seed_errors slew]]
     }
     if {$i == 0} {
         # along the first row, a line or a parabola through the points before
@@ -503,10 +549,10 @@ proc char::point_seed {mode i j found} {
         for {set k 0} {$k < $j} {incr k} {
             lappend ys [dict get $found "0 $k"]
         }
-        return [list [extrapolate $xs $ys [lindex $pcs $j]] [dict get $half_widths near]]
+        return [list [extrapolate $xs $ys [lindex $pcs $j]] [dict get $seed_errors near]]
     }
     set offset [expr {[dict get $found "$i 0"] + [dict get $found "0 $j"] - [dict get $found "0 0"]}]
-    return [list $offset [dict get $half_widths inside]]
+    return [list $offset [dict get $seed_errors inside]]
 }
 
 # Lagrange polynomial through every point, at x
@@ -524,33 +570,70 @@ proc char::extrapolate {xs ys x} {
     return $sum
 }
 
-# Searches one setup or hold table of pin in waves, from the shape of
-# another table where one is given, and returns a dict of the table (slew
-# to PC transition to figure, ns, setup positive before the edge) and the
-# first history's offsets, which can shape another table. The second
-# history is tried at every point, because it can be worse at an inner
-# point alone (nterf_1 at ss, 200 ps ramp, 333 MHz, setup of D rising, by
-# 1 ps). Must run inside a task.
+# Searches one setup or hold table of pin in waves, from its committed
+# figures where the Liberty holds them, else from the shape of another table
+# where one is given, and returns a dict of the table (slew to PC transition
+# to figure, ns, setup positive before the edge) and the first history's
+# offsets, which can shape another table. The second history is tried at
+# every point, because it can be worse at an inner point alone (nterf_1 at
+# ss, 200 ps ramp, 333 MHz, setup of D rising, by 1 ps). Must run inside a
+# task.
 proc char::constraint_table {mode new_value {pin D} {shape {}}} {
     variable waves
     variable shaped_waves
     variable data_slews
     variable constraint_pc
+    variable prior
+    variable prior_error
+    variable kin
     set step [expr {$mode eq "setup" ? -1 : 1}]
     set found [dict create]
     set worse [dict create]
 
-    foreach wave [expr {[dict size $shape] ? $shaped_waves : $waves}] {
+    set seeded [dict exists $prior $pin $mode $new_value]
+    set heads [expr {!$seeded && [dict exists $kin $pin $mode $new_value]}]
+    if {$heads} {
+        set shape [dict create]
+        foreach i {0 1 2} slew $data_slews {
+            foreach j {0 1 2 3} transition $constraint_pc {
+                set figure [dict get $kin $pin $mode $new_value $slew $transition]
+                dict set shape "$i $j" [expr {$mode eq "setup" ? -$figure : $figure}]
+            }
+        }
+    }
+    if {$seeded} {
+        set all {}
+        foreach i {0 1 2} {
+            foreach j {0 1 2 3} {
+                lappend all [list $i $j]
+            }
+        }
+        set plan [list [lrange $all 0 0] [lrange $all 1 end]]
+    } elseif {[dict size $shape]} {
+        set plan $shaped_waves
+    } else {
+        set plan $waves
+    }
+
+    foreach wave $plan {
         set scripts {}
         foreach point $wave {
             lassign $point i j
-            if {[dict size $shape]} {
-                lassign [shaped_seed $mode $i $j $found $shape] seed half_width
+            set slew [lindex $data_slews $i]
+            set transition [lindex $constraint_pc $j]
+            if {$seeded} {
+                set seed [prior_offset $mode $pin $new_value $slew $transition]
+                if {[dict exists $found "0 0"]} {
+                    set head [prior_offset $mode $pin $new_value [lindex $data_slews 0] [lindex $constraint_pc 0]]
+                    set seed [expr {$seed + [dict get $found "0 0"] - $head}]
+                }
+                set error $prior_error
+            } elseif {[dict size $shape]} {
+                lassign [shaped_seed $mode $i $j $found $shape $heads] seed error
             } else {
-                lassign [point_seed $mode $i $j $found] seed half_width
+                lassign [point_seed $mode $i $j $found] seed error
             }
-            lappend scripts [list char::point_search $mode [lindex $data_slews $i] [lindex $constraint_pc $j] \
-                                 $new_value $seed $step $half_width 1 $pin]
+            lappend scripts [list char::point_search $mode $slew $transition $new_value $seed $step $error 1 $pin]
         }
         foreach point $wave pair [together $scripts] {
             lassign $pair first_offset worse_offset
@@ -568,15 +651,80 @@ proc char::constraint_table {mode new_value {pin D} {shape {}}} {
     return [dict create table $table found $found]
 }
 
+# Offset of a committed figure
+proc char::prior_offset {mode pin new_value slew transition} {
+    variable prior
+    set figure [dict get $prior $pin $mode $new_value $slew $transition]
+    return [expr {$mode eq "setup" ? -$figure : $figure}]
+}
+
+# Committed setup and hold tables of cell, or of the cell that seeds it,
+# as the cell read and its tables, pin to mode to value to slew to PC
+# transition to figure. A Liberty that holds neither cell gives none; a
+# table on other indexes is not taken. Set char::cell first.
+proc char::prior_tables {library cell} {
+    variable seed_cells
+    variable data_slews
+    variable constraint_pc
+    variable edge
+    set source $cell
+    if {![llength [libread::children $library cell $cell]]} {
+        if {![dict exists $seed_cells $cell]} {
+            return [list "" {}]
+        }
+        set source [dict get $seed_cells $cell]
+        if {![llength [libread::children $library cell $source]]} {
+            return [list "" {}]
+        }
+    }
+    set source_group [libread::one $library cell $source]
+
+    set prior [dict create]
+    foreach pin [data_inputs] {
+        if {![llength [libread::children $source_group pin $pin]]} {
+            continue
+        }
+        foreach mode {setup hold} {
+            set timing [libread::timing $library $source $pin PC ${mode}_$edge]
+            set pairs [expr {$mode eq "setup" ? {rise_constraint 1 fall_constraint 0} : {rise_constraint 0 fall_constraint 1}}]
+            foreach {group new} $pairs {
+                lassign [libread::grid $timing $group] slews transitions values
+                if {![same_points $slews $data_slews] || ![same_points $transitions $constraint_pc]} {
+                    continue
+                }
+                foreach slew $data_slews row $values {
+                    foreach transition $constraint_pc figure $row {
+                        dict set prior $pin $mode $new $slew $transition $figure
+                    }
+                }
+            }
+        }
+    }
+    return [list $source $prior]
+}
+
+proc char::same_points {found wanted} {
+    if {[llength $found] != [llength $wanted]} {
+        return 0
+    }
+    foreach a $found b $wanted {
+        if {abs($a - $b) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # The second history at a point whose first history gave offset
 proc char::second_search {mode data_slew transition new_value offset step {pin D}} {
     variable histories
+    variable resolution
     set other [lindex [dict get $histories $mode] 1]
     set check [${mode}_check $data_slew $transition $new_value $other $pin]
     if {[{*}$check $offset]} {
         return $offset
     }
-    return [bisect $check [expr {$offset + 0.004 * $step}] $offset 0.002 0.02]
+    return [gallop $check $offset $step $resolution 1 0]
 }
 
 # Setup time in ns (D before the edge's midpoint is positive)

@@ -71,25 +71,27 @@ proc constraint::offset {mode figure} {
 # Liberty figures
 # ------------------------------------------------------------------------------
 
-# Table values keyed by mode, edge and frequency: at 333 MHz by exact
+# Table values keyed by pin, mode, edge and frequency: at 333 MHz by exact
 # lookup, at 300 MHz bilinearly. Every lookup runs before any
 # deck, so a bad Liberty stops the check without simulating.
-proc constraint::figures {path corner cell} {
+proc constraint::figures {path corner cell pins} {
     variable checks
     variable data_slew
     variable frequencies
     set library [libread::read_corner $path $corner]
     set capture [libread::capture_edge $library $cell]
     set figures [dict create]
-    foreach {mode edge table new_value} $checks {
-        set timing [libread::timing $library $cell D PC ${mode}_$capture]
-        foreach {frequency transition} $frequencies {
-            if {$frequency == 333} {
-                set value [libread::lookup $timing $table $data_slew $transition]
-            } else {
-                set value [libread::interpolate $timing $table $data_slew $transition]
+    foreach pin $pins {
+        foreach {mode edge table new_value} $checks {
+            set timing [libread::timing $library $cell $pin PC ${mode}_$capture]
+            foreach {frequency transition} $frequencies {
+                if {$frequency == 333} {
+                    set value [libread::lookup $timing $table $data_slew $transition]
+                } else {
+                    set value [libread::interpolate $timing $table $data_slew $transition]
+                }
+                dict set figures $pin $mode $edge $frequency $value
             }
-            dict set figures $mode $edge $frequency $value
         }
     }
     dict set figures capture $capture
@@ -100,51 +102,51 @@ proc constraint::figures {path corner cell} {
 # Trials
 # ------------------------------------------------------------------------------
 
-proc constraint::trial {key mode transition new_value offset history {slew ""}} {
+proc constraint::trial {key pin mode transition new_value offset history {slew ""}} {
     variable data_slew
     variable results
     if {$slew eq ""} {
         set slew $data_slew
     }
     set name [string map {" " _} $key]
-    dict set results $key [char::trial $name $mode $slew $transition $new_value $offset $history]
+    dict set results $key [char::trial $name $mode $slew $transition $new_value $offset $history $pin]
 }
 
 # Outcome of one trial as the characteriser's searches judge it. Setup also
 # needs Tq within the limit of the early change in the same history.
-proc constraint::stores {mode edge frequency history new_value which} {
+proc constraint::stores {pin mode edge frequency history new_value which} {
     variable results
     variable tq_limit
-    set result [dict get $results "$mode $edge $frequency $history $which"]
+    set result [dict get $results "$pin $mode $edge $frequency $history $which"]
     if {![char::stored $result $new_value]} {
         return 0
     }
     if {$mode eq "hold"} {
         return 1
     }
-    set reference [dict get $results "$mode $edge $frequency $history reference"]
+    set reference [dict get $results "$pin $mode $edge $frequency $history reference"]
     set tq [dict get $result tq]
     return [expr {$tq ne "" && $tq <= $tq_limit * [dict get $reference tq]}]
 }
 
 # The stated figure is the worse of the two histories, so both must store
 # at it, and at least one must be disturbed short of it.
-proc constraint::outcome {mode edge frequency new_value} {
+proc constraint::outcome {pin mode edge frequency new_value} {
     variable histories
     set stores 1
     set disturbed 0
     foreach history $histories {
-        if {![stores $mode $edge $frequency $history $new_value stated]} {
+        if {![stores $pin $mode $edge $frequency $history $new_value stated]} {
             set stores 0
         }
-        if {![stores $mode $edge $frequency $history $new_value short]} {
+        if {![stores $pin $mode $edge $frequency $history $new_value short]} {
             set disturbed 1
         }
     }
     return [list $stores $disturbed]
 }
 
-proc constraint::simulate {figures} {
+proc constraint::simulate {figures pins} {
     variable checks
     variable results
     variable frequencies
@@ -152,21 +154,23 @@ proc constraint::simulate {figures} {
     set results [dict create]
 
     set tasks {}
-    foreach {frequency transition} $frequencies {
-        foreach {mode edge table new_value} $checks {
-            set figure [dict get $figures $mode $edge $frequency]
-            foreach history $histories {
-                set key "$mode $edge $frequency $history"
-                lappend tasks [list constraint::trial "$key stated" $mode $transition $new_value \
-                    [offset $mode $figure] $history]
-                lappend tasks [list constraint::trial "$key short" $mode $transition $new_value \
-                    [offset $mode [short_figure $figure]] $history]
-                # the settled Tq, as the characteriser takes it: a change a
-                # quarter period early on the fastest data ramp
-                if {$mode eq "setup"} {
-                    set early [expr {-0.25 * [char::period $transition]}]
-                    lappend tasks [list constraint::trial "$key reference" $mode $transition $new_value \
-                        $early $history [lindex $char::data_slews 0]]
+    foreach pin $pins {
+        foreach {frequency transition} $frequencies {
+            foreach {mode edge table new_value} $checks {
+                set figure [dict get $figures $pin $mode $edge $frequency]
+                foreach history $histories {
+                    set key "$pin $mode $edge $frequency $history"
+                    lappend tasks [list constraint::trial "$key stated" $pin $mode $transition $new_value \
+                        [offset $mode $figure] $history]
+                    lappend tasks [list constraint::trial "$key short" $pin $mode $transition $new_value \
+                        [offset $mode [short_figure $figure]] $history]
+                    # the settled Tq, as the characteriser takes it: a change a
+                    # quarter period early on the fastest data ramp
+                    if {$mode eq "setup"} {
+                        set early [expr {-0.25 * [char::period $transition]}]
+                        lappend tasks [list constraint::trial "$key reference" $pin $mode $transition $new_value \
+                            $early $history [lindex $char::data_slews 0]]
+                    }
                 }
             }
         }
@@ -174,15 +178,17 @@ proc constraint::simulate {figures} {
     char::run_all $tasks
 
     # early change must store
-    foreach {frequency transition} $frequencies {
-        foreach {mode edge table new_value} $checks {
-            if {$mode ne "setup"} {
-                continue
-            }
-            foreach history $histories {
-                set reference [dict get $results "$mode $edge $frequency $history reference"]
-                if {![char::stored $reference $new_value] || [dict get $reference tq] eq ""} {
-                    return -code error "setup $edge reference run at $frequency MHz ($history) stored nothing"
+    foreach pin $pins {
+        foreach {frequency transition} $frequencies {
+            foreach {mode edge table new_value} $checks {
+                if {$mode ne "setup"} {
+                    continue
+                }
+                foreach history $histories {
+                    set reference [dict get $results "$pin $mode $edge $frequency $history reference"]
+                    if {![char::stored $reference $new_value] || [dict get $reference tq] eq ""} {
+                        return -code error "setup $edge reference run of $pin at $frequency MHz ($history) stored nothing"
+                    }
                 }
             }
         }
@@ -224,16 +230,17 @@ proc constraint::main {arguments} {
         set char::workers $::env(VIRES_WORKERS)
     }
 
-    # figures, netlist, decks
+    # netlist, figures, decks
     if {[catch {
-        set figures [figures $path $corner $cell]
         char::cell $cell
+        set pins [char::data_inputs]
+        set figures [figures $path $corner $cell $pins]
         if {[dict get $figures capture] ne $char::edge} {
             error "the Liberty clocks $cell on the [dict get $figures capture] edge, the characteriser on the $char::edge"
         }
         file delete -force $char::rundir
         file mkdir $char::rundir
-        simulate $figures
+        simulate $figures $pins
     } message]} {
         puts stderr "constraint_test: error: $corner $cell: $message"
         return 2
@@ -242,19 +249,21 @@ proc constraint::main {arguments} {
     # report
     set failed 0
     set count 0
-    foreach {frequency transition} $frequencies {
-        foreach {mode edge table new_value} $checks {
-            set figure [dict get $figures $mode $edge $frequency]
-            set short  [short_figure $figure]
-            lassign [outcome $mode $edge $frequency $new_value] stores disturbed
-            set verdict [decision $stores $disturbed]
-            incr count
-            if {$verdict ne "pass"} {
-                incr failed
+    foreach pin $pins {
+        foreach {frequency transition} $frequencies {
+            foreach {mode edge table new_value} $checks {
+                set figure [dict get $figures $pin $mode $edge $frequency]
+                set short  [short_figure $figure]
+                lassign [outcome $pin $mode $edge $frequency $new_value] stores disturbed
+                set verdict [decision $stores $disturbed]
+                incr count
+                if {$verdict ne "pass"} {
+                    incr failed
+                }
+                puts [format "%s %s %-7s %d MHz %-5s %-4s %8.4f ns  stores at %.4f: %-3s  disturbed at %.4f: %-3s  %s" \
+                    $cell $corner $pin $frequency $mode $edge $figure $figure [expr {$stores ? "yes" : "no"}] \
+                    $short [expr {$disturbed ? "yes" : "no"}] $verdict]
             }
-            puts [format "%s %s %d MHz %-5s %-4s %8.4f ns  stores at %.4f: %-3s  disturbed at %.4f: %-3s  %s" \
-                $cell $corner $frequency $mode $edge $figure $figure [expr {$stores ? "yes" : "no"}] \
-                $short [expr {$disturbed ? "yes" : "no"}] $verdict]
         }
     }
     puts "constraint_test: $count checks, $failed failed"

@@ -367,9 +367,11 @@ low. The cell is 14 sites wide with the row, rails and PC track of pterf_1,
 and RESET_B is a Metal1 pin with a Via1 place below the PC strap band.
 
 pterfr_1 is drawn and passes signoff's drawn checks, but it is not
-characterised yet, so it has no Liberty and its Verilog model no delays. Its eight setup and
-hold tables do not fit the bound of 500 ngspice runs a flip-flop and corner
-(case C1 of the design review record).
+characterised yet, so it has no Liberty and its Verilog model no delays. With
+eight setup and hold tables, its first characterisation takes 574 to 714
+ngspice runs against the bound of 500 a flip-flop and corner, although a run
+seeded from committed tables takes 385 to 388 (case C1 of the design review
+record).
 
 The reset bench (bench/reset_flop.tcl) runs on the extracted netlist at 333
 and 500 MHz with D held at 1. RESET_B is asserted while PC is low for two
@@ -405,16 +407,19 @@ sine at 333 MHz.
 The Liberty files were written by char/char.tcl on the netlists that
 ``signoff extract`` writes. Every ngspice run uses one thread. Delay and slew
 are measured on a half-sine PC edge after which PC stays at its new level.
-Setup and hold come from runs with a full sine, bisected to 2 ps, and each is
+Setup and hold come from runs with a full sine, searched to 2 ps, and each is
 the worse of two histories: D constant in the cycle before, and D changed in
 the cycle before. The sense node that swung last rests near the threshold of
 its cross-coupled device between edges, so the two start the edge from
-different levels. The first history is bisected at every point, and the
+different levels. The first history is searched at every point, and the
 second is tried at its result and searched onwards where it fails there.
 Setup counts Tq against the settled Tq of a change a quarter period before
-the edge on the fastest data ramp. The tables are close to the sum of a
-data-ramp term and a PC term, so each inner point is searched from a narrow
-bracket about that sum. Every constraint is written rounded up to 0.01 ps,
+the edge on the fastest data ramp. Each search starts from the committed
+figure of its point, moved as far as the table's first point moved, and
+widens in doubling steps until the outcome changes, so an unchanged cell
+costs two runs of the first history a point. A table with no committed
+figures is searched in waves, each inner point from the sum of its row and
+column terms. Every constraint is written rounded up to 0.01 ps,
 so that rounding never moves a figure past the search's passing bound.
 nterf_1 is characterised with the mirror image of each PC
 waveform, so that its falling edge is the falling half of the same sine, and

@@ -10,7 +10,8 @@ work. Each was shown with a concrete failing case. A second reading of the
 plan and the locked specification added two cases (P1 and P2), and the
 review of the hold remedy added S1 to S6. Before any die work, the review of
 the Release 2 die added D1 to D6, and the review of the changed generator
-plan added G1 to G5. This record keeps every finding, its fix and the test or
+plan added G1 to G5. The review of the characterisation cost added C1 to
+C5. This record keeps every finding, its fix and the test or
 run that covers it. A finding whose part is not built yet is held by the
 named row of signoff/pending until that part and its test exist. No part of
 the die is built yet.
@@ -78,12 +79,13 @@ The findings of the first review are listed in the table below.
      - Characterisation cannot close in CI at 3,000 runs of 2 to 5 s, and
        ngspice uses two threads unless told otherwise.
      - high
-     - Short decks, bisection seeded from the neighbouring grid point, one
-       thread a run, a bound of 500 runs a cell and corner. Each setup and
-       hold table is searched in waves, with the inner points seeded from
-       their row and column heads, and one settled-Tq run serves every data
-       ramp of a PC transition. The second data history is tried once at
-       every point. A probe of the extracted netlists on 2026-12-21, with
+     - Short decks, one thread a run, a bound of 500 runs a cell and
+       corner. Each setup and hold point gallops from its seed to 2 ps. A
+       table that the committed Liberty holds is seeded from its committed
+       figures (section 8); a new table is searched in waves, with the inner
+       points seeded from their row and column heads. One settled-Tq run
+       serves every data ramp of a PC transition. The second data history is
+       tried once at every point. A probe of the extracted netlists on 2026-12-21, with
        that trial at every point, found the second history 1 ps worse at
        nterf_1's own test point (slow corner, 200 ps ramp, 333 MHz, setup
        of D rising) while no corner point of that table moved, so limiting
@@ -442,11 +444,30 @@ Every pin of pterfr_1 has a place within the tighter limits as well (D at
 y = 2.665 um, RESET_B at 0.645 um, Q at 0.645 um and Q_N at 1.135 um, as
 printed by the check on lef/pterfr_1.lef).
 
-8. Open case of the characterisation
-====================================
+8. Review of the characterisation cost
+======================================
 
-The case below was found while characterising pterfr_1 and is not reviewed
-yet. It needs a decision on the plan, so pterfr_1 has no Liberty until then.
+pterfr_1 did not fit the bound of 500 runs a flip-flop and corner (C1), so
+the searches were changed. Every point now gallops from its seed to 2 ps,
+and a table that the committed Liberty already holds is seeded from its
+committed figures. The change and the options for C1 were given, with the
+characteriser's code and the run counts below, to one reviewer who had no
+part in them. The reviewer worked by reading and by runs of a copy of the
+characteriser at tt, and reported C2 to C5, which are fixed. The reviewer
+found the galloping search sound in 336 stand-in cases (both directions, a
+seed on the boundary, up to 5000 steps away) and found that a seeded run
+moves a committed figure that is too optimistic by at least one step, so a
+stale table cannot pass unchanged.
+
+With the fixes, pterf_1 and nterf_1 take 223 runs each at every corner
+(before 381 to 446) and about 62 CPU s (before 148 to 196), and every figure
+of the three Liberty files comes out as committed. The first characterisation
+of pterfr_1, with D shaped on pterf_1's committed tables, takes 634, 574 and
+714 runs at tt, ff and ss. A run seeded from those tables takes 385 to 388
+and returns all 96 setup and hold figures unchanged. These counts come from
+runs of 2026-12-21 on the extracted netlists, the first ones with the bound
+lifted in a scratch copy of the characteriser, and their tables are not
+committed.
 
 .. list-table::
    :header-rows: 1
@@ -459,17 +480,50 @@ yet. It needs a decision on the plan, so pterfr_1 has no Liberty until then.
      - Covered by
    * - C1
      - pterfr_1 has two constrained inputs, D and RESET_B, so it has eight
-       setup and hold tables of 12 points, each point searched to 2 ps in
-       both data histories. A search of its schematic at tt took 707 runs
-       for these tables alone, 385 of them for RESET_B's four, against the
-       bound of 500 runs a flip-flop and corner, where pterf_1 needs 381 to
-       446 runs in all. RESET_B's tables follow D's along the PC index within
-       1 ps, and are seeded from them along each row, but not along the data
-       ramp, because the reset PMOS switches at its own threshold.
+       setup and hold tables of 12 points, each searched to 2 ps in both
+       data histories. Its first characterisation needs 574 to 714 runs
+       against the bound of 500. Even with perfect seeds a run needs 385 (97
+       runs outside the tables and three a point), and RESET_B's hold table
+       for RESET_B falling does not follow D's shape. A coarser grid for
+       RESET_B was measured unsafe: without the 300 MHz column its hold for
+       RESET_B falling is 38 to 39 ps optimistic, and without the 0.2 ns
+       row D's setup is 21 ps optimistic. A bound counted per constrained
+       input for a cell's first characterisation would fit, but it eases the
+       bound.
      - high
-     - None yet. The bound stays, and pterfr_1's logic, liberty, arcs and
-       routed items stay pending. A change of the plan is needed, for
-       example a coarser grid for RESET_B or a bound counted per
-       constrained input, and it must be reviewed before it is taken.
+     - None taken. The bound stays at 500 for every run, so pterfr_1 has no
+       Liberty, and its logic, liberty, arcs and routed items stay pending.
+       Raising the bound for a first characterisation is a change of the
+       plan's budget for its owner to decide.
      - ``vires:liberty:pterfr_1/*`` and the rows beside it in
        signoff/pending.
+   * - C2
+     - A committed table that is off by the same amount everywhere made a
+       seeded run dearer than an unseeded one, because all twelve points
+       paid the shift: pterf_1 took 543 runs with every table 20 ps off.
+     - high
+     - The first point is searched alone, and the others are seeded from
+       their committed figures moved as far as it moved (247 runs at 20 ps
+       off, 255 at 60 ps).
+     - tests/char.test, tables seeded from figures moved by 20 ps either way
+       and by point.
+   * - C3
+     - Tasks that needed the same settled-Tq reference at once each ran it,
+       32 of 255 runs of a seeded pterf_1.
+     - medium
+     - One reference run a key, with the other tasks waiting for it.
+     - tests/char.test, shared and failed reference runs.
+   * - C4
+     - A search that never changes its outcome gallops to offsets far
+       outside the deck, which ngspice only warns about.
+     - low
+     - A trial that would move its change outside the deck, or before the
+       change of its history, stops the run.
+     - tests/char.test, trials just past the end of the deck and before it.
+   * - C5
+     - A missing seeds file was skipped silently, and the build rule did not
+       depend on the committed Liberty that it reads.
+     - low
+     - The characteriser notes the missing file, and the rule depends on the
+       committed Liberty.
+     - tests/char.test, a missing seeds file.

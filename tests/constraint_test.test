@@ -77,7 +77,7 @@ proc hold_results {stores} {
     foreach history {changed constant} {
         foreach which {stated short} {
             set kept [expr {"$history $which" in $stores}]
-            dict set constraint::results "hold fall 333 $history $which" \
+            dict set constraint::results "D hold fall 333 $history $which" \
                 [dict create qend [expr {$kept ? 1.2 : 0.0}] worst [expr {$kept ? 1.2 : 0.0}] back 0 tq ""]
         }
     }
@@ -106,7 +106,7 @@ foreach {name stores expected} {
 } {
     test constraint-outcome-$name "hold outcome over both histories: $name" -body {
         hold_results $stores
-        constraint::outcome hold fall 333 1
+        constraint::outcome D hold fall 333 1
     } -result $expected
 }
 
@@ -202,10 +202,10 @@ test constraint-setup-late "setup rise 0.3 ns too optimistic at 333 MHz" -setup 
     set late_lib [file join $scratch setup_late.lib]
     set late [setup_late_copy $late_lib 2]
 } -body {
-    set pattern [format {^pterf_1 typ_1p20V_25C 333 MHz setup rise +%.4f ns +stores at %.4f: no .* FAIL$} $late $late]
+    set pattern [format {^pterf_1 typ_1p20V_25C D +333 MHz setup rise +%.4f ns +stores at %.4f: no .* FAIL$} $late $late]
     constraint_result $typical $late_lib pterf_1 [list $pattern \
-        {^pterf_1 typ_1p20V_25C 300 MHz setup rise .* pass$} \
-        {^pterf_1 typ_1p20V_25C 333 MHz hold  rise .* pass$} \
+        {^pterf_1 typ_1p20V_25C D +300 MHz setup rise .* pass$} \
+        {^pterf_1 typ_1p20V_25C D +333 MHz hold  rise .* pass$} \
         {^constraint_test: 8 checks, 1 failed$}]
 } -result {1 1 1 1 1}
 
@@ -213,9 +213,9 @@ test constraint-setup-late-300 "setup rise 0.3 ns too optimistic at 300 MHz" -se
     set late_lib [file join $scratch setup_late_300.lib]
     set late [setup_late_copy $late_lib 3]
 } -body {
-    set pattern [format {^pterf_1 typ_1p20V_25C 300 MHz setup rise +%.4f ns +stores at %.4f: no .* FAIL$} $late $late]
+    set pattern [format {^pterf_1 typ_1p20V_25C D +300 MHz setup rise +%.4f ns +stores at %.4f: no .* FAIL$} $late $late]
     constraint_result $typical $late_lib pterf_1 [list $pattern \
-        {^pterf_1 typ_1p20V_25C 333 MHz setup rise .* pass$} \
+        {^pterf_1 typ_1p20V_25C D +333 MHz setup rise .* pass$} \
         {^constraint_test: 8 checks, 1 failed$}]
 } -result {1 1 1 1}
 
@@ -243,24 +243,24 @@ test constraint-edge-mismatch "an nterf_1 Liberty on the rising edge stops the c
 
 test constraint-typical "committed typical Liberty" -body {
     constraint_result $typical [file join $repo lib vires_typ_1p20V_25C.lib] pterf_1 {
-        {^pterf_1 typ_1p20V_25C 333 MHz setup rise .* pass$}
-        {^pterf_1 typ_1p20V_25C 333 MHz setup fall .* pass$}
-        {^pterf_1 typ_1p20V_25C 333 MHz hold  rise .* pass$}
-        {^pterf_1 typ_1p20V_25C 333 MHz hold  fall .* pass$}
-        {^pterf_1 typ_1p20V_25C 300 MHz setup rise .* pass$}
-        {^pterf_1 typ_1p20V_25C 300 MHz setup fall .* pass$}
-        {^pterf_1 typ_1p20V_25C 300 MHz hold  rise .* pass$}
-        {^pterf_1 typ_1p20V_25C 300 MHz hold  fall .* pass$}
+        {^pterf_1 typ_1p20V_25C D +333 MHz setup rise .* pass$}
+        {^pterf_1 typ_1p20V_25C D +333 MHz setup fall .* pass$}
+        {^pterf_1 typ_1p20V_25C D +333 MHz hold  rise .* pass$}
+        {^pterf_1 typ_1p20V_25C D +333 MHz hold  fall .* pass$}
+        {^pterf_1 typ_1p20V_25C D +300 MHz setup rise .* pass$}
+        {^pterf_1 typ_1p20V_25C D +300 MHz setup fall .* pass$}
+        {^pterf_1 typ_1p20V_25C D +300 MHz hold  rise .* pass$}
+        {^pterf_1 typ_1p20V_25C D +300 MHz hold  fall .* pass$}
         {^constraint_test: 8 checks, 0 failed$}
     }
 } -result {0 1 1 1 1 1 1 1 1 1}
 
 test constraint-typical-nterf "committed typical Liberty, nterf_1 on the falling edge" -body {
     constraint_result $typical [file join $repo lib vires_typ_1p20V_25C.lib] nterf_1 {
-        {^nterf_1 typ_1p20V_25C 333 MHz setup rise .* pass$}
-        {^nterf_1 typ_1p20V_25C 333 MHz hold  fall .* pass$}
-        {^nterf_1 typ_1p20V_25C 300 MHz setup fall .* pass$}
-        {^nterf_1 typ_1p20V_25C 300 MHz hold  rise .* pass$}
+        {^nterf_1 typ_1p20V_25C D +333 MHz setup rise .* pass$}
+        {^nterf_1 typ_1p20V_25C D +333 MHz hold  fall .* pass$}
+        {^nterf_1 typ_1p20V_25C D +300 MHz setup fall .* pass$}
+        {^nterf_1 typ_1p20V_25C D +300 MHz hold  rise .* pass$}
         {^constraint_test: 8 checks, 0 failed$}
     }
 } -result {0 1 1 1 1 1}

@@ -18,10 +18,6 @@ foreach file {engine.tcl flipflop.tcl liberty.tcl libread.tcl} {
     source [file join $repo char $file]
 }
 
-# pterfr_1, a pterf_1 with RESET_B, as the characteriser would know it
-dict set char::capture_edges pterfr_1 rising
-dict set char::side_inputs pterfr_1 {RESET_B 1}
-
 file delete -force $scratch
 file mkdir $scratch
 
