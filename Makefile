@@ -15,8 +15,9 @@ TCLSH  := tclsh
 
 # Cells that have a layout generator, those of them that are
 # characterised, and the locked corners
-CELLS   := pterf_1 nterf_1 pterfr_1
+CELLS   := pterf_1 nterf_1 pterfr_1 pc_clamp
 FLOPS   := pterf_1 nterf_1
+BLOCKS  := pc_clamp pc_pad
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 MAGS      := $(CELLS:%=build/mag/%.mag)
@@ -70,8 +71,8 @@ build/lib/vires_%.lib: $(FLOPS:%=build/extracted/%.spice) $(CHAR) $(FLOPS:%=lef/
 	tclsh char/char.tcl -seeds lib/vires_$*.lib $* $@ $(FLOPS)
 
 # The models' delays come from the committed typical Liberty
-build/verilog/vires.v: lib/vires_typ_1p20V_25C.lib char/verilog.tcl char/libread.tcl $(foreach cell,$(FLOPS),cells/$(cell)/$(cell).v)
-	tclsh char/verilog.tcl $< $@ $(FLOPS)
+build/verilog/vires.v: lib/vires_typ_1p20V_25C.lib char/verilog.tcl char/libread.tcl $(foreach cell,$(FLOPS) $(BLOCKS),cells/$(cell)/$(cell).v)
+	tclsh char/verilog.tcl $< $@ $(FLOPS) -plain $(BLOCKS)
 
 # The datasheet reads the Liberty files and the benches of the last signoff
 # run; the plot is a sweep of its own at the typical corner
@@ -99,7 +100,7 @@ update: all
 	    cmp -s build/lef/$$cell.lef lef/$$cell.lef || cp build/lef/$$cell.lef lef/$$cell.lef; \
 	done
 	cp $(LIBS) lib/
-	tclsh char/verilog.tcl lib/vires_typ_1p20V_25C.lib verilog/vires.v $(FLOPS)
+	tclsh char/verilog.tcl lib/vires_typ_1p20V_25C.lib verilog/vires.v $(FLOPS) -plain $(BLOCKS)
 
 # ------------------------------------------------------------------------------
 # Routed block

@@ -46,8 +46,9 @@ proc verilog::specify {library cell} {
     return $lines
 }
 
-# The cell's hand-written model with the specify block before endmodule.
-proc verilog::model {library cell} {
+# The cell's hand-written model, with the specify block before endmodule
+# unless the cell is plain (it has no timing).
+proc verilog::model {library cell {plain 0}} {
     set path [file join cells $cell $cell.v]
     set channel [open $path r]
     set text [read $channel]
@@ -57,15 +58,22 @@ proc verilog::model {library cell} {
     if {$start < 0 || $end < $start} {
         return -code error "$path holds no module $cell"
     }
-    return "[string range $text $start [expr {$end - 1}]][specify $library $cell]endmodule\n"
+    set timing [expr {$plain ? "" : [specify $library $cell]}]
+    return "[string range $text $start [expr {$end - 1}]]${timing}endmodule\n"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 3} {
-        puts stderr "usage: verilog.tcl LIBERTY OUTPUT.v CELL ..."
+        puts stderr "usage: verilog.tcl LIBERTY OUTPUT.v CELL ... ?-plain CELL ...?"
         exit 2
     }
     set cells [lassign $argv liberty output]
+    set plain {}
+    set split [lsearch -exact $cells -plain]
+    if {$split >= 0} {
+        set plain [lrange $cells $split+1 end]
+        set cells [lrange $cells 0 $split-1]
+    }
     if {[catch {
         set library [libread::read_file $liberty]
         set text "// -----------------------------------------------------------------------------\n"
@@ -75,6 +83,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         append text "`timescale 1ns/1ps\n"
         foreach cell $cells {
             append text "\n[verilog::model $library $cell]"
+        }
+        foreach cell $plain {
+            append text "\n[verilog::model $library $cell 1]"
         }
         file mkdir [file dirname $output]
         set channel [open $output w]

@@ -11,7 +11,7 @@ plan and the locked specification added two cases (P1 and P2), and the
 review of the hold remedy added S1 to S6. Before any die work, the review of
 the Release 2 die added D1 to D6, and the review of the changed generator
 plan added G1 to G5. The review of the characterisation cost added C1 to
-C5. This record keeps every finding, its fix and the test or
+C5, and the review of the built reset added E1 and E2. This record keeps every finding, its fix and the test or
 run that covers it. A finding whose part is not built yet is held by the
 named row of signoff/pending until that part and its test exist. No part of
 the die is built yet.
@@ -527,3 +527,52 @@ committed.
      - The characteriser notes the missing file, and the rule depends on the
        committed Liberty.
      - tests/char.test, a missing seeds file.
+
+9. Review of the built reset
+============================
+
+Once pterfr_1 was drawn, its reset was given, with the brief and the plan,
+to one reviewer who had no part in it. The reviewer worked by reading and by
+ngspice runs of the extracted pterfr_1 and pterf_1 with ideal PC and data
+sources. The reset bench's figures were reproduced at every corner (held
+node 0.017 to 0.046 V, D_b 0.8971 to 1.0828 V, fight current 43.74 to
+128.40 uA), and a DC load line of the two devices gave the fight current
+within 0.1%. Assert and release at 25 phases of the low half, at three
+corners and 300, 333 and 500 MHz, stored every bit on its own edge, and two
+random sequences of 24 edges at nine corner and frequency points matched the
+Verilog model. With RESET_B high, pterfr_1's idle energy is within 0.4% of
+pterf_1's at every corner. The reviewer reported E1 and E2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ss and 500 MHz, RESET_B falling on a 0.8 ns ramp with its midpoint
+       350 ps after the PC trough resets one edge late, where pterf_1 with
+       the same ramp on D stores on time. The reset PMOS must beat the first
+       inverter's NMOS, so RESET_B acts only near the bottom of its swing;
+       driven by an nterf_1 with 20 fF on the net, the reset is one edge late
+       as well. RESET_B's setup for a 1.0 ns ramp is 351 to 367 ps, against
+       123 to 218 ps for D.
+     - medium
+     - Not taken yet. A reset PMOS of 1.6 um stores on time in the same
+       case (an edited extracted netlist), at 2% more energy while the reset
+       is held and no change when idle; it is not drawn. RESET_B's setup per
+       ramp belongs in the Liberty, which waits for C1.
+     - ``bench:reset_pterfr_1:late_assert`` in signoff/pending.
+   * - E2
+     - At ss and 500 MHz, RESET_B falling on a 0.1 ns ramp 100 ps after the
+       trough lifts the held node X to 0.407 V against the 0.25 V limit of
+       the reset bench, although the right bit is stored with its settled
+       Tq. D on pterf_1 does the same (0.466 V), so the limit judges the
+       timing of the change more than the reset.
+     - low
+     - Not taken yet. The bench changes RESET_B at the trough; a limit by
+       stored bit and Tq, or a stated latest change, would judge the case.
+     - ``bench:reset_pterfr_1:late_assert`` in signoff/pending.

@@ -44,3 +44,11 @@ module nterf_1 (D, PC, Q, Q_N);
         $setuphold(negedge PC, D, 0.028, 1.091);
     endspecify
 endmodule
+
+module pc_clamp (PC);
+    inout PC;
+endmodule
+
+module pc_pad (PC);
+    inout PC;
+endmodule

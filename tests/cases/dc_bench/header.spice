@@ -1,0 +1,3 @@
+* header of the stand-in simulator
+.temp 25
+.param vdd=1.2
