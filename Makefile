@@ -10,12 +10,13 @@ endif
 export PDK := ihp-sg13g2
 
 SHELL  := /bin/bash
+PYTHON_EXE ?= python3
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 TCLSH  := tclsh
 
 # Cells that have a layout generator, those of them that are
 # characterised, and the locked corners
-CELLS   := pterf_1 nterf_1 pterfr_1 pc_clamp
+CELLS   := pterf_1 nterf_1 pterfr_1 pc_clamp pc_pad
 FLOPS   := pterf_1 nterf_1
 BLOCKS  := pc_clamp pc_pad
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
@@ -39,17 +40,30 @@ all: views extracted libs build/verilog/vires.v
 # Layout views
 # ------------------------------------------------------------------------------
 
-views: $(MAGS) $(GDSS) $(LEFS)
+views: $(MAGS) $(GDSS) $(LEFS) build/gds/pc_pad_strip.gds build/strip/pc_pad_strip.spice
 
-build/mag/%.mag: cells/$$*/$$*.tcl layout/row.tcl layout/mag.tcl
+build/mag/%.mag: cells/$$*/$$*.tcl layout/row.tcl layout/block.tcl layout/ring.tcl layout/mag.tcl
 	@mkdir -p build/log
 	VIRES_CELL=$* $(MAGIC) layout/mag.tcl > build/log/mag_$*.txt 2>&1
 	@test -s $@ || { cat build/log/mag_$*.txt; exit 1; }
+
+# The pad holds the clamp
+build/mag/pc_pad.mag: build/mag/pc_clamp.mag
 
 build/gds/%.gds build/lef/%.lef: build/mag/%.mag layout/views.tcl
 	VIRES_CELL=$* $(MAGIC) layout/views.tcl > build/log/views_$*.txt 2>&1
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef || { cat build/log/views_$*.txt; exit 1; }
 	@grep '^magic drc' build/log/views_$*.txt
+
+# pc_pad in both flips between kit pads, for signoff's drc; its schematic
+# takes the kit's io subcircuits from PDK_ROOT
+build/gds/pc_pad_strip.gds: build/gds/pc_pad.gds layout/pad_strip.py
+	$(PYTHON_EXE) layout/pad_strip.py $< $@
+
+build/strip/pc_pad_strip.spice: cells/pc_pad_strip/pc_pad_strip.spice
+	@mkdir -p build/strip
+	{ echo "* pc_pad_strip with the kit's io subcircuits, written by the Makefile"; \
+	  echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_io/spice/sg13g2_io.spi"; cat $<; } > $@
 
 # ------------------------------------------------------------------------------
 # Extraction and characterisation

@@ -249,6 +249,22 @@ foreach corner $corners {
 set reset [table_lines {Corner "Wrong edges" "Held node peak (V)" "D_b (V)" "D_b (% VDD)" "Fight current (uA)" \
                         "Against NMOS alone (%)"} $reset_rows]
 
+# DC benches of the PC clamp and pad; the leakage energy bounds the PC
+# node's loss by VDD times the larger leakage over a 333 MHz cycle
+set dc_rows {}
+foreach cell {pc_clamp pc_pad} {
+    foreach corner $corners {
+        set figures [bench_figures dc_$cell $corner]
+        set leakage [bench_figure $figures leakage_na]
+        set vdd [dict get {typ_1p20V_25C 1.20 slow_1p08V_125C 1.08 fast_1p32V_m40C 1.32} $corner]
+        lappend dc_rows [list $cell $corner [bench_figure $figures leakage_0_na] [bench_figure $figures leakage_vdd_na] \
+            [bench_figure $figures positive_v] [bench_figure $figures negative_v] \
+            [format %.4f [expr {$vdd * $leakage * 1e-9 * 3.0e-9 * 1e15}]]]
+    }
+}
+set dc [table_lines {Cell Corner "Leakage at 0 V (nA)" "Leakage at VDD (nA)" "Above VDD at 10 mA (V)" \
+                     "Below VSS at 10 mA (V)" "Leakage energy, 333 MHz (fJ)"} $dc_rows]
+
 set report [file join build signoff vires report.json]
 if {![file readable $report]} {
     return -code error "no signoff report $report (run make check first)"
@@ -292,7 +308,7 @@ if {[dict get $study changes] ne ""} {
 # ------------------------------------------------------------------------------
 
 set text [string map [list @TIMING@ $timing @AREA@ [dict get $areas pterf_1] @NAREA@ [dict get $areas nterf_1] \
-                          @ENERGY@ $energy @RESET@ $reset @CLOCK@ $clock @RATIOS@ $ratios @CHAINS@ $chains @RUN@ $run_time \
+                          @ENERGY@ $energy @RESET@ $reset @DC@ $dc @CLOCK@ $clock @RATIOS@ $ratios @CHAINS@ $chains @RUN@ $run_time \
                           @SIZING@ [dict get $sizing pterf_1 table] @SIZING_RUN@ [dict get $sizing pterf_1 run] \
                           @SIZING_FOLDER@ [dict get $sizing pterf_1 folder] @PAIR@ [dict get $sizing pterf_1 pair] \
                           @PULLDOWN@ [dict get $sizing pterf_1 sense] \
@@ -614,6 +630,53 @@ the late-change limit at every corner.
 ``make doc`` also writes build/doc/energy_frequency.svg, the energy per cycle
 of pterf_1 and sg13g2_dfrbp_1 against PC frequency (200, 333 and 500 MHz) at
 the typical corner, from the supply integral of bench/energy_sweep.tcl.
+
+8. PC clamp and pad
+===================
+
+PC enters the die unbuffered, because it is a resonant node. pc_clamp holds
+it inside the core rails with a p+ diode in n-well (dpantenna, 62 x 80 um)
+from PC to VDD and a gate-grounded sg13_lv_nmos (20 fingers of 2 um, L 0.13
+um) from PC to VSS, whose gates reach VSS through a single contact. Above VDD
+the diode conducts, and below VSS the NMOS turns on with PC as its source,
+beside its drain junction. The diode is large because the kit's model gives
+it a series resistance of 1.728e5 Ohm um2 and a high-injection knee of
+2.957e-7 A/um2, so 10 mA needs several thousand um2 to stay within 1.5 V of
+the rail at -40 C. The anode plate is cut into three strips below the 30 um
+slit width. pc_clamp is a 66 x 94 um LEF block with PC, VDD and VSS on
+Metal2 and its wells tied inside.
+
+pc_pad is an 80 x 180 um pad on sg13g2_ioSite that abuts the sg13g2_io pads.
+It carries every ring rail of those pads at their layers and positions, and
+the PC ring rail in the gap between the iovdd and iovss bands (Metal3 to
+Metal5 at 120.0 to 125.0 um, TopMetal1 at 120.64 to 124.36 um). It holds
+pc_clamp, whose VDD and VSS reach the pad's vdd and vss bands on Metal3.
+The pad carries no tap stripes of its own, because the kit's stripes tie the
+substrate to iovss and to vss, and the clamp ties it to vss. PC reaches the
+core side as a TopMetal1 pin (72 to 76 um, set into the vss band) and the
+die edge on Metal2 to TopMetal2 (5 to 75 um, y 0 to 3 um).
+
+The bond pad follows the flow's convention, as the kit's own pads do: the
+pad cell brings PC to its outer edge on every metal, and the die's pad script
+places the bond pad outside the cell. A bond pad inside the 180 um outline
+would lie under rails that fill Metal3 to TopMetal2, and a taller outline
+would not abut the kit's pads and corner. A strip of sg13g2_IOPadIn, pc_pad,
+sg13g2_IOPadVdd, a mirrored pc_pad and sg13g2_IOPadOut4mA, built by
+layout/pad_strip.py, passes signoff's drc as the cell pc_pad_strip.
+
+The DC bench (bench/dc_clamp.tcl) sweeps PC from -1.5 V to VDD + 1.5 V on the
+extracted netlist, with iovdd at 3.3 V for the pad. The leakage is the
+larger PC current of PC at 0 V and at VDD; the clamp voltages are read with
+10 mA forced into and out of PC. The table below gives the figures of the
+signoff run of @RUN@. The leakage energy is VDD times the larger leakage
+over one 3 ns cycle, a bound on what the clamp takes from the PC node,
+against 0.3 fJ of idle energy for one pterf_1. The leakage is the NMOS's off
+current (a second ngspice run of that device alone gives 1.1726 nA at the
+typical corner, as the bench does on the schematic), and the diode leaks
+about 0.3 fA. The kit's diode model leaves out the forward bipolar effect,
+so on silicon part of the current above VDD flows to the substrate.
+
+@DC@
 }]
 
 set output [expr {[llength $argv] ? [lindex $argv 0] : [file join doc datasheet.rst]}]

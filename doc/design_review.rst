@@ -125,8 +125,7 @@ The findings of the first review are listed in the table below.
 ==============================
 
 The two cases below were found by reading the plan and the specification.
-P1 was then run on the chain bench. pc_pad is not drawn, so P2 was not
-simulated.
+P1 was then run on the chain bench, and P2 was met by the drawn pc_pad.
 
 .. list-table::
    :header-rows: 1
@@ -160,10 +159,14 @@ simulated.
        bond pad anywhere in that area shorts PC to a rail or cuts it.
      - high
      - The bond pad sits outside the 180 um rail area at the outer edge of
-       the ring. PC runs under the rails on Metal1 and Metal2 to the clamp
-       and the core-side pin, and the LEF outline includes the pad.
-     - ``die:pc_pad_bond_pad`` in signoff/pending, with the pad's other
-       rows.
+       the ring. PC runs under the rails on Metal2 to the clamp and the
+       core-side pin. As built, pc_pad follows the flow's convention of the
+       kit's pads: PC reaches the outer edge on Metal2 to TopMetal2, and the
+       die's pad script places the bond pad, so the outline stays 80 x 180 um
+       and abuts the kit's pads.
+     - signoff's drc, lvs and lef on pc_pad, and drc on pc_pad_strip (pc_pad
+       in both flips between kit pads). The pad script is held by
+       ``die:pc_pad_bond_pad`` in signoff/pending.
 
 4. Review of the hold remedy
 ============================

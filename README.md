@@ -18,13 +18,15 @@ listed in signoff/pending together with every check that is still open.
 | pterfr_1     | row   | pterf_1 with synchronous reset RESET_B     | drawn   |
 | pterf_2      | row   | pterf_1 with buffered outputs              | planned |
 | pterf_and2_1 | row   | flip-flop on a dual-rail AND               | planned |
-| pc_clamp     | block | ESD clamp of the PC pad                    | planned |
-| pc_pad       | pad   | PC bond pad in the sg13g2_io ring          | planned |
+| pc_clamp     | block | PC clamp to VDD and VSS                    | built   |
+| pc_pad       | pad   | PC pad in the sg13g2_io ring               | built   |
 | pc_railbreak, pc_corner, pc_filler_1, _5, _10 | pad | PC ring cells | planned |
 
 Row cells are 3.78 um high on the 0.48 um CoreSite and abut sg13g2_stdcell. PC
 runs on its own Metal2 track, 0.30 um wide and centred at y = 1.89 um, across
-the full cell width.
+the full cell width. pc_pad is 80 x 180 um on sg13g2_ioSite and abuts the
+sg13g2_io pads; it carries their ring rails and the PC ring rail, and the
+die's pad script places its bond pad outside the cell, at the outer edge.
 
 ## 2. Use
 
@@ -77,7 +79,7 @@ ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
 | verilog/vires.v               | models with delays from Liberty (generated)   |
 | layout/                       | Magic helpers shared by the cells             |
 | char/                         | characteriser, Liberty and Verilog writers    |
-| bench/                        | energy, RC, chain and reset benches, sizing   |
+| bench/                        | energy, RC, chain, reset and DC benches, sizing |
 | block/                        | LFSR self-test block: RTL, flow and STA       |
 | checks/                       | the project's own checks                      |
 | tools/                        | step timer of the build and CI                |
