@@ -16,8 +16,8 @@ TCLSH  := tclsh
 
 # Cells that have a layout generator, those of them that are
 # characterised, and the locked corners
-CELLS   := pterf_1 nterf_1 pterfr_1 pc_clamp pc_pad
-FLOPS   := pterf_1 nterf_1
+CELLS   := pterf_1 nterf_1 pterfr_1 pterf_2 pc_clamp pc_pad
+FLOPS   := pterf_1 nterf_1 pterf_2
 BLOCKS  := pc_clamp pc_pad
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
@@ -124,13 +124,13 @@ BLOCK_CORES   := $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 BLOCK_WORK    := $(CURDIR)/build/block/flow
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/lfsr_selftest/base
 BLOCK_FLOW    := block/config.mk block/constraint.sdc block/rtl/lfsr_selftest.v \
-                 block/floorplan.tcl block/pdn.tcl block/fill.tcl block/filled.tcl
+                 block/dont_use.tcl block/floorplan.tcl block/pdn.tcl block/fill.tcl block/filled.tcl
 
 block: build/block/6_final.odb
 
 # The flow starts from an empty work folder, so the block is built from source
-build/block/6_final.odb: $(BLOCK_FLOW) lef/pterf_1.lef lef/nterf_1.lef $(CORNERS:%=lib/vires_%.lib) \
-                         build/gds/pterf_1.gds build/gds/nterf_1.gds
+build/block/6_final.odb: $(BLOCK_FLOW) lef/pterf_1.lef lef/nterf_1.lef lef/pterf_2.lef $(CORNERS:%=lib/vires_%.lib) \
+                         build/gds/pterf_1.gds build/gds/nterf_1.gds build/gds/pterf_2.gds
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME names no OpenROAD flow scripts"; exit 1; }
 	@mkdir -p build/log build/block
 	@rm -rf $(BLOCK_WORK) build/block/6_final.*; \
@@ -143,7 +143,7 @@ build/block/6_final.odb: $(BLOCK_FLOW) lef/pterf_1.lef lef/nterf_1.lef $(CORNERS
 	    cp $(BLOCK_RESULTS)/6_final.$$ext build/block/ || exit 1; \
 	done
 
-block-check: block build/extracted/pterf_1.spice build/extracted/nterf_1.spice
+block-check: block build/extracted/pterf_1.spice build/extracted/nterf_1.spice build/extracted/pterf_2.spice
 	@tools/step block-check $(MAKE) --no-print-directory run-block-check
 
 run-block-check:

@@ -129,7 +129,7 @@ proc bench::deck {name cell pattern pc_source {setting 0} {circuit ""}} {
     } else {
         append text "xloadq yq q vddl vss sg13g2_inv_1\nxloadqn yqn q_n vddl vss sg13g2_inv_1\n"
         switch -- $cell {
-            pterf_1 - nterf_1 {
+            pterf_1 - nterf_1 - pterf_2 {
                 append text "xdut d pc q q_n vddc vss $cell\n"
             }
             pterfr_1 {

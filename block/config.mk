@@ -21,11 +21,12 @@ export SDC_FILE      = $(BLOCK_HOME)/constraint.sdc
 export TECH_LEF = $(KIT_HOME)/lef/sg13g2_tech.lef
 export SC_LEF   = $(KIT_HOME)/lef/sg13g2_stdcell.lef
 
-export ADDITIONAL_LEFS      = $(REPO_HOME)/lef/pterf_1.lef $(REPO_HOME)/lef/nterf_1.lef
+export ADDITIONAL_LEFS      = $(REPO_HOME)/lef/pterf_1.lef $(REPO_HOME)/lef/nterf_1.lef $(REPO_HOME)/lef/pterf_2.lef
 export ADDITIONAL_TYP_LIBS  = $(REPO_HOME)/lib/vires_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(REPO_HOME)/lib/vires_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(REPO_HOME)/lib/vires_fast_1p32V_m40C.lib
-export ADDITIONAL_GDS       = $(REPO_HOME)/build/gds/pterf_1.gds $(REPO_HOME)/build/gds/nterf_1.gds
+export ADDITIONAL_GDS       = $(REPO_HOME)/build/gds/pterf_1.gds $(REPO_HOME)/build/gds/nterf_1.gds \
+                              $(REPO_HOME)/build/gds/pterf_2.gds
 
 export TYP_LIB_FILES  = $(KIT_HOME)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)
 export SLOW_LIB_FILES = $(KIT_HOME)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)
@@ -46,6 +47,7 @@ export CORNERS = slow typ fast
 export DIE_AREA  = 0 0 94.08 94.50
 export CORE_AREA = 18.24 18.90 75.84 75.60
 
+export PRE_FLOORPLAN_TCL  = $(BLOCK_HOME)/dont_use.tcl
 export POST_FLOORPLAN_TCL = $(BLOCK_HOME)/floorplan.tcl
 export POST_PDN_TCL       = $(BLOCK_HOME)/pdn.tcl
 export PRE_FILLCELL_TCL   = $(BLOCK_HOME)/fill.tcl
@@ -64,6 +66,10 @@ export SETUP_SLACK_MARGIN = 0.0
 
 # Fixed seed of the detailed router
 export OR_SEED = 7
+
+# The flip-flops keep the masters that the RTL names: they sit FIRM in PC
+# bands sized for them, and the resizer would swap pterf_1 and pterf_2.
+export DONT_USE_CELLS = pterf_1 pterf_2
 
 # Fill cells only, without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1

@@ -29,6 +29,7 @@ set models [list \
     [file join $kit_models sg13g2_udp.v] \
     [file join $kit_models sg13g2_stdcell.v] \
     [file join $repo cells pterf_1 pterf_1.v] \
+    [file join $repo cells pterf_2 pterf_2.v] \
     [file join $repo cells nterf_1 nterf_1.v]]
 
 foreach path [list $netlist {*}$models] {

@@ -13,7 +13,11 @@ namespace eval char {
     variable constraint_pc  {0.590 0.886 0.984 1.476}
 
     # PC edge on which each TERF cell captures
-    variable capture_edges {pterf_1 rising nterf_1 falling pterfr_1 rising}
+    variable capture_edges {pterf_1 rising nterf_1 falling pterfr_1 rising pterf_2 rising}
+
+    # Inner nodes that hold the stored value and its complement, for a cell
+    # whose outputs are buffered, so that a preset reaches the latch
+    variable latch_nodes {pterf_2 {latch latch_n}}
 
     # Data inputs beside D of each cell that has them, and the level at
     # which each leaves the stored value to D. A trial of one of them holds
@@ -175,6 +179,21 @@ proc char::level {value} {
 # stays high, the stimulus of signoff's arcs check, mirrored for a
 # falling-edge cell. Returns delay and slew of both outputs (ns) and the VDD
 # energy of the event (pJ) over its window (ns).
+# Initial conditions (or node sets) that store value: Q and Q_N, and the
+# latch behind them
+proc char::preset {value {command .ic}} {
+    variable cell
+    variable latch_nodes
+    set levels [list [level $value] [level [expr {!$value}]]]
+    set text "$command v(q)=[lindex $levels 0] v(q_n)=[lindex $levels 1]"
+    if {[dict exists $latch_nodes $cell]} {
+        foreach node [dict get $latch_nodes $cell] level $levels {
+            append text " v(xdut.$node)=$level"
+        }
+    }
+    return $text\n
+}
+
 proc char::capture {name transition load_q load_qn new_value} {
     set vdd [vdd]
     set old [expr {!$new_value}]
@@ -193,7 +212,7 @@ proc char::capture {name transition load_q load_qn new_value} {
     set text [header "$name capture"]
     append text [circuit [list Q $load_q Q_N $load_qn]]
     append text "[pc_source $pc]vd d 0 [pwl $d]\n"
-    append text ".ic v(q)=[level $old] v(q_n)=[level $new_value]\n"
+    append text [preset $old]
 
     set half [expr {$vdd / 2}]
     set low [expr {0.1 * $vdd}]
@@ -493,7 +512,7 @@ namespace eval char {
     variable prior_error 0.002
     variable kin         {}
     variable kin_error   0.01
-    variable seed_cells  {pterfr_1 pterf_1}
+    variable seed_cells  {pterfr_1 pterf_1 pterf_2 pterf_1}
 }
 
 # Seed and half width, in offset space, of point {i j} of a table shaped
@@ -826,7 +845,7 @@ proc char::leakage {name data stored} {
     set text [header "$name leakage"]
     append text [circuit {Q 0.001 Q_N 0.001}]
     append text "vpc pc 0 [level [holding_level]]\nvd d 0 [level $data]\n"
-    append text ".nodeset v(q)=[level $stored] v(q_n)=[level [expr {!$stored}]]\n"
+    append text [preset $stored .nodeset]
     append text ".control\nset num_threads=1\nop\n"
     append text "let power = -(v(vdd) * i(vvdd) + v(d) * i(vd) + v(pc) * i(vpc))\n"
     append text "let qend = v(q)\n"
@@ -868,7 +887,7 @@ proc char::completes {name load} {
     set text [header "$name completes"]
     append text [circuit [list Q $load Q_N $load]]
     append text "[pc_source $pc]vd d 0 [pwl $d]\n"
-    append text ".ic v(q)=0 v(q_n)=$vdd\n"
+    append text [preset 0]
     set measures [list \
         "q1 find v(q) at=[format %.6gn $first]" "qn1 find v(q_n) at=[format %.6gn $first]" \
         "q2 find v(q) at=[format %.6gn $second]" "qn2 find v(q_n) at=[format %.6gn $second]"]

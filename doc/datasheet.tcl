@@ -7,7 +7,10 @@ source [file join [file dirname [file normalize [info script]]] .. char libread.
 source [file join [file dirname [file normalize [info script]]] .. bench energy_slice.tcl]
 
 set corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
-set cells   {pterf_1 nterf_1}
+set cells   {pterf_1 nterf_1 pterf_2}
+
+# slices of the chain benches
+set slices  {pterf_1 "pterf_1 + nterf_1" nterf_1 "nterf_1 + pterf_1"}
 set pc_transition 0.886
 set data_slew     0.2
 set load          0.005
@@ -203,7 +206,6 @@ foreach corner $corners {
 
     foreach cell $cells {
         set figures [bench_figures energy_$cell $corner]
-        set chain [bench_figures chain_$cell $corner]
         lassign [cell_timing $library $cell] tq_rise tq_fall ts_rise ts_fall th_rise th_fall
         lappend energy_rows [list $cell $corner [bench_figure $figures idle_fj] [bench_figure $figures active_fj] \
             [bench_figure $figures active_late_fj] [bench_figure $figures d_pin_active_fj] [bench_figure $figures recovery] \
@@ -212,7 +214,10 @@ foreach corner $corners {
         lappend ratio_rows [list $cell $corner [bench_figure $figures idle_ratio] [bench_figure $figures active_ratio] \
             [bench_figure $figures active_late_ratio] [bench_figure $figures tq_ps] [bench_figure $figures agreement_pct] \
             [bench_figure $figures active_agreement_pct] [bench_figure $figures active_late_agreement_pct]]
-        lappend chain_rows [list [dict get {pterf_1 "pterf_1 + nterf_1" nterf_1 "nterf_1 + pterf_1"} $cell] $corner \
+    }
+    dict for {cell slice} $slices {
+        set chain [bench_figures chain_$cell $corner]
+        lappend chain_rows [list $slice $corner \
             [bench_figure $chain shift_errors] [bench_figure $chain shift_errors_300mhz] [bench_figure $chain hold_margin_ps]]
     }
 
@@ -308,6 +313,8 @@ if {[dict get $study changes] ne ""} {
 # ------------------------------------------------------------------------------
 
 set text [string map [list @TIMING@ $timing @AREA@ [dict get $areas pterf_1] @NAREA@ [dict get $areas nterf_1] \
+                          @P2AREA@ [dict get $areas pterf_2] \
+                          @P2SITES@ [format %.0f [expr {[dict get $areas pterf_2] / 3.78 / 0.48}]] \
                           @ENERGY@ $energy @RESET@ $reset @DC@ $dc @CLOCK@ $clock @RATIOS@ $ratios @CHAINS@ $chains @RUN@ $run_time \
                           @SIZING@ [dict get $sizing pterf_1 table] @SIZING_RUN@ [dict get $sizing pterf_1 run] \
                           @SIZING_FOLDER@ [dict get $sizing pterf_1 folder] @PAIR@ [dict get $sizing pterf_1 pair] \
@@ -399,7 +406,19 @@ table below gives the figures of the signoff run of @RUN@.
 
 @RESET@
 
-4. Timing
+4. pterf_2
+==========
+
+pterf_2 is the pterf_1 core with one inverter on each latch node, so that
+the load on Q and Q_N never reaches the latch. Its NMOS is 0.60 um and its
+PMOS 0.80 um, against the NOR latch's 0.30 um devices that drive pterf_1's
+outputs, and its largest load is at least twice that of pterf_1 at every
+corner (table in section 5). The inverters add their own delay to Tq, which
+lengthens the path into the next stage, while setup and hold are those of
+the core. The cell is @P2SITES@ sites wide (@P2AREA@ um2) with the row, rails
+and PC track of pterf_1.
+
+5. Timing
 =========
 
 Both cells are transparent in the half of PC that follows their edge, so
@@ -441,7 +460,7 @@ nterf_1 is characterised with the mirror image of each PC
 waveform, so that its falling edge is the falling half of the same sine, and
 its Liberty states its arcs as falling_edge, setup_falling and hold_falling.
 
-5. Sign-off coverage
+6. Sign-off coverage
 ====================
 
 signoff re-simulates the delay and slew tables at one grid point and at sharp
@@ -462,7 +481,7 @@ at least one. No other point of the setup and hold tables is re-simulated.
 Energy drawn from PC is not part of the Liberty files. The energy bench
 reports it, and signoff judges its figures against the specification's rows.
 
-6. Energy
+7. Energy
 =========
 
 Energy per cycle is measured at 333 MHz on the extracted netlists, over 16
@@ -539,7 +558,7 @@ below.
 
 @CHAINS@
 
-6.1 Cost per stored bit
+7.1 Cost per stored bit
 -----------------------
 
 Each slice of a pterf_1 chain needs a hold element, because pterf_1's D may
@@ -584,7 +603,7 @@ matched the energy bench's own deck within @BENCH_DIFFER@% idle and active
 (limit 1%). The LEF area of each slice matched the sum of its cells'
 Liberty areas within @AREA_DIFFER@% (limit 1%).
 
-7. Sizing
+8. Sizing
 =========
 
 The cross-coupled pair and the sense devices of each cell were chosen by the
@@ -631,7 +650,7 @@ the late-change limit at every corner.
 of pterf_1 and sg13g2_dfrbp_1 against PC frequency (200, 333 and 500 MHz) at
 the typical corner, from the supply integral of bench/energy_sweep.tcl.
 
-8. PC clamp and pad
+9. PC clamp and pad
 ===================
 
 PC enters the die unbuffered, because it is a resonant node. pc_clamp holds

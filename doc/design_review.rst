@@ -492,7 +492,8 @@ committed.
        RESET_B falling is 38 to 39 ps optimistic, and without the 0.2 ns
        row D's setup is 21 ps optimistic. A bound counted per constrained
        input for a cell's first characterisation would fit, but it eases the
-       bound.
+       bound. pterf_and2_1, with four constrained inputs, would need at least
+       97 + 3 x 192 = 673 runs even when seeded.
      - high
      - None taken. The bound stays at 500 for every run, so pterfr_1 has no
        Liberty, and its logic, liberty, arcs and routed items stay pending.

@@ -43,7 +43,7 @@ test chain-pattern-last-stage "judged bits of stage 8 hold every transition" -bo
 
 test chain-flop-unknown "a cell that is no TERF flip-flop" -body {
     chain::flop sg13g2_dfrbp_1
-} -returnCodes error -result {unknown cell 'sg13g2_dfrbp_1', not one of pterf_1, nterf_1, pterfr_1}
+} -returnCodes error -result {unknown cell 'sg13g2_dfrbp_1', not one of pterf_1, nterf_1, pterfr_1, pterf_2}
 
 test chain-pc-source "PC starts at the trough for pterf_1, at the peak for nterf_1" -body {
     list [chain::pc_source pterf_1 1.2 3.0] [chain::pc_source nterf_1 1.2 3.0]
@@ -75,7 +75,7 @@ foreach {cell edges} {
 test chain-capture-edges-unknown "capture edges of an unknown cell" -body {
     lassign [peak_first_pc] times volts
     chain::capture_edges $times $volts 1.2 sg13g2_dfrbp_1
-} -returnCodes error -result {unknown cell 'sg13g2_dfrbp_1', not one of pterf_1, nterf_1, pterfr_1}
+} -returnCodes error -result {unknown cell 'sg13g2_dfrbp_1', not one of pterf_1, nterf_1, pterfr_1, pterf_2}
 
 # ------------------------------------------------------------------------------
 # Expected bits
@@ -245,7 +245,7 @@ test chain-hold-limits-no-falling "nterf_1 without hold_falling tables" -body {
 
 test chain-hold-limits-unknown "hold limits of an unknown cell" -body {
     chain::hold_limits $both_library sg13g2_dfrbp_1 0.886
-} -returnCodes error -result {unknown cell 'sg13g2_dfrbp_1', not one of pterf_1, nterf_1, pterfr_1}
+} -returnCodes error -result {unknown cell 'sg13g2_dfrbp_1', not one of pterf_1, nterf_1, pterfr_1, pterf_2}
 
 # ------------------------------------------------------------------------------
 # Printed figures

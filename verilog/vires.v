@@ -45,6 +45,26 @@ module nterf_1 (D, PC, Q, Q_N);
     endspecify
 endmodule
 
+module pterf_2 (D, PC, Q, Q_N);
+    input  D;
+    input  PC;
+    output Q;
+    output Q_N;
+
+    reg state;
+
+    always @(posedge PC)
+        state <= D;
+
+    assign Q   = state;
+    assign Q_N = ~state;
+    specify
+        (posedge PC => (Q +: D)) = (0.422, 0.596);
+        (posedge PC => (Q_N -: D)) = (0.421, 0.580);
+        $setuphold(posedge PC, D, -0.029, 0.970);
+    endspecify
+endmodule
+
 module pc_clamp (PC);
     inout PC;
 endmodule

@@ -54,11 +54,13 @@ module lfsr_selftest (
     nterf_1 lfsr_hold_6 (.D(state[6]), .PC(PC), .Q(state_held[6]), .Q_N());
     nterf_1 lfsr_hold_7 (.D(state[7]), .PC(PC), .Q(state_held[7]), .Q_N());
 
-    // Signature flip-flops
+    // Signature flip-flops. signature[3] has the most loads of any pTERF
+    // output (its hold stage, the feedback sum and the port), so the double
+    // drive takes it.
     pterf_1 misr_0 (.D(signature_next[0]), .PC(PC), .Q(signature[0]), .Q_N());
     pterf_1 misr_1 (.D(signature_next[1]), .PC(PC), .Q(signature[1]), .Q_N());
     pterf_1 misr_2 (.D(signature_next[2]), .PC(PC), .Q(signature[2]), .Q_N());
-    pterf_1 misr_3 (.D(signature_next[3]), .PC(PC), .Q(signature[3]), .Q_N());
+    pterf_2 misr_3 (.D(signature_next[3]), .PC(PC), .Q(signature[3]), .Q_N());
     pterf_1 misr_4 (.D(signature_next[4]), .PC(PC), .Q(signature[4]), .Q_N());
     pterf_1 misr_5 (.D(signature_next[5]), .PC(PC), .Q(signature[5]), .Q_N());
     pterf_1 misr_6 (.D(signature_next[6]), .PC(PC), .Q(signature[6]), .Q_N());
