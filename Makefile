@@ -16,9 +16,11 @@ TCLSH  := tclsh
 
 # Cells that have a layout generator, those of them that are
 # characterised, and the locked corners
-CELLS   := pterf_1 nterf_1 pterfr_1 pterf_2 pc_clamp pc_pad
+CELLS   := pterf_1 nterf_1 pterfr_1 pterf_2 pterf_and2_1 pc_clamp pc_pad
 FLOPS   := pterf_1 nterf_1 pterf_2
-BLOCKS  := pc_clamp pc_pad
+# Cells whose models carry no timing: blocks with no logic, and the
+# flip-flops that wait for their Liberty
+PLAIN   := pterfr_1 pterf_and2_1 pc_clamp pc_pad
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 MAGS      := $(CELLS:%=build/mag/%.mag)
@@ -85,8 +87,8 @@ build/lib/vires_%.lib: $(FLOPS:%=build/extracted/%.spice) $(CHAR) $(FLOPS:%=lef/
 	tclsh char/char.tcl -seeds lib/vires_$*.lib $* $@ $(FLOPS)
 
 # The models' delays come from the committed typical Liberty
-build/verilog/vires.v: lib/vires_typ_1p20V_25C.lib char/verilog.tcl char/libread.tcl $(foreach cell,$(FLOPS) $(BLOCKS),cells/$(cell)/$(cell).v)
-	tclsh char/verilog.tcl $< $@ $(FLOPS) -plain $(BLOCKS)
+build/verilog/vires.v: lib/vires_typ_1p20V_25C.lib char/verilog.tcl char/libread.tcl $(foreach cell,$(FLOPS) $(PLAIN),cells/$(cell)/$(cell).v)
+	tclsh char/verilog.tcl $< $@ $(FLOPS) -plain $(PLAIN)
 
 # The datasheet reads the Liberty files and the benches of the last signoff
 # run; the plot is a sweep of its own at the typical corner
@@ -114,7 +116,7 @@ update: all
 	    cmp -s build/lef/$$cell.lef lef/$$cell.lef || cp build/lef/$$cell.lef lef/$$cell.lef; \
 	done
 	cp $(LIBS) lib/
-	tclsh char/verilog.tcl lib/vires_typ_1p20V_25C.lib verilog/vires.v $(FLOPS) -plain $(BLOCKS)
+	tclsh char/verilog.tcl lib/vires_typ_1p20V_25C.lib verilog/vires.v $(FLOPS) -plain $(PLAIN)
 
 # ------------------------------------------------------------------------------
 # Routed block

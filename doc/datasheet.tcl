@@ -49,6 +49,18 @@ proc bench_figures {bench corner} {
     return $figures
 }
 
+# Area of a cell from the SIZE of its committed LEF, um2
+proc lef_area {cell} {
+    set path [file join lef $cell.lef]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $text -> width height]} {
+        return -code error "$path has no SIZE"
+    }
+    return [format %.3f [expr {$width * $height}]]
+}
+
 proc bench_figure {figures name} {
     if {![dict exists $figures $name]} {
         return -code error "the bench printed no $name"
@@ -314,6 +326,7 @@ if {[dict get $study changes] ne ""} {
 
 set text [string map [list @TIMING@ $timing @AREA@ [dict get $areas pterf_1] @NAREA@ [dict get $areas nterf_1] \
                           @P2AREA@ [dict get $areas pterf_2] \
+                          @A2AREA@ [lef_area pterf_and2_1] \
                           @P2SITES@ [format %.0f [expr {[dict get $areas pterf_2] / 3.78 / 0.48}]] \
                           @ENERGY@ $energy @RESET@ $reset @DC@ $dc @CLOCK@ $clock @RATIOS@ $ratios @CHAINS@ $chains @RUN@ $run_time \
                           @SIZING@ [dict get $sizing pterf_1 table] @SIZING_RUN@ [dict get $sizing pterf_1 run] \
@@ -413,12 +426,28 @@ pterf_2 is the pterf_1 core with one inverter on each latch node, so that
 the load on Q and Q_N never reaches the latch. Its NMOS is 0.60 um and its
 PMOS 0.80 um, against the NOR latch's 0.30 um devices that drive pterf_1's
 outputs, and its largest load is at least twice that of pterf_1 at every
-corner (table in section 5). The inverters add their own delay to Tq, which
+corner (table in section 6). The inverters add their own delay to Tq, which
 lengthens the path into the next stage, while setup and hold are those of
 the core. The cell is @P2SITES@ sites wide (@P2AREA@ um2) with the row, rails
 and PC track of pterf_1.
 
-5. Timing
+5. pterf_and2_1
+===============
+
+pterf_and2_1 stores the AND of two dual-rail inputs, (at, af) and (bt, bf),
+on the rising PC edge. Its dual-rail tree takes the place of pterf_1's input
+inverters and sense pull-downs: Y is pulled down through at and bt in series
+(0.30 um each) and X through af and bf in parallel (0.15 um each), so that
+the true side of the AND pulls Y and the false side pulls X, with the
+cross-coupled pair and the NOR latch of pterf_1. Each pair must be
+complementary and, as D of pterf_1, may change only while PC is low. The
+cell is 13 sites wide (@A2AREA@ um2). signoff runs its own vectors, which
+keep every pair complementary, against its Verilog model at three corners.
+It is not characterised: its sixteen setup and hold tables need more runs
+than the bound of 500 a flip-flop and corner allows (case C1 of the design
+review record), so it has no Liberty yet and its model no delays.
+
+6. Timing
 =========
 
 Both cells are transparent in the half of PC that follows their edge, so
@@ -460,7 +489,7 @@ nterf_1 is characterised with the mirror image of each PC
 waveform, so that its falling edge is the falling half of the same sine, and
 its Liberty states its arcs as falling_edge, setup_falling and hold_falling.
 
-6. Sign-off coverage
+7. Sign-off coverage
 ====================
 
 signoff re-simulates the delay and slew tables at one grid point and at sharp
@@ -481,7 +510,7 @@ at least one. No other point of the setup and hold tables is re-simulated.
 Energy drawn from PC is not part of the Liberty files. The energy bench
 reports it, and signoff judges its figures against the specification's rows.
 
-7. Energy
+8. Energy
 =========
 
 Energy per cycle is measured at 333 MHz on the extracted netlists, over 16
@@ -558,7 +587,7 @@ below.
 
 @CHAINS@
 
-7.1 Cost per stored bit
+8.1 Cost per stored bit
 -----------------------
 
 Each slice of a pterf_1 chain needs a hold element, because pterf_1's D may
@@ -603,7 +632,7 @@ matched the energy bench's own deck within @BENCH_DIFFER@% idle and active
 (limit 1%). The LEF area of each slice matched the sum of its cells'
 Liberty areas within @AREA_DIFFER@% (limit 1%).
 
-8. Sizing
+9. Sizing
 =========
 
 The cross-coupled pair and the sense devices of each cell were chosen by the
@@ -650,8 +679,8 @@ the late-change limit at every corner.
 of pterf_1 and sg13g2_dfrbp_1 against PC frequency (200, 333 and 500 MHz) at
 the typical corner, from the supply integral of bench/energy_sweep.tcl.
 
-9. PC clamp and pad
-===================
+10. PC clamp and pad
+====================
 
 PC enters the die unbuffered, because it is a resonant node. pc_clamp holds
 it inside the core rails with a p+ diode in n-well (dpantenna, 62 x 80 um)

@@ -65,8 +65,9 @@ The findings of the first review are listed in the table below.
        ``pterfr_1_reset_errors``, ``pterfr_1_reset_held`` and
        ``pterfr_1_fight_check``) runs the extracted pterfr_1 at three
        corners and 333 and 500 MHz, and every edge around a reset stores the
-       right bit. signoff's logic and arcs on pterfr_1 wait for its Liberty
-       (case C1, ``vires:logic:pterfr_1/*``).
+       right bit. signoff's logic runs pterfr_1's own vectors against its
+       Verilog model at three corners; its liberty and arcs wait for its
+       Liberty (case C1, ``vires:liberty:pterfr_1/*``).
    * - R4
      - A PC ring rail 5.0 um wide on TopMetal1 at 120.0 to 125.0 um leaves
        1.0 um to the iovdd and iovss bands, against TM1.b of 1.64 um.
@@ -496,7 +497,8 @@ committed.
        97 + 3 x 192 = 673 runs even when seeded.
      - high
      - None taken. The bound stays at 500 for every run, so pterfr_1 has no
-       Liberty, and its logic, liberty, arcs and routed items stay pending.
+       Liberty, and its liberty, arcs and routed items stay pending. Its
+       logic is judged on its Verilog model, which carries no delays.
        Raising the bound for a first characterisation is a change of the
        plan's budget for its owner to decide.
      - ``vires:liberty:pterfr_1/*`` and the rows beside it in

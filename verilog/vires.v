@@ -65,6 +65,40 @@ module pterf_2 (D, PC, Q, Q_N);
     endspecify
 endmodule
 
+module pterfr_1 (D, RESET_B, PC, Q, Q_N);
+    input  D;
+    input  RESET_B;
+    input  PC;
+    output Q;
+    output Q_N;
+
+    reg state;
+
+    always @(posedge PC)
+        state <= D & RESET_B;
+
+    assign Q   = state;
+    assign Q_N = ~state;
+endmodule
+
+module pterf_and2_1 (at, af, bt, bf, PC, Q, Q_N);
+    input  at;
+    input  af;
+    input  bt;
+    input  bf;
+    input  PC;
+    output Q;
+    output Q_N;
+
+    reg state;
+
+    always @(posedge PC)
+        state <= at & bt;
+
+    assign Q   = state;
+    assign Q_N = ~state;
+endmodule
+
 module pc_clamp (PC);
     inout PC;
 endmodule
