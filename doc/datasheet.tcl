@@ -402,12 +402,16 @@ against it while D is high. RESET_B, like D, may change only while PC is
 low. The cell is 14 sites wide with the row, rails and PC track of pterf_1,
 and RESET_B is a Metal1 pin with a Via1 place below the PC strap band.
 
-pterfr_1 is drawn and passes signoff's drawn checks, but it is not
-characterised yet, so it has no Liberty and its Verilog model no delays. With
+pterfr_1 is drawn and passes signoff's drawn checks and its logic, which runs
+the cell's own vectors against its Verilog model at three corners. It is not
+characterised yet, so it has no Liberty and its model no delays. With
 eight setup and hold tables, its first characterisation takes 574 to 714
 ngspice runs against the bound of 500 a flip-flop and corner, although a run
 seeded from committed tables takes 385 to 388 (case C1 of the design review
-record).
+record). A review of the built reset found that RESET_B falling late in the
+low half on a slow ramp resets one edge late at ss and 500 MHz, where D on
+the same ramp stores on time (case E1). RESET_B therefore needs a longer
+setup than D, which its Liberty will state.
 
 The reset bench (bench/reset_flop.tcl) runs on the extracted netlist at 333
 and 500 MHz with D held at 1. RESET_B is asserted while PC is low for two

@@ -8,16 +8,17 @@ the idle energy per cycle collapse next to sg13g2_dfrbp_1?
 
 ## 1. Cells
 
-The library cells are listed below with their state. Cells not yet built are
-listed in signoff/pending together with every check that is still open.
+The library cells are listed below with their state. A drawn cell passes
+the drawn checks and its logic but has no Liberty yet. Cells not yet built
+are listed in signoff/pending together with every check that is still open.
 
 | Cell         | Kind  | Function                                   | State   |
 |--------------|-------|--------------------------------------------|---------|
 | pterf_1      | row   | D flip-flop, captures on rising PC         | built   |
 | nterf_1      | row   | D flip-flop, captures on falling PC        | built   |
 | pterfr_1     | row   | pterf_1 with synchronous reset RESET_B     | drawn   |
-| pterf_2      | row   | pterf_1 with buffered outputs              | planned |
-| pterf_and2_1 | row   | flip-flop on a dual-rail AND               | planned |
+| pterf_2      | row   | pterf_1 with buffered outputs              | built   |
+| pterf_and2_1 | row   | flip-flop on a dual-rail AND               | drawn   |
 | pc_clamp     | block | PC clamp to VDD and VSS                    | built   |
 | pc_pad       | pad   | PC pad in the sg13g2_io ring               | built   |
 | pc_railbreak, pc_corner, pc_filler_1, _5, _10 | pad | PC ring cells | planned |
