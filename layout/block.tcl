@@ -47,17 +47,5 @@ proc block::finish {width height} {
     variable outdir
     property FIXED_BBOX "0 0 $width $height"
     property LEFclass BLOCK
-    file mkdir $outdir
-    set path [file join $outdir $name.mag]
-    save $path
-
-    # Magic stamps the save time into the file; a fixed stamp keeps the
-    # committed view equal to a rebuilt one.
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    row::save_view $outdir $name
 }

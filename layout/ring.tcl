@@ -2,6 +2,8 @@
 # ring.tcl                 Magic helpers for VIRES pad-ring cells
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] row.tcl]
+
 namespace eval ring {
     variable height 180.0
     variable width  0
@@ -381,17 +383,5 @@ proc ring::finish {{class "PAD SPACER"}} {
     property LEFclass $class
     property LEFsite sg13g2_ioSite
     property LEFsymmetry "X Y R90"
-    file mkdir $outdir
-    set path [file join $outdir $name.mag]
-    save $path
-
-    # Magic stamps the save time into the file; a fixed stamp keeps the
-    # committed view equal to a rebuilt one.
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    row::save_view $outdir $name
 }

@@ -110,12 +110,15 @@ proc row::finish {} {
     property LEFclass CORE
     property LEFsite CoreSite
     property LEFsymmetry "X Y"
-    file mkdir $outdir
-    set path [file join $outdir $name.mag]
-    save $path
+    save_view $outdir $name
+}
 
-    # Magic stamps the save time into the file; a fixed stamp keeps the
-    # committed view equal to a rebuilt one.
+# Saves the edit cell as folder/name.mag. Magic stamps the save time into
+# the file; a fixed stamp keeps the committed view equal to a rebuilt one.
+proc row::save_view {folder name} {
+    file mkdir $folder
+    set path [file join $folder $name.mag]
+    save $path
     set channel [open $path r]
     set text [read $channel]
     close $channel

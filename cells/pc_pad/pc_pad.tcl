@@ -7,7 +7,6 @@
 # lower left, y = 0 at the die edge.
 
 source [file join [file dirname [info script]] .. .. layout ring.tcl]
-source [file join [file dirname [info script]] .. .. layout row.tcl]
 
 ring::start pc_pad 80.0
 
