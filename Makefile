@@ -16,7 +16,8 @@ TCLSH  := tclsh
 
 # Cells that have a layout generator, those of them that are
 # characterised, and the locked corners
-CELLS   := pterf_1 nterf_1 pterfr_1 pterf_2 pterf_and2_1 pc_clamp pc_pad
+CELLS   := pterf_1 nterf_1 pterfr_1 pterf_2 pterf_and2_1 pc_clamp pc_pad \
+           pc_filler_1 pc_filler_5 pc_filler_10 pc_railbreak pc_corner
 FLOPS   := pterf_1 nterf_1 pterf_2
 # Cells whose models carry no timing: blocks with no logic, and the
 # flip-flops that wait for their Liberty
@@ -57,10 +58,12 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag layout/views.tcl
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef || { cat build/log/views_$*.txt; exit 1; }
 	@grep '^magic drc' build/log/views_$*.txt
 
-# pc_pad in both flips between kit pads, for signoff's drc; its schematic
-# takes the kit's io subcircuits from PDK_ROOT
-build/gds/pc_pad_strip.gds: build/gds/pc_pad.gds layout/pad_strip.py
-	$(PYTHON_EXE) layout/pad_strip.py $< $@
+# pc_pad in both flips and the ring cells between kit pads, for signoff's
+# drc; its schematic takes the kit's io subcircuits from PDK_ROOT
+STRIP_CELLS := pc_pad pc_clamp pc_filler_1 pc_filler_5 pc_filler_10 pc_railbreak
+
+build/gds/pc_pad_strip.gds: $(STRIP_CELLS:%=build/gds/%.gds) layout/pad_strip.py
+	$(PYTHON_EXE) layout/pad_strip.py $@ $(STRIP_CELLS:%=build/gds/%.gds)
 
 build/strip/pc_pad_strip.spice: cells/pc_pad_strip/pc_pad_strip.spice
 	@mkdir -p build/strip

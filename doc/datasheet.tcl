@@ -712,9 +712,12 @@ The bond pad follows the flow's convention, as the kit's own pads do: the
 pad cell brings PC to its outer edge on every metal, and the die's pad script
 places the bond pad outside the cell. A bond pad inside the 180 um outline
 would lie under rails that fill Metal3 to TopMetal2, and a taller outline
-would not abut the kit's pads and corner. A strip of sg13g2_IOPadIn, pc_pad,
-sg13g2_IOPadVdd, a mirrored pc_pad and sg13g2_IOPadOut4mA, built by
-layout/pad_strip.py, passes signoff's drc as the cell pc_pad_strip.
+would not abut the kit's pads and corner. A strip built by
+layout/pad_strip.py passes signoff's drc as the cell pc_pad_strip. It holds
+sg13g2_IOPadIn, pc_filler_1, pc_pad, pc_filler_5, sg13g2_IOPadVdd,
+pc_filler_10, a mirrored pc_pad, pc_railbreak, pc_pad, a mirrored
+pc_filler_1 and sg13g2_IOPadOut4mA, and its extracted nets match its
+schematic's three PC rail segments.
 
 The DC bench (bench/dc_clamp.tcl) sweeps PC from -1.5 V to VDD + 1.5 V on the
 extracted netlist, with iovdd at 3.3 V for the pad. The leakage is the
@@ -729,6 +732,35 @@ about 0.3 fA. The kit's diode model leaves out the forward bipolar effect,
 so on silicon part of the current above VDD flows to the substrate.
 
 @DC@
+
+11. PC ring cells
+=================
+
+The PC ring rail runs beside the sg13g2_io rails in the gap between the
+upper iovdd band and the iovss band. The ring cells carry every rail of the
+kit's pads at its layers and positions, and the PC rail on Metal3 to Metal5
+at 120.0 to 125.0 um and on TopMetal1 at 120.64 to 124.36 um. The table
+below lists them.
+
+============  ===========  ====================================================
+Cell          Size (um)    Content
+============  ===========  ====================================================
+pc_filler_1   1 x 180      every rail and the PC rail, n-well across its width
+pc_filler_5   5 x 180      every rail and the PC rail
+pc_filler_10  10 x 180     every rail and the PC rail
+pc_railbreak  5 x 180      every rail; the PC rail is open across it
+pc_corner     180 x 180    every rail and the PC rail, turned at 45 degrees
+============  ===========  ====================================================
+
+None of them holds a device or a tap stripe, for the reason given for
+pc_pad. A filler too narrow to join a rail's layers inside leaves that to
+its neighbours, and signoff is told so. A kit cell narrower than 1.64 um
+between two cells that carry the PC rail would bring the TopMetal1 rail ends
+closer than TM1.b allows, so the rail is ended by pc_railbreak. pc_corner
+sits on sg13g2_cornerSite and turns every band along lines at 45 degrees,
+so that widths and spacings hold through the turn. The DC table of the ring
+cells (rail resistance and the current from the PC rail to the other rails)
+is not measured yet.
 }]
 
 set output [expr {[llength $argv] ? [lindex $argv 0] : [file join doc datasheet.rst]}]

@@ -374,14 +374,14 @@ proc ring::keepout {} {
 # Abstract and save
 # ------------------------------------------------------------------------------
 
-proc ring::finish {{class "PAD SPACER"}} {
+proc ring::finish {{class "PAD SPACER"} {site sg13g2_ioSite}} {
     variable width
     variable height
     variable name
     variable outdir
     property FIXED_BBOX "0 0 $width $height"
     property LEFclass $class
-    property LEFsite sg13g2_ioSite
+    property LEFsite $site
     property LEFsymmetry "X Y R90"
     row::save_view $outdir $name
 }

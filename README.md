@@ -9,8 +9,8 @@ the idle energy per cycle collapse next to sg13g2_dfrbp_1?
 ## 1. Cells
 
 The library cells are listed below with their state. A drawn cell passes
-the drawn checks and its logic but has no Liberty yet. Cells not yet built
-are listed in signoff/pending together with every check that is still open.
+signoff's drawn checks but not yet every other check. signoff/pending lists
+every check that is still open, with its reason.
 
 | Cell         | Kind  | Function                                   | State   |
 |--------------|-------|--------------------------------------------|---------|
@@ -21,7 +21,7 @@ are listed in signoff/pending together with every check that is still open.
 | pterf_and2_1 | row   | flip-flop on a dual-rail AND               | drawn   |
 | pc_clamp     | block | PC clamp to VDD and VSS                    | built   |
 | pc_pad       | pad   | PC pad in the sg13g2_io ring               | built   |
-| pc_railbreak, pc_corner, pc_filler_1, _5, _10 | pad | PC ring cells | planned |
+| pc_railbreak, pc_corner, pc_filler_1, _5, _10 | pad | PC ring cells | drawn |
 
 Row cells are 3.78 um high on the 0.48 um CoreSite and abut sg13g2_stdcell. PC
 runs on its own Metal2 track, 0.30 um wide and centred at y = 1.89 um, across
