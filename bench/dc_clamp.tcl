@@ -158,15 +158,9 @@ proc clamp::larger_magnitude {first second} {
     return [expr {max(abs($first), abs($second))}]
 }
 
-# A figure rounded up at the given number of decimals, so that a value
-# just above a maximum never prints as the maximum itself.
+# A figure rounded up at decimals, printed with them
 proc clamp::upward {value decimals} {
-    set scale [expr {10.0 ** $decimals}]
-    set text [format %.${decimals}f [expr {ceil($value * $scale - 1e-6) / $scale}]]
-    if {$text == 0} {
-        set text [format %.${decimals}f 0]
-    }
-    return $text
+    return [format %.${decimals}f [char::rounded_up $value $decimals]]
 }
 
 # Figures from the runs' values: currents into PC at 0 V and VDD and at

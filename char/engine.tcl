@@ -412,6 +412,14 @@ proc char::run_all {scripts} {
     }
 }
 
+# A figure rounded up at decimals, so that rounding never leaves a constraint
+# on the failing side of its search's passing bound, nor a value just above
+# a maximum on the maximum itself
+proc char::rounded_up {value {decimals 5}} {
+    set scale [expr {10.0 ** $decimals}]
+    return [expr {ceil($value * $scale - 1e-6) / $scale + 0.0}]
+}
+
 # ------------------------------------------------------------------------------
 # Searches
 # ------------------------------------------------------------------------------

@@ -10,12 +10,6 @@ proc char::numbers {values {format %.5f}} {
     return [join $text ", "]
 }
 
-# A constraint rounded up to the written resolution, so that rounding never
-# leaves a figure on the failing side of the search's passing bound
-proc char::rounded_up {value} {
-    return [expr {ceil($value * 1e5 - 1e-6) / 1e5 + 0.0}]
-}
-
 # values(rows, columns) from a command prefix called with row and column
 proc char::table {indent group template rows columns getter} {
     set pad [string repeat " " $indent]

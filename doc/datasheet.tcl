@@ -273,7 +273,7 @@ foreach cell {pc_clamp pc_pad} {
     foreach corner $corners {
         set figures [bench_figures dc_$cell $corner]
         set leakage [bench_figure $figures leakage_na]
-        set vdd [dict get {typ_1p20V_25C 1.20 slow_1p08V_125C 1.08 fast_1p32V_m40C 1.32} $corner]
+        set vdd [dict get $char::corners $corner vdd]
         lappend dc_rows [list $cell $corner [bench_figure $figures leakage_0_na] [bench_figure $figures leakage_vdd_na] \
             [bench_figure $figures positive_v] [bench_figure $figures negative_v] \
             [format %.4f [expr {$vdd * $leakage * 1e-9 * 3.0e-9 * 1e15}]]]
