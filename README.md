@@ -80,7 +80,7 @@ ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
 | verilog/vires.v               | models with delays from Liberty (generated)   |
 | layout/                       | Magic helpers shared by the cells             |
 | char/                         | characteriser, Liberty and Verilog writers    |
-| bench/                        | energy, RC, chain, reset and DC benches, sizing |
+| bench/                        | energy, RC, chain, reset, DC and full-sine delay benches, sizing |
 | block/                        | LFSR self-test block: RTL, flow and STA       |
 | checks/                       | the project's own checks                      |
 | tools/                        | step timer of the build and CI                |
