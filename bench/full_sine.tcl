@@ -44,6 +44,11 @@ namespace eval full {
     # An output within this share of VDD of its rail has completed
     variable rail_share 0.1
 
+    # Largest time step (ns): ngspice's sine source sets no break points,
+    # and at 37 ps a 0.19 ns fall of pterf_1's Q at the 1.476 ns transition
+    # read 7% long against a run at a tenth of that step
+    variable max_step 0.01
+
     # PC transition (ns) whose Q delays are printed under names of their own
     variable named_transition 0.590
 
@@ -139,6 +144,7 @@ proc full::figures {library cell} {
 proc full::deck {settings name transition new_value loads} {
     variable data_slew
     variable lead
+    variable max_step
     set vdd [dict get $settings SIGNOFF_VDD]
     set old [expr {!$new_value}]
     set period [char::period $transition]
@@ -174,7 +180,7 @@ proc full::deck {settings name transition new_value loads} {
         }
         lappend measures "next_$pin find v($pin) at=[format %.6gn $next]"
     }
-    append text [char::control [expr {$transition / 40.0}] $stop $measures]
+    append text [char::control $max_step $stop $measures]
     return [list $text $middle]
 }
 

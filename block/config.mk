@@ -35,8 +35,12 @@ export LIB_FILES      = $(TYP_LIB_FILES)
 export GDS_FILES      = $(KIT_HOME)/gds/sg13g2_stdcell.gds $(ADDITIONAL_GDS)
 
 # Each corner reads its own SLOW_, TYP_ or FAST_LIB_FILES. Repair works on
-# all of them, so hold buffers are sized against the fast corner.
-export CORNERS = slow typ fast
+# the typical and fast corners, so hold buffers are sized against the fast
+# corner. The slow Liberty's max_capacitance of 2 to 4 fF, set by the 0.30 ns
+# PC transition of the index, lies below the input of any buffer and wire,
+# and repair_design crashed on it (signal 11 in global placement, OpenROAD
+# 26Q2); block/sta.tcl still times the routed block at all three corners.
+export CORNERS = typ fast
 
 # ------------------------------------------------------------------------------
 # Floorplan

@@ -35,15 +35,17 @@ foreach path [list $kit_spice $models $spiceinit] {
 # Stage
 # ------------------------------------------------------------------------------
 
-# The flip-flop input with the least hold slack among those that are the only
-# load of a kit cell with one input, so that no side input needs a state.
+# The flip-flop input with the least hold slack among those driven by a kit
+# cell with one input, so that no side input needs a state. The net's other
+# loads, where it has any, are lumped in ngspice as the capacitance that
+# OpenSTA gives them.
 set chosen ""
 set flops [get_cells -quiet -filter "ref_name =~ *terf_*" *]
 foreach pin [get_pins -quiet -of_objects $flops -filter "direction == input && is_register_clock == 0"] {
     set net [get_nets -of_objects $pin]
     set driver [get_pins -quiet -of_objects $net -filter "direction == output"]
     set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
-    if {[llength $driver] != 1 || [llength $loads] != 1} {
+    if {[llength $driver] != 1} {
         continue
     }
     set driver_inst [get_cells -of_objects $driver]
@@ -56,13 +58,13 @@ foreach pin [get_pins -quiet -of_objects $flops -filter "direction == input && i
     }
     set slack [get_property $pin slack_min]
     if {$chosen eq "" || $slack < [lindex $chosen 0]} {
-        set chosen [list $slack $pin $driver [lindex $inputs 0] [get_full_name $net]]
+        set chosen [list $slack $pin $driver [lindex $inputs 0] [get_full_name $net] [expr {[llength $loads] - 1}]]
     }
 }
 if {$chosen eq ""} {
-    block_fail "no flip-flop input is the only load of a one-input kit cell"
+    block_fail "no flip-flop input is driven by a one-input kit cell"
 }
-lassign $chosen hold_slack d_pin out_pin in_pin net_name
+lassign $chosen hold_slack d_pin out_pin in_pin net_name other_loads
 set d_name    [get_full_name $d_pin]
 set out_name  [get_full_name $out_pin]
 set in_name   [get_full_name $in_pin]
@@ -104,9 +106,9 @@ set in_port  [lindex [split $in_name /] end]
 set out_port [lindex [split $out_name /] end]
 
 set edge_names {rise rising fall falling}
-puts [format "stage: %s (%s) %s to %s, into %s (%s), hold slack %.3f ns" \
+puts [format "stage: %s (%s) %s to %s, into %s (%s), hold slack %.3f ns, %d other loads" \
     [get_full_name [get_cells -of_objects $out_pin]] $cell $in_port $out_port $d_name \
-    $load_cell $hold_slack]
+    $load_cell $hold_slack $other_loads]
 puts [format "stage: min path from %s on the %s PC edge, captured on the %s edge" \
     $launch_point [dict get $edge_names $launch_edge] [dict get $edge_names $capture_edge]]
 
@@ -141,6 +143,23 @@ proc stage_points {corner d_name} {
     return $points
 }
 
+# OpenSTA's capacitance of one load pin at a corner, in pF, from its net
+# report; a range of rise and fall values gives its larger end
+proc load_pin_cap {corner net_name pin_name} {
+    sta::redirect_string_begin
+    report_net -corner $corner -digits 6 $net_name
+    set report [sta::redirect_string_end]
+    set pattern "^ *[string map {/ \\/ [ \\[ ] \\]} $pin_name] input \\(\\S+\\) (\\S+)\$"
+    if {![regexp -line $pattern $report -> value]} {
+        block_fail "the $corner report of $net_name has no capacitance of $pin_name"
+    }
+    set value [lindex [split $value -] end]
+    if {![string is double -strict $value]} {
+        block_fail "the $corner report of $net_name gives $pin_name '$value'"
+    }
+    return $value
+}
+
 # Total capacitance of one net in the routed SPEF, in pF
 proc wire_cap {spef net_name} {
     set channel [open $spef r]
@@ -165,7 +184,7 @@ proc wire_cap {spef net_name} {
 # ------------------------------------------------------------------------------
 
 proc stage_deck {corner vdd process temperature cell ports in_port out_port
-                 in_edge slew_in out_edge wire} {
+                 in_edge slew_in out_edge wire {others 0.0}} {
     global models kit_spice load_cell load_spice load_ports load_port capture_edge
     set connections {}
     foreach port $ports {
@@ -210,6 +229,9 @@ proc stage_deck {corner vdd process temperature cell ports in_port out_port
     append text "xstage [join $connections] $cell\n"
     append text "xload [join $load_connections] $load_cell\n"
     append text [format "cwire out 0 %.6gp\n" $wire]
+    if {$others > 0} {
+        append text [format "cothers out 0 %.6gp\n" $others]
+    }
     append text ".control\nset num_threads=1\n"
     append text [format "tran 1p %.6gn\n" [expr {$start + $full + 5.0}]]
     append text "meas tran t_in when v(in)=$half $in_cross\n"
@@ -269,11 +291,19 @@ foreach {corner process vdd temperature} $conditions {
     set out [dict get $points $out_name]
     set d   [dict get $points $d_name]
 
-    puts [format "stage: %-6s input slew %.4f ns (20-80%%), load %.2f fF of which %.2f fF wire" \
-        $corner [dict get $in slew] [expr {[dict get $out cap] * 1000}] [expr {$wire * 1000}]]
+    # the other loads: OpenSTA's load less the wire and the flip-flop input
+    set others 0.0
+    if {$other_loads > 0} {
+        set others [expr {[dict get $out cap] - $wire - [load_pin_cap $corner $net_name $d_name]}]
+        if {$others <= 0} {
+            block_fail [format "the other loads of $net_name come to %.3f fF at $corner" [expr {$others * 1000}]]
+        }
+    }
+    puts [format "stage: %-6s input slew %.4f ns (20-80%%), load %.2f fF of which %.2f fF wire and %.2f fF other loads" \
+        $corner [dict get $in slew] [expr {[dict get $out cap] * 1000}] [expr {$wire * 1000}] [expr {$others * 1000}]]
 
     set deck [stage_deck $corner $vdd $process $temperature $cell $ports $in_port $out_port \
-        [dict get $in edge] [dict get $in slew] [dict get $out edge] $wire]
+        [dict get $in edge] [dict get $in slew] [dict get $out edge] $wire $others]
     set spice [run_spice [file join $rundir $corner] $deck]
 
     set figures [list \

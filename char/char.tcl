@@ -53,6 +53,26 @@ if {[info exists env(VIRES_WORKERS)]} {
 # Measurement plan
 # ------------------------------------------------------------------------------
 
+# Delay, slew and event energy at one load, at every PC transition and for
+# both new values, as task scripts
+proc load_tasks {load} {
+    set tasks {}
+    foreach transition $char::pc_transitions {
+        foreach new {1 0} {
+            set tag [format "%s_%s_%s" $transition $load $new]
+            dict set ::results delay $new $transition $load {}
+            foreach {prefix command} {capture char::capture energy char::event_energy} {
+                lappend tasks [list apply {{command name transition load new} {
+                    set result [$command $name $transition $load $load $new]
+                    dict set ::results delay $new $transition $load \
+                        [dict merge [dict get $::results delay $new $transition $load] $result]
+                }} $command ${prefix}_$tag $transition $load $new]
+            }
+        }
+    }
+    return $tasks
+}
+
 proc characterise {cell} {
     set char::netlist build/extracted/$cell.spice
     char::cell $cell
@@ -71,17 +91,10 @@ proc characterise {cell} {
 
     set tasks {}
 
-    # delay and slew, both outputs at the same load
-    foreach transition $char::pc_transitions {
-        foreach load $char::loads {
-            foreach new {1 0} {
-                set tag [format "%s_%s_%s" $transition $load $new]
-                lappend tasks [list apply {{transition load new tag} {
-                    set result [char::capture capture_$tag $transition $load $load $new]
-                    dict set ::results delay $new $transition $load $result
-                }} $transition $load $new $tag]
-            }
-        }
+    # delay and slew under a running sine, and the event's energy on a half
+    # sine edge, both outputs at the same load, at every index load
+    foreach load $char::loads {
+        lappend tasks {*}[load_tasks $load]
     }
 
     # setup and hold, a task for each table of D, then those of the side
@@ -102,12 +115,21 @@ proc characterise {cell} {
         }
     }
 
-    # largest load that still completes a capture
-    foreach load $char::loads {
-        lappend tasks [list apply {{load} {
-            dict set ::results completes $load [char::completes completes_$load $load]
-        }} $load]
-    }
+    # largest load that completes a capture at every PC transition; the
+    # delay tables hold it as a load of their own, so that OpenSTA reads the
+    # figures at max_capacitance from runs there rather than from a line to
+    # the next index load, past which the capture is not complete
+    lappend tasks [list apply {{} {
+        lassign [char::max_load] load outcomes
+        dict set ::results max_load $load
+        dict set ::results completes $outcomes
+        set loads $char::loads
+        if {![char::index_load $load]} {
+            char::together [load_tasks $load]
+            lappend loads $load
+        }
+        dict set ::results table_loads [lsort -real $loads]
+    }}]
 
     # pins and leakage
     foreach state {0 1} {

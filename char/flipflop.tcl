@@ -171,14 +171,6 @@ proc char::level {value} {
 # Delay, slew and event energy
 # ------------------------------------------------------------------------------
 
-# One capture of new_value after the cell held the other value, which .ic
-# sets, so that the heaviest loads need no settling cycle. D changes 2.2 ns
-# before the edge, as in use between edges: the sense node whose pull-down
-# (pull-up in nterf_1) turns off is coupled past its rail and starts the
-# edge from there. The measured edge is a rising half sine after which PC
-# stays high, the stimulus of signoff's arcs check, mirrored for a
-# falling-edge cell. Returns delay and slew of both outputs (ns) and the VDD
-# energy of the event (pJ) over its window (ns).
 # Initial conditions (or node sets) that store value: Q and Q_N, and the
 # latch behind them
 proc char::preset {value {command .ic}} {
@@ -194,13 +186,96 @@ proc char::preset {value {command .ic}} {
     return $text\n
 }
 
+namespace eval char {
+    # Largest time step under a running sine (ns). ngspice's sine source
+    # sets no break points, and at the PC transition's fortieth a 0.22 ns
+    # fall of Q at the 2.0 ns transition read 7% long.
+    variable sine_step 0.01
+
+    # 10 to 90% ramp of D under a running sine (ns), as a TERF output's
+    variable running_slew 0.25
+}
+
+# PC that runs as a sine from start (ns), held at the trough before it, from
+# ngspice's sine source; a falling-edge cell gets the mirror image, held at
+# the peak. A PWL drawn through the driver waveform's 21 levels put
+# nterf_1's rising output at its largest load at the 0.30 ns transition 5%
+# slow, at the turn of PC.
+proc char::sine_source {start transition} {
+    variable edge
+    set vdd [vdd]
+    set phase [expr {$edge eq "falling" ? 90 : -90}]
+    return [format "vpc pc 0 sin(%.6g %.6g %.9g %.6gn 0 %d)\n" [expr {$vdd / 2}] [expr {$vdd / 2}] \
+        [expr {1e9 / [period $transition]}] $start $phase]
+}
+
+# Time step of a deck under a running sine (ns)
+proc char::sine_control {transition stop measures} {
+    variable sine_step
+    return [control [expr {min($transition / 40.0, $sine_step)}] $stop $measures]
+}
+
+# Delay and slew: one capture of new_value under a running sine, the PC
+# that the cells run on, mirrored for a falling-edge cell. One cycle that
+# holds the old value, which .ic sets, comes first. D changes a quarter
+# period before the capturing midpoint, at the trough before the edge, and
+# stays; PC runs on, so that an output which completes after PC turns round
+# is measured as the cell runs, over as many cycles as it takes. Returns
+# delay and slew of both outputs (ns).
 proc char::capture {name transition load_q load_qn new_value} {
+    variable running_slew
+    set old [expr {!$new_value}]
+    set period [period $transition]
+    set start 0.2
+    set edge [expr {$start + $period}]
+    set middle [expr {$edge + [sine_time $transition 0.5]}]
+    set settle [expr {3.0 + 300.0 * max($load_q, $load_qn)}]
+    set stop [expr {$middle + $settle}]
+
+    set d [list 0 [level $old]]
+    lappend d {*}[ramp_points $edge $running_slew [level $old] [level $new_value]]
+
+    set text [header "$name capture under a running sine"]
+    append text [circuit [list Q $load_q Q_N $load_qn]]
+    append text "[sine_source $start $transition]vd d 0 [pwl $d]\n"
+    append text [preset $old]
+    append text [sine_control $transition $stop [output_measures $new_value [expr {$edge - $running_slew / 0.8 / 2}]]]
+
+    set figures [run $name $text {t50_q t10_q t90_q t50_q_n t10_q_n t90_q_n}]
+    set result [dict create]
+    foreach pin {q q_n} {
+        dict set result delay_$pin [expr {[dict get $figures t50_$pin] * 1e9 - $middle}]
+        dict set result slew_$pin [expr {abs([dict get $figures t90_$pin] - [dict get $figures t10_$pin]) * 1e9}]
+    }
+    return $result
+}
+
+# 50, 10 and 90% crossings of both outputs after from (ns), in the sense of
+# a new value of Q
+proc char::output_measures {new_value from} {
+    set vdd [vdd]
+    set measures {}
+    set from [format %.6gn $from]
+    foreach {pin sense} [list q [expr {$new_value ? "rise" : "fall"}] q_n [expr {$new_value ? "fall" : "rise"}]] {
+        foreach {name share} {t50 0.5 t10 0.1 t90 0.9} {
+            lappend measures "${name}_$pin when v($pin)=[expr {$share * $vdd}] $sense=1 from=$from"
+        }
+    }
+    return $measures
+}
+
+# Event energy: the VDD energy (pJ) of one capture of new_value over its
+# window (ns), on a rising half sine after which PC stays high, mirrored for
+# a falling-edge cell, so that no later cycle of PC adds to the event. D
+# changes 2.2 ns before the edge, as in use between edges: the sense node
+# whose pull-down (pull-up in nterf_1) turns off is coupled past its rail
+# and starts the edge from there. The old value is set by .ic.
+proc char::event_energy {name transition load_q load_qn new_value} {
     set vdd [vdd]
     set old [expr {!$new_value}]
     set period [period $transition]
     set change 0.5
     set edge [expr {$change + 2.2}]
-    set middle [expr {$edge + [sine_time $transition 0.5]}]
     set settle [expr {1.5 + 150.0 * max($load_q, $load_qn)}]
     set stop [expr {$edge + $period / 2 + $settle}]
 
@@ -209,33 +284,16 @@ proc char::capture {name transition load_q load_qn new_value} {
     set d [list 0 [level $old]]
     lappend d {*}[ramp_points $change 0.05 [level $old] [level $new_value]]
 
-    set text [header "$name capture"]
+    set text [header "$name event energy"]
     append text [circuit [list Q $load_q Q_N $load_qn]]
     append text "[pc_source $pc]vd d 0 [pwl $d]\n"
     append text [preset $old]
-
-    set half [expr {$vdd / 2}]
-    set low [expr {0.1 * $vdd}]
-    set high [expr {0.9 * $vdd}]
-    set from [format %.6gn $edge]
-    set measures {}
-    foreach {pin sense} [list q [expr {$new_value ? "rise" : "fall"}] q_n [expr {$new_value ? "fall" : "rise"}]] {
-        lappend measures "t50_$pin when v($pin)=$half $sense=1 from=$from"
-        lappend measures "t10_$pin when v($pin)=$low $sense=1 from=$from"
-        lappend measures "t90_$pin when v($pin)=$high $sense=1 from=$from"
-    }
-    lappend measures "charge integ i(vvdd) from=$from to=[format %.6gn $stop]"
+    set measures [output_measures $new_value $edge]
+    lappend measures "charge integ i(vvdd) from=[format %.6gn $edge] to=[format %.6gn $stop]"
     append text [control [expr {$transition / 40.0}] $stop $measures]
 
-    set figures [run $name $text {t50_q t10_q t90_q t50_q_n t10_q_n t90_q_n charge}]
-    set result [dict create]
-    foreach pin {q q_n} {
-        dict set result delay_$pin [expr {[dict get $figures t50_$pin] * 1e9 - $middle}]
-        dict set result slew_$pin [expr {abs([dict get $figures t90_$pin] - [dict get $figures t10_$pin]) * 1e9}]
-    }
-    dict set result energy [expr {-[dict get $figures charge] * $vdd * 1e12}]
-    dict set result window [expr {$stop - $edge}]
-    return $result
+    set figures [run $name $text {t50_q t50_q_n charge}]
+    return [dict create energy [expr {-[dict get $figures charge] * $vdd * 1e12}] window [expr {$stop - $edge}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -863,35 +921,33 @@ proc char::leakage {name data stored} {
 # ------------------------------------------------------------------------------
 
 # The latch drives its outputs directly, and a capture only holds if the
-# outputs have crossed before the sense node falls with PC. A load passes
-# when, under a full sine at 333 MHz, both outputs are within 10% of their
-# rails by the start of the next rising edge, for a capture of 1 and then 0.
-proc char::completes {name load} {
+# outputs have crossed before the sense node falls with PC. A load passes at
+# a PC transition when, under the full sine of that transition, both outputs
+# are within 10% of their rails by the start of the next capturing edge, for
+# a capture of 1 and then 0 after a cycle that holds 0. D changes a quarter
+# period before each capturing midpoint.
+proc char::completes {name transition load} {
+    variable running_slew
     set vdd [vdd]
-    set transition 0.886
     set period [period $transition]
-    set start 2.7
-    set stop [expr {$start + 3 * $period}]
+    set start 0.2
+    set stop [expr {$start + 4 * $period}]
 
-    set pc [list 0 0]
-    foreach cycle {0 1 2} {
-        lappend pc {*}[cycle_points [expr {$start + $cycle * $period}] $transition]
-    }
-    set first [expr {$start + $period}]
-    set second [expr {$start + 2 * $period}]
+    set change [expr {$start + $period}]
+    set first [expr {$start + 2 * $period}]
+    set second [expr {$start + 3 * $period}]
     set d [list 0 0]
-    lappend d {*}[ramp_points 0.5 0.05 0 $vdd]
-    lappend d {*}[ramp_points [expr {$first + 0.1}] 0.05 $vdd 0]
-    lappend d {*}[ramp_points [expr {$second + 0.1}] 0.05 0 $vdd]
+    lappend d {*}[ramp_points $change $running_slew 0 $vdd]
+    lappend d {*}[ramp_points $first $running_slew $vdd 0]
 
     set text [header "$name completes"]
     append text [circuit [list Q $load Q_N $load]]
-    append text "[pc_source $pc]vd d 0 [pwl $d]\n"
+    append text "[sine_source $start $transition]vd d 0 [pwl $d]\n"
     append text [preset 0]
     set measures [list \
         "q1 find v(q) at=[format %.6gn $first]" "qn1 find v(q_n) at=[format %.6gn $first]" \
         "q2 find v(q) at=[format %.6gn $second]" "qn2 find v(q_n) at=[format %.6gn $second]"]
-    append text [control [expr {$transition / 40.0}] $stop $measures]
+    append text [sine_control $transition $stop $measures]
     set figures [run $name $text {q1 qn1 q2 qn2}]
 
     set high [expr {0.9 * $vdd}]
@@ -911,7 +967,104 @@ proc char::largest_load {outcomes} {
         set largest $load
     }
     if {$largest eq ""} {
-        return -code error "no load completes a capture at 333 MHz"
+        return -code error "no load completes a capture"
     }
     return $largest
+}
+
+namespace eval char {
+    # steps of the largest-load search, pF: the Liberty's 1 fF
+    variable load_resolution 0.001
+}
+
+# Whether a load is one of the index loads
+proc char::index_load {load} {
+    variable loads
+    foreach point $loads {
+        if {abs($point - $load) < 1e-9} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# max_capacitance (pF): the largest load at which a capture completes at
+# every PC transition of the index, to load_resolution. Every index load is
+# run at every transition; at each transition whose largest completing index
+# load is the least, the loads up to the next index load are then halved to
+# one step. Returns the load and the outcome of every run, transition to
+# load to outcome. Must run inside a task.
+proc char::max_load {} {
+    variable pc_transitions
+    variable loads
+    set scripts {}
+    set points {}
+    foreach transition $pc_transitions {
+        foreach load $loads {
+            lappend scripts [list char::completes completes_${transition}_$load $transition $load]
+            lappend points $transition $load
+        }
+    }
+    set outcomes [dict create]
+    foreach {transition load} $points passed [together $scripts] {
+        dict set outcomes $transition $load $passed
+    }
+    set least ""
+    set largest [dict create]
+    foreach transition $pc_transitions {
+        if {[catch {largest_load [dict get $outcomes $transition]} load]} {
+            return -code error "$load at PC transition $transition ns"
+        }
+        dict set largest $transition $load
+        if {$least eq "" || $load < $least} {
+            set least $load
+        }
+    }
+    set sorted [lsort -real $loads]
+    set position [lsearch -real -exact $sorted $least]
+    if {$position == [llength $sorted] - 1} {
+        return [list $least $outcomes]
+    }
+    set next [lindex $sorted [expr {$position + 1}]]
+    set scripts {}
+    foreach transition $pc_transitions {
+        if {[dict get $largest $transition] == $least} {
+            lappend scripts [list char::refine_load $transition $least $next]
+        }
+    }
+    set found {}
+    foreach result [together $scripts] {
+        lassign $result load runs
+        lappend found $load
+        dict for {transition tried} $runs {
+            dict for {tried_load passed} $tried {
+                dict set outcomes $transition $tried_load $passed
+            }
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$found] $outcomes]
+}
+
+# Largest load in whole steps from a completing load to a failing one at one
+# transition, by halving; returns it and the outcome of each load tried.
+proc char::refine_load {transition pass fail} {
+    variable load_resolution
+    set low [expr {round($pass / $load_resolution)}]
+    set high [expr {round($fail / $load_resolution)}]
+    if {$high <= $low} {
+        return -code error "refine_load: failing load $fail is not above $pass"
+    }
+    set tried [dict create]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set load [format %.6g [expr {$middle * $load_resolution}]]
+        set passed [completes completes_${transition}_$load $transition $load]
+        dict set tried $transition $load $passed
+        if {$passed} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [list [format %.6g [expr {$low * $load_resolution}]] $tried]
 }

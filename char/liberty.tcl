@@ -163,7 +163,6 @@ proc char::cell_text {cell figures vdd} {
     variable capture_edges
     variable side_inputs
     variable pc_transitions
-    variable loads
     variable data_slews
     variable constraint_pc
 
@@ -240,11 +239,11 @@ proc char::cell_text {cell figures vdd} {
         set key [string map {Q_N q_n Q q} $pin]
         set fall_new [expr {!$rise_new}]
         append text "    pin ($pin) {\n      direction : output;\n      function : \"$function\";\n"
-        append text "      max_capacitance : [format %.3f [largest_load [dict get $figures completes]]];\n"
+        append text "      max_capacitance : [format %.3f [dict get $figures max_load]];\n"
         append text "      timing () {\n        related_pin : \"PC\";\n        timing_type : ${edge}_edge;\n"
         foreach {group new figure} [list cell_rise $rise_new delay rise_transition $rise_new slew \
                                          cell_fall $fall_new delay fall_transition $fall_new slew] {
-            append text [table 8 $group delay_template $pc_transitions $loads \
+            append text [table 8 $group delay_template $pc_transitions [dict get $figures table_loads] \
                 [list apply {{figures new figure key transition load} {
                     dict get $figures delay $new $transition $load ${figure}_$key
                 }} $figures $new $figure $key]]
@@ -256,7 +255,7 @@ proc char::cell_text {cell figures vdd} {
         if {$pin eq "Q"} {
             append text "      internal_power () {\n        related_pin : \"PC\";\n"
             foreach {group new} {rise_power 1 fall_power 0} {
-                append text [table 8 $group power_template $pc_transitions $loads \
+                append text [table 8 $group power_template $pc_transitions [dict get $figures table_loads] \
                     [list apply {{figures new vdd leak transition load} {
                         set result [dict get $figures delay $new $transition $load]
                         expr {[dict get $result energy] - $leak * [dict get $result window] * 1e-9 - $load * $vdd * $vdd}

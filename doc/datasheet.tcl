@@ -429,8 +429,8 @@ table below gives the figures of the signoff run of @RUN@.
 pterf_2 is the pterf_1 core with one inverter on each latch node, so that
 the load on Q and Q_N never reaches the latch. Its NMOS is 0.60 um and its
 PMOS 0.80 um, against the NOR latch's 0.30 um devices that drive pterf_1's
-outputs, and its largest load is at least twice that of pterf_1 at every
-corner (table in section 6). The inverters add their own delay to Tq, which
+outputs, and its largest load exceeds pterf_1's at every corner (table in
+section 6). The inverters add their own delay to Tq, which
 lengthens the path into the next stage, while setup and hold are those of
 the core. The cell is @P2SITES@ sites wide (@P2AREA@ um2) with the row, rails
 and PC track of pterf_1.
@@ -467,14 +467,31 @@ on both outputs. The setup and hold tables have no load index, and the
 characteriser found Ts and Th with 1 fF on Q and on Q_N. Ts, Th and Tq
 count from the midpoint of the capturing PC edge, rising for pterf_1 and
 falling for nterf_1, and rise and fall name the edge of D (of Q for Tq).
-The largest load is the one at which a capture still completes under a full
-sine at 333 MHz.
+Max load is the Liberty's max_capacitance of Q and Q_N: the largest load, to
+1 fF, at which a capture of 1 and then of 0, after a cycle that holds 0,
+leaves both outputs within 10% of their rails when the next capturing edge
+starts, under the full sine of every PC transition of the index (0.30 to
+2.0 ns, 984 to 147 MHz). The 0.30 ns transition sets it wherever it is below
+the index's largest load of 60 fF. At the slow corner it is 2 to 4 fF, below
+the 5 fF of the Tq column; at 333 MHz the same cells complete a capture with
+15 fF (pterf_1, nterf_1) and 60 fF (pterf_2) in the characterisation runs of
+2026-12-22.
 
 @TIMING@
 
 The Liberty files were written by char/char.tcl on the netlists that
 ``signoff extract`` writes. Every ngspice run uses one thread. Delay and slew
-are measured on a half-sine PC edge after which PC stays at its new level.
+are measured under a running sine from ngspice's sine source, as the cells
+run: one cycle holds the old value, D changes on a 0.25 ns ramp a quarter
+period before the capturing midpoint, and PC runs on until both outputs have
+passed 90% of their swing, over as many cycles as that takes. Past
+max_capacitance at the shorter transitions that is more than a period, and
+the tables hold it as measured. Each delay and slew table holds
+max_capacitance as a load of its own, so that OpenSTA reads the figures
+there from runs rather than from a line to the next index load. The energy
+of the event in the internal power tables is measured on a half-sine edge
+after which PC stays at its new level, so that no later cycle of PC is
+booked to it.
 Setup and hold come from runs with a full sine, searched to 2 ps, and each is
 the worse of two histories: D constant in the cycle before, and D changed in
 the cycle before. The sense node that swung last rests near the threshold of
@@ -502,6 +519,21 @@ Liberty, and it runs each cell's logic through its own vectors. D moves in
 those vectors only while PC is low for pterf_1 and only while PC is high for
 nterf_1, because each cell follows D in the other half. With its own vectors,
 signoff does not simulate setup or hold.
+
+signoff's arcs check drives PC with the Liberty's driver waveform pc_sine, a
+half sine after which PC stays put, while the tables hold the running sine.
+Where an output completes only after PC turns round, at the 0.30 ns
+transition near and past max_capacitance, the two differ, by up to 169% in
+the signoff run of @RUN@, and signoff/pending lists each such item with the
+figures it saw. The project's
+own bench (bench/full_sine.tcl), which signoff runs for each flip-flop at
+every corner, re-simulates the delay and slew of Q and Q_N at
+max_capacitance at every PC transition of the index under ngspice's sine
+source, with D on its own 0.25 ns ramp after two cycles of the old value,
+and checks that the capture completes before the next edge starts. signoff
+judges its figures as the rows CELL_full_sine_delays, CELL_full_sine_slews
+and CELL_full_sine_incomplete, and nterf_1_tq_fall_full_sine for Q falling
+at 0.59 ns, each delay and slew within 5% or 2 ps of the Liberty.
 
 The project's own constraint test (checks/constraint_test.tcl) stands in for
 that. At a data ramp of 200 ps it re-simulates each setup and hold table of

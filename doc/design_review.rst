@@ -11,7 +11,8 @@ plan and the locked specification added two cases (P1 and P2), and the
 review of the hold remedy added S1 to S6. Before any die work, the review of
 the Release 2 die added D1 to D6, and the review of the changed generator
 plan added G1 to G5. The review of the characterisation cost added C1 to
-C5, and the review of the built reset added E1 and E2. This record keeps every finding, its fix and the test or
+C5, a report on running-sine delays added C6, and the review of the built
+reset added E1 and E2. This record keeps every finding, its fix and the test or
 run that covers it. A finding whose part is not built yet is held by the
 named row of signoff/pending until that part and its test exist. No part of
 the die is built yet.
@@ -463,9 +464,11 @@ seed on the boundary, up to 5000 steps away) and found that a seeded run
 moves a committed figure that is too optimistic by at least one step, so a
 stale table cannot pass unchanged.
 
-With the fixes, pterf_1 and nterf_1 take 223 runs each at every corner
-(before 381 to 446) and about 62 CPU s (before 148 to 196), and every figure
-of the three Liberty files comes out as committed. The first characterisation
+Since delays are measured under a running sine (C6), a seeded run of
+pterf_1, nterf_1 or pterf_2 takes 293 to 318 runs and 103 to 143 CPU s a
+corner (make check of 2026-12-22; the setup and hold searches are as before,
+223 runs in all before C6), and every figure of the three Liberty files
+comes out as committed. The first characterisation
 of pterfr_1, with D shaped on pterf_1's committed tables, takes 634, 574 and
 714 runs at tt, ff and ss. A run seeded from those tables takes 385 to 388
 and returns all 96 setup and hold figures unchanged. These counts come from
@@ -533,6 +536,13 @@ committed.
      - The characteriser notes the missing file, and the rule depends on the
        committed Liberty.
      - tests/char.test, a missing seeds file.
+   * - C6
+     - Delays came from a half-sine PC edge, max_capacitance from 333 MHz
+       alone; under the running sine nterf_1's Q fell 11 to 25% late at
+       500 MHz.
+     - high
+     - Running-sine delays; max_capacitance at every transition.
+     - full-sine bench rows.
 
 9. Review of the built reset
 ============================

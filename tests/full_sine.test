@@ -121,19 +121,19 @@ test full-figures-committed "loads, index and figures of the committed typical L
         [expr {[dict get $figures [lindex $index 1] 0 Q delay] == [libread::interpolate $timing cell_fall 0.590 $load]}]
 } -result {falling 1 1 1}
 
-# A load between index points is read bilinearly: a made-up table of
-# 1 + 10 x load at every transition gives 1.1 at 10 fF
+# A load halfway between the second and third index loads is read
+# bilinearly: halfway between their figures at every transition
 test full-figures-between "a max_capacitance between index points" -body {
     set text [committed $typical]
-    regsub {(cell \(nterf_1\).*?pin \(Q\) \{.*?max_capacitance : )[0-9.]+;} $text {\10.010;} text
-    set figures [full::figures [library_of $text] nterf_1]
     set timing [libread::timing [library_of $text] nterf_1 Q PC falling_edge]
     lassign [libread::grid $timing cell_fall] transitions loads values
-    set low [lindex $values 1 1]
-    set high [lindex $values 1 2]
-    set hand [expr {$low + (0.010 - 0.005) / (0.015 - 0.005) * ($high - $low)}]
-    list [dict get $figures load Q] [expr {abs([dict get $figures [lindex $transitions 1] 0 Q delay] - $hand) < 1e-9}]
-} -result {0.010 1}
+    set load [format %.6f [expr {([lindex $loads 1] + [lindex $loads 2]) / 2}]]
+    regsub {(cell \(nterf_1\).*?pin \(Q\) \{.*?max_capacitance : )[0-9.]+;} $text "\\1$load;" text
+    set figures [full::figures [library_of $text] nterf_1]
+    set hand [expr {([lindex $values 1 1] + [lindex $values 1 2]) / 2}]
+    list [expr {[dict get $figures load Q] == $load}] \
+        [expr {abs([dict get $figures [lindex $transitions 1] 0 Q delay] - $hand) < 1e-9}]
+} -result {1 1}
 
 foreach {name pattern replacement message} {
     no-max-capacitance  {(cell \(nterf_1\).*?pin \(Q\) \{.*?)max_capacitance : [0-9.]+;}  {\1}

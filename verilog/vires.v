@@ -19,8 +19,8 @@ module pterf_1 (D, PC, Q, Q_N);
     assign Q   = state;
     assign Q_N = ~state;
     specify
-        (posedge PC => (Q +: D)) = (0.592, 0.386);
-        (posedge PC => (Q_N -: D)) = (0.597, 0.380);
+        (posedge PC => (Q +: D)) = (0.605, 0.397);
+        (posedge PC => (Q_N -: D)) = (0.607, 0.394);
         $setuphold(posedge PC, D, 0.002, 1.002);
     endspecify
 endmodule
@@ -39,8 +39,8 @@ module nterf_1 (D, PC, Q, Q_N);
     assign Q   = state;
     assign Q_N = ~state;
     specify
-        (negedge PC => (Q +: D)) = (0.412, 0.535);
-        (negedge PC => (Q_N -: D)) = (0.379, 0.564);
+        (negedge PC => (Q +: D)) = (0.412, 0.539);
+        (negedge PC => (Q_N -: D)) = (0.385, 0.564);
         $setuphold(negedge PC, D, 0.028, 1.091);
     endspecify
 endmodule
@@ -59,8 +59,8 @@ module pterf_2 (D, PC, Q, Q_N);
     assign Q   = state;
     assign Q_N = ~state;
     specify
-        (posedge PC => (Q +: D)) = (0.422, 0.596);
-        (posedge PC => (Q_N -: D)) = (0.421, 0.580);
+        (posedge PC => (Q +: D)) = (0.436, 0.606);
+        (posedge PC => (Q_N -: D)) = (0.432, 0.594);
         $setuphold(posedge PC, D, -0.029, 0.970);
     endspecify
 endmodule

@@ -209,3 +209,21 @@ The following points are not resolved by this block.
 | Decap cells | A trial run on an earlier build of the block, before the pterf_1 resize, with sg13g2_decap_8 and sg13g2_decap_4 among the fill cells, passed the routed check's DRC and the kit's run_drc.py without density. It was not repeated on this block. FILL_CELLS keeps fill cells only. |
 | PC skew | Only the hand estimate of section 2. The straps are not extracted. |
 | Density | The flow runs without metal fill, and the kit's density check was not run on this block. On an earlier single-phase block it failed on GFil.g, AFil.g, M1.j to M5.j, TM1.c and TM2.c. Listed in signoff/pending as die:lfsr_block_density. |
+
+## 9. Runs on the running-sine Liberty
+
+Sections 1 to 8 describe runs on commit c097663. Since then misr_3 is a pterf_2 (signature[3], the pTERF output with the most loads), and the VIRES Liberty measures delays under a running sine and states a max_capacitance that holds at every PC transition of its index, down to 0.30 ns (984 MHz). At the slow corner that is 2 fF for pterf_1, 4 fF for nterf_1 and 3 fF for pterf_2, below the input of any kit buffer with its wire. repair_design crashed on it (signal 11 in global placement and again in 3_4_place_resized with timing-driven placement off, OpenROAD 26Q2), so block/config.mk now names CORNERS = typ fast: repair works at typ and fast, and block/sta.tcl still times the routed block at all three corners. The figures below come from make block started at 04:23 UTC on 2026-12-22 (57 s) and the make block-check in the make check that followed, on the working tree that became the commit of this section.
+
+| Figure | Value |
+|---|---|
+| Flip-flops | 32 (15 pterf_1, 1 pterf_2, 16 nterf_1) |
+| Hold buffers | 0 |
+| Repair buffers | 13, from 13 capacitance and 1 fanout violation at typ and fast during timing-driven placement |
+| Cell area | 1241.0 um2, core utilisation 38.0% |
+| Setup, worst | 0.022 ns at slow, lfsr_hold_5 to lfsr_0; 0.535 ns at typ; 0.796 ns at fast |
+| Hold, worst | 0.365 ns at fast, seed_load to misr_6; 0.588 ns at typ; 0.944 ns at slow |
+| Max capacitance | met at typ and fast (6_finish.rpt); at slow 14 flip-flop outputs carry more than their max_capacitance (report_check_types in an OpenSTA session on block/load.tcl), listed in signoff/pending as block:max_capacitance:slow |
+| Two-phase rule | 32 flip-flop inputs, 56 launch points, each on the other PC edge |
+| Function | 957 cycles of signature match the reference after seeds 0x01, 0xa5, 0x80 |
+
+No flip-flop input is now the only load of a one-input kit cell, so block/stage.tcl takes the one-input kit cell into a flip-flop input with the least hold slack whatever its other loads, and lumps those in ngspice as OpenSTA's load less the wire and the flip-flop input. It chose place36 (sg13g2_buf_1) into misr_hold_5/D (nterf_1), with two other loads of 6.03 to 6.11 fF beside 3.31 fF of wire; delay A to X and both slews agreed within 7% at every corner (ratios 0.935 to 1.034).
