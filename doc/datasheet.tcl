@@ -463,7 +463,14 @@ every corner, which delay cells cannot give at ff and ss together.
 
 The figures below are read from the committed Liberty files at 333 MHz (PC
 transition 886 ps) and a data ramp of 200 ps. Tq is read at a load of 5 fF
-on both outputs. The setup and hold tables have no load index, and the
+on both outputs. The delay tables of pterf_1 and nterf_1 assume the same
+load on Q and Q_N, as the characteriser loads them, because each drives its
+outputs straight from its latch: pterf_1's outputs rise only after the other
+has fallen, and nterf_1's fall only after the other has risen. An output
+whose partner carries less load therefore changes earlier than its table on
+that edge, rising for pterf_1 and falling for nterf_1, and a hold check of a
+path from it must allow for that, unless both outputs are loaded alike.
+pterf_2's buffered outputs do not depend on each other's load. The setup and hold tables have no load index, and the
 characteriser found Ts and Th with 1 fF on Q and on Q_N. Ts, Th and Tq
 count from the midpoint of the capturing PC edge, rising for pterf_1 and
 falling for nterf_1, and rise and fall name the edge of D (of Q for Tq).
@@ -756,8 +763,12 @@ extracted netlist, with iovdd at 3.3 V for the pad. The leakage is the
 larger PC current of PC at 0 V and at VDD; the clamp voltages are read with
 10 mA forced into and out of PC. The table below gives the figures of the
 signoff run of @RUN@. The leakage energy is VDD times the larger leakage
-over one 3 ns cycle, a bound on what the clamp takes from the PC node,
-against 0.3 fJ of idle energy for one pterf_1. The leakage is the NMOS's off
+over one 3 ns cycle, against 0.3 fJ of idle energy for one pterf_1. It is
+DC leakage alone. The energy that pc_clamp and pc_pad take from a running
+PC, and their capacitance on PC, are not measured. Both are far larger than
+the leakage energy, because the junction capacitance of the 62 x 80 um
+diode swings with PC every cycle and its displacement current flows through
+the diode's series resistance. The leakage is the NMOS's off
 current (a second ngspice run of that device alone gives 1.1726 nA at the
 typical corner, as the bench does on the schematic), and the diode leaks
 about 0.3 fA. The kit's diode model leaves out the forward bipolar effect,
