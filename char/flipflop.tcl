@@ -199,8 +199,8 @@ namespace eval char {
 # PC that runs as a sine from start (ns), held at the trough before it, from
 # ngspice's sine source; a falling-edge cell gets the mirror image, held at
 # the peak. A PWL drawn through the driver waveform's 21 levels put
-# nterf_1's rising output at its largest load at the 0.30 ns transition 5%
-# slow, at the turn of PC.
+# nterf_1's rising outputs at its largest load at the 0.30 ns transition
+# 3 to 5% slow, at the turn of PC.
 proc char::sine_source {start transition} {
     variable edge
     set vdd [vdd]
